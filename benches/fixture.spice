@@ -1,0 +1,20 @@
+* bench fixtures of aucspikecell
+
+* synapse driver, a kit nfet sink mirrored from an ideal reference
+.subckt synapse isyn vss reference
+xdiode reference reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink isyn reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire isyn vss 50f
+.ends synapse
+
+* spike load, one kit flip-flop clock pin and its wire
+.subckt spikeload spike vdd vss
+xflop spike vss vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1
+cwire spike vss 20f
+.ends spikeload
+
+* logic pin driven through a source impedance
+.subckt pindrive source pin vss
+rsource source pin 1k
+cwire pin vss 5f
+.ends pindrive

@@ -1,0 +1,37 @@
+typical run of aucspikecell from sleep, one range and one input current
+
+.include spice/aucspikecell.spice
+.include benches/fixture.spice
+
+.param range=0 iin=1u t_en=0.1u edge=1n
+.csparam slow={range} current={iin}
+
+vdd vdd 0 {vdd}
+vbench bench 0 1.8
+iref bench reference {iin}
+xsynapse isyn 0 reference synapse
+
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
+xen en_source en 0 pindrive
+vrange range_source 0 {range*vdd}
+xrange range_source range 0 pindrive
+
+xdut vdd 0 en range isyn spike aucspikecell
+xload spike vdd 0 spikeload
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vdd) v(spike) i(vdd) v(xdut.vmem)
+
+* about six periods from the charge balance, with 0.15 pF or 1.5 pF swung by 1 V
+let t_en = 0.1u
+let charge = 0.15p + slow * 1.35p
+let t_stop = t_en + 1u + 6 * charge / current
+echo window wake $&t_en $&t_stop
+
+tran 0.1n $&t_stop
+wrdata typical.data v(vdd) v(spike) i(vdd) v(xdut.vmem)
+.endc
+.end

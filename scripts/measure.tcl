@@ -1,0 +1,208 @@
+source [file join [file dirname [info script]] waveform.tcl]
+
+namespace eval measure {}
+
+# values printed when a figure cannot be made, each failing its row
+set measure::failing {
+    wake {first_spike_us 999 rate_mhz 0 supply_ua 999 zero_input_spikes 999 runt_pulses 999}
+    ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999}
+    tracking {span_min 0 gate_headroom_mv -999}
+    rewake {first_spike_us 999}
+    typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999}
+}
+
+# the deck echoes "window NAME FROM TO" lines into its log
+proc measure::windows {log} {
+    if {![file readable $log]} {
+        error "measure: no log $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set result [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^window\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> name from to]} {
+            if {![string is double -strict $from] || ![string is double -strict $to] || !($to > $from)} {
+                error "measure: bad window line '$line'"
+            }
+            dict set result $name [list $from $to]
+        }
+    }
+    return $result
+}
+
+proc measure::window {windows name} {
+    if {![dict exists $windows $name]} {
+        error "measure: the log names no window $name"
+    }
+    return [dict get $windows $name]
+}
+
+proc measure::full_swing {data} {
+    set supply [waveform::column $data v(vdd)]
+    return [lindex [lsort -real $supply] end]
+}
+
+proc measure::edges {data from to} {
+    set full [full_swing $data]
+    set times [waveform::column $data time]
+    set spike [waveform::column $data v(spike)]
+    return [waveform::crossings $times $spike [expr {0.5 * $full}] rise $from $to]
+}
+
+proc measure::runts {data from to} {
+    set full [full_swing $data]
+    set times [waveform::column $data time]
+    set spike [waveform::column $data v(spike)]
+    return [waveform::runts [waveform::pulses $times $spike $full $from $to] $full]
+}
+
+proc measure::wake {data windows} {
+    lassign [window $windows wake] on off
+    lassign [window $windows zero] zero_on zero_off
+    set times [waveform::column $data time]
+
+    set edges [edges $data $on $off]
+    if {[llength $edges] < 4} {
+        error "measure: [llength $edges] spikes after wake"
+    }
+    set first [expr {([lindex $edges 0] - $on) * 1e6}]
+    set period [waveform::period $edges 1]
+
+    # whole periods only, so the membrane charge cancels
+    set supply [waveform::column $data i(vdd)]
+    set current [waveform::mean $times $supply [lindex $edges 1] [lindex $edges end]]
+
+    set figures [dict create]
+    dict set figures first_spike_us $first
+    dict set figures rate_mhz [expr {1e-6 / $period}]
+    dict set figures supply_ua [expr {-$current * 1e6}]
+    dict set figures zero_input_spikes [llength [edges $data $zero_on $zero_off]]
+    dict set figures runt_pulses [runts $data $on [lindex $times end]]
+    return $figures
+}
+
+proc measure::ranges {data windows} {
+    set times [waveform::column $data time]
+    set fast 1
+    set slow 1
+    foreach current {1u 2u 0.1u} {
+        foreach range {fast slow} {
+            lassign [window $windows ${range}_$current] from to
+            set edges [edges $data $from $to]
+            set $range [expr {[set $range] && [waveform::oscillates $edges]}]
+            set period($range,$current) [expr {[llength $edges] >= 3 ? [waveform::period $edges 1] : 0}]
+        }
+    }
+    if {!($period(fast,1u) > 0 && $period(slow,1u) > 0)} {
+        error "measure: no period at 1 uA in one of the ranges"
+    }
+
+    set figures [dict create]
+    dict set figures period_ratio [expr {$period(slow,1u) / $period(fast,1u)}]
+    dict set figures fast_oscillates $fast
+    dict set figures slow_oscillates $slow
+    dict set figures fast_rate_mhz [expr {1e-6 / $period(fast,1u)}]
+    dict set figures runt_pulses [runts $data [lindex $times 0] [lindex $times end]]
+    return $figures
+}
+
+proc measure::tracking {data windows} {
+    set times [waveform::column $data time]
+    set spans {}
+    foreach range {fast slow} {
+        foreach current {0.1u 2u} {
+            lassign [window $windows ${range}_$current] from to
+            set rate($current) [expr {1.0 / [waveform::period [edges $data $from $to] 1]}]
+        }
+        lappend spans [expr {$rate(2u) / $rate(0.1u)}]
+    }
+
+    set full [full_swing $data]
+    set peak [waveform::maximum $times [waveform::column $data v(xdut.vmem)] [lindex $times 0] [lindex $times end]]
+
+    set figures [dict create]
+    dict set figures span_min [tcl::mathfunc::min {*}$spans]
+    dict set figures gate_headroom_mv [expr {($full - $peak) * 1e3}]
+    return $figures
+}
+
+proc measure::typical {data windows} {
+    lassign [window $windows wake] on off
+    set times [waveform::column $data time]
+
+    set edges [edges $data $on $off]
+    if {[llength $edges] < 4} {
+        error "measure: [llength $edges] spikes after wake"
+    }
+    set current [waveform::mean $times [waveform::column $data i(vdd)] [lindex $edges 1] [lindex $edges end]]
+
+    set figures [dict create]
+    dict set figures rate_mhz [expr {1e-6 / [waveform::period $edges 1]}]
+    dict set figures gate_peak_v [waveform::maximum $times [waveform::column $data v(xdut.vmem)] $on $off]
+    dict set figures supply_ua [expr {-$current * 1e6}]
+    dict set figures first_spike_us [expr {([lindex $edges 0] - $on) * 1e6}]
+    return $figures
+}
+
+proc measure::rewake {data windows} {
+    set worst 0.0
+    set count 0
+    dict for {name span} $windows {
+        if {![string match wake* $name]} {
+            continue
+        }
+        lassign $span on off
+        set edges [edges $data $on $off]
+        if {[llength $edges] == 0} {
+            error "measure: no spike in window $name"
+        }
+        set worst [expr {max($worst, ([lindex $edges 0] - $on) * 1e6)}]
+        incr count
+    }
+    if {$count == 0} {
+        error "measure: the log names no wake window"
+    }
+    return [dict create first_spike_us $worst]
+}
+
+proc measure::run {bench directory} {
+    if {![dict exists $measure::failing $bench]} {
+        error "measure: unknown bench $bench"
+    }
+    set data [waveform::read [file join $directory $bench.data]]
+    set windows [windows [file join $directory run.log]]
+    return [$bench $data $windows]
+}
+
+proc measure::main {arguments} {
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} {
+        puts stderr "usage: measure.tcl BENCH \[DIRECTORY\]"
+        return 2
+    }
+    lassign $arguments bench directory
+    if {$directory eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            puts stderr "measure: no directory given and SIGNOFF_DIR unset"
+            return 2
+        }
+        set directory $::env(SIGNOFF_DIR)
+    }
+    if {[catch {run $bench $directory} figures]} {
+        puts stderr $figures
+        if {[dict exists $measure::failing $bench]} {
+            dict for {name value} [dict get $measure::failing $bench] {
+                puts "$name = $value"
+            }
+        }
+        return 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [measure::main $argv]
+}

@@ -1,0 +1,232 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts measure.tcl]
+set cases [file join $root tests cases]
+
+# pulse train on a 1.8 V swing with 2 ns edges
+proc train {period width count {start 100e-9} {full 1.8}} {
+    set times [list [expr {max(0.0, $start - 10e-9)}]]
+    set values {0.0}
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$start + $k * $period}]
+        lappend times $rise [expr {$rise + 2e-9}] [expr {$rise + $width}] [expr {$rise + $width + 2e-9}]
+        lappend values 0.0 $full $full 0.0
+    }
+    lappend times [expr {$start + $count * $period}]
+    lappend values 0.0
+    return [list $times $values]
+}
+
+proc write_case {directory name columns windows} {
+    file mkdir $directory
+    set names [dict keys $columns]
+    set channel [open [file join $directory $name.data] w]
+    puts $channel " [join $names {  }]"
+    set length [llength [dict get $columns time]]
+    for {set i 0} {$i < $length} {incr i} {
+        set row {}
+        foreach name $names {
+            lappend row [format %.9e [lindex [dict get $columns $name] $i]]
+        }
+        puts $channel " [join $row {  }]"
+    }
+    close $channel
+    set channel [open [file join $directory run.log] w]
+    foreach {window from to} $windows {
+        puts $channel "window $window $from $to"
+    }
+    close $channel
+}
+
+proc constant {times value} {
+    return [lrepeat [llength $times] $value]
+}
+
+test crossing-rise {a rising crossing is placed on the rising edge} -body {
+    lassign [train 100e-9 30e-9 1] times values
+    format %.3g [lindex [waveform::crossings $times $values 0.9 rise] 0]
+} -result 1.01e-07
+
+test crossing-fall {a falling crossing is placed on the falling edge} -body {
+    lassign [train 100e-9 30e-9 1] times values
+    format %.3g [lindex [waveform::crossings $times $values 0.9 fall] 0]
+} -result 1.31e-07
+
+test period-known {the mean period of a 100 ns train} -body {
+    lassign [train 100e-9 30e-9 6] times values
+    format %.4g [waveform::period [waveform::crossings $times $values 0.9 rise] 1]
+} -result 1e-07
+
+test period-too-few {two edges after the skipped one are needed} -body {
+    waveform::period {1e-9 2e-9} 1
+} -returnCodes error -match glob -result {*give no period}
+
+test oscillates-steady {a steady train oscillates} -body {
+    waveform::oscillates {100e-9 200e-9 300e-9 400e-9}
+} -result 1
+
+test oscillates-dying {a train that slows down by half does not} -body {
+    waveform::oscillates {100e-9 200e-9 400e-9}
+} -result 0
+
+test oscillates-two-edges {two edges are not an oscillation} -body {
+    waveform::oscillates {100e-9 200e-9}
+} -result 0
+
+test runts-narrow-last {a narrow pulse after full ones is a runt} -body {
+    waveform::runts {{0 1 1.8 20e-9} {0 1 1.8 20e-9} {0 1 1.8 20e-9} {0 1 1.8 5e-9}} 1.8
+} -result 1
+
+test runts-narrow-first {a narrow pulse before full ones is a runt} -body {
+    waveform::runts {{0 1 1.8 5e-9} {0 1 1.8 20e-9} {0 1 1.8 20e-9} {0 1 1.8 20e-9}} 1.8
+} -result 1
+
+test runts-low {a pulse short of the swing is a runt} -body {
+    waveform::runts {{0 1 1.8 20e-9} {0 1 1.2 20e-9} {0 1 1.8 20e-9}} 1.8
+} -result 1
+
+test pulses-partial {a partial rise is found as a pulse of no width} -body {
+    set times {0 10e-9 20e-9 30e-9 40e-9 50e-9 60e-9}
+    set values {0 1.8 1.8 0 0.6 0 0}
+    set found [waveform::pulses $times $values 1.8]
+    list [llength $found] [waveform::runts $found 1.8]
+} -result {2 1}
+
+test mean-known {the mean of a ramp from 0 to 2 is 1} -body {
+    format %.6g [waveform::mean {0 1 2} {0 1 2} 0 2]
+} -result 1
+
+test mean-window {the window picks the part of the ramp} -body {
+    format %.6g [waveform::mean {0 1 2} {0 1 2} 1 2]
+} -result 1.5
+
+test mean-uncovered {a window beyond the data fails} -body {
+    waveform::mean {0 1 2} {0 1 2} 1 3
+} -returnCodes error -match glob -result {*cover only*}
+
+test read-missing {a missing data file fails} -body {
+    waveform::read [file join $cases none.data]
+} -returnCodes error -match glob -result {*no data file*}
+
+test read-garbled {a value that is no number fails} -body {
+    waveform::read [file join $cases garbled.data]
+} -returnCodes error -match glob -result {*'oops'*}
+
+test read-short-row {a row with a value missing fails} -body {
+    waveform::read [file join $cases short_row.data]
+} -returnCodes error -match glob -result {*has 2 values*}
+
+test read-backwards {time running backwards fails} -body {
+    waveform::read [file join $cases backwards.data]
+} -returnCodes error -match glob -result {*backwards*}
+
+test column-missing {a missing column fails} -body {
+    waveform::column [waveform::read [file join $cases no_spike.data]] v(spike)
+} -returnCodes error -match glob -result {*no column v(spike)*}
+
+test window-cut {a window line cut short is not read as a window} -body {
+    measure::window [measure::windows [file join $cases cut_window.log]] wake
+} -returnCodes error -match glob -result {*no window wake*}
+
+test wake-known {wake figures of a 125 ns train that starts 300 ns after enable} -body {
+    set directory [makeDirectory wake_known]
+    lassign [train 125e-9 10e-9 12 500e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
+    set figures [measure::run wake $directory]
+    list [format %.3g [dict get $figures first_spike_us]] [format %.3g [dict get $figures rate_mhz]] \
+        [format %.3g [dict get $figures supply_ua]] [dict get $figures zero_input_spikes] [dict get $figures runt_pulses]
+} -cleanup {
+    removeDirectory wake_known
+} -result {0.301 8 12 0 0}
+
+test wake-cut-pulse {a pulse cut to a fifth of the width counts as a runt} -body {
+    set directory [makeDirectory wake_cut]
+    lassign [train 125e-9 20e-9 12 500e-9] times spike
+    lset spike end-2 0.0
+    lset times end-2 [expr {[lindex $times end-4] + 4e-9}]
+    lset times end-1 [expr {[lindex $times end-4] + 6e-9}]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
+    dict get [measure::run wake $directory] runt_pulses
+} -cleanup {
+    removeDirectory wake_cut
+} -result 1
+
+test ranges-ratio {the period ratio takes slow over fast, not the inverse} -body {
+    set directory [makeDirectory ranges_ratio]
+    lassign [train 100e-9 10e-9 8 100e-9] fast_times fast_spike
+    lassign [train 1e-6 10e-9 5 1e-6] slow_times slow_spike
+    set times [concat $fast_times $slow_times]
+    set spike [concat $fast_spike $slow_spike]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0.95e-6 6e-6 fast_2u 0 0.95e-6 slow_2u 0.95e-6 6e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0.95e-6 6e-6}
+    set figures [measure::run ranges $directory]
+    list [format %.3g [dict get $figures period_ratio]] [dict get $figures fast_oscillates] \
+        [dict get $figures slow_oscillates] [format %.3g [dict get $figures fast_rate_mhz]]
+} -cleanup {
+    removeDirectory ranges_ratio
+} -result {10 1 1 10}
+
+test ranges-silent {a silent phase makes its range fail to oscillate} -body {
+    set directory [makeDirectory ranges_silent]
+    lassign [train 100e-9 10e-9 8 100e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0 0.95e-6 fast_2u 0 0.95e-6 slow_2u 0 0.95e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0.95e-6 0.99e-6}
+    set figures [measure::run ranges $directory]
+    list [dict get $figures fast_oscillates] [dict get $figures slow_oscillates]
+} -cleanup {
+    removeDirectory ranges_silent
+} -result {1 0}
+
+test tracking-span {the smaller span of the two ranges is reported} -body {
+    set directory [makeDirectory tracking_span]
+    lassign [train 1e-6 10e-9 5 0] a_times a_spike
+    lassign [train 60e-9 10e-9 6 6e-6] b_times b_spike
+    lassign [train 12e-6 10e-9 4 7e-6] c_times c_spike
+    lassign [train 1e-6 10e-9 5 60e-6] d_times d_spike
+    set times [concat $a_times $b_times $c_times $d_times]
+    set spike [concat $a_spike $b_spike $c_spike $d_spike]
+    set vmem [constant $times 1.1]
+    lset vmem 5 1.3
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) $vmem]
+    write_case $directory tracking $columns {fast_0.1u 0 5.9e-6 fast_2u 5.9e-6 6.9e-6 slow_0.1u 6.9e-6 59e-6 slow_2u 59e-6 66e-6}
+    set figures [measure::run tracking $directory]
+    list [format %.3g [dict get $figures span_min]] [format %.3g [dict get $figures gate_headroom_mv]]
+} -cleanup {
+    removeDirectory tracking_span
+} -result {12 500}
+
+test rewake-worst {the latest first spike of all wakes is reported} -body {
+    set directory [makeDirectory rewake_worst]
+    lassign [train 100e-9 10e-9 3 1.3e-6] a_times a_spike
+    lassign [train 100e-9 10e-9 3 3.5e-6] b_times b_spike
+    set times [concat $a_times $b_times]
+    set spike [concat $a_spike $b_spike]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory rewake $columns {wake_10ns 1e-6 2e-6 wake_100ns 2e-6 4e-6}
+    format %.3g [dict get [measure::run rewake $directory] first_spike_us]
+} -cleanup {
+    removeDirectory rewake_worst
+} -result 1.5
+
+test rewake-silent {a wake with no spike fails} -body {
+    set directory [makeDirectory rewake_silent]
+    lassign [train 100e-9 10e-9 3 1.3e-6] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory rewake $columns {wake_10ns 1e-6 2e-6 wake_100ns 2e-6 4e-6}
+    measure::run rewake $directory
+} -cleanup {
+    removeDirectory rewake_silent
+} -returnCodes error -match glob -result {*no spike in window wake_100ns*}
+
+test main-failing-values {a bench that cannot be measured prints failing values and exits 1} -body {
+    set directory [makeDirectory main_failing]
+    list [measure::main [list wake $directory]]
+} -cleanup {
+    removeDirectory main_failing
+} -result 1 -output "first_spike_us = 999\nrate_mhz = 0\nsupply_ua = 999\nzero_input_spikes = 999\nrunt_pulses = 999\n" -errorOutput {*} -match glob
+
+cleanupTests
