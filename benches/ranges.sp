@@ -26,7 +26,7 @@ set wr_vecnames
 save v(vdd) v(spike)
 
 * place the range change 1 ns after the eighth spike edge
-tran 0.1n 1.5u
+tran 1n 1.5u 0 1n
 let half = 0.5 * v(vdd)[0]
 meas tran eighth when v(spike)=$&half rise=8
 let t_en = 0.1u
@@ -50,7 +50,7 @@ echo window slow_0.1u $&t_tenth $&t_back
 echo window fast_0.1u $&t_back $&t_last
 echo window fast_2u $&t_last $&t_stop
 
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 1n
 wrdata ranges.data v(vdd) v(spike)
 .endc
 .end

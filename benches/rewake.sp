@@ -63,7 +63,7 @@ echo window wake_1us $&on_3 $&off_4
 echo window wake_10us $&on_4 $&off_5
 echo window wake_100us $&on_5 $&t_stop
 
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 1n
 wrdata rewake.data v(vdd) v(spike)
 .endc
 .end

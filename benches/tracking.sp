@@ -41,7 +41,7 @@ echo window fast_0.1u $&t_low $&t_slow
 echo window slow_0.1u $&t_slow $&t_high
 echo window slow_2u $&t_high $&t_stop
 
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 1n
 wrdata tracking.data v(vdd) v(spike) v(xdut.vmem)
 .endc
 .end

@@ -31,7 +31,7 @@ let charge = 0.15p + slow * 1.35p
 let t_stop = t_en + 1u + 6 * charge / current
 echo window wake $&t_en $&t_stop
 
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 1n
 wrdata typical.data v(vdd) v(spike) i(vdd) v(xdut.vmem)
 .endc
 .end

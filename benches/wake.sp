@@ -25,7 +25,7 @@ set wr_vecnames
 save v(vdd) v(spike) i(vdd)
 
 * place the sleep entry 1 ns after the tenth spike edge
-tran 0.1n 2u
+tran 1n 2u 0 1n
 let half = 0.5 * v(vdd)[0]
 meas tran tenth when v(spike)=$&half rise=10
 let t_sleep = tenth + 1n
@@ -38,7 +38,7 @@ let t_stop = t_rewake + 2.5u
 echo window wake $&t_en $&t_sleep
 echo window zero $&t_rewake $&t_stop
 
-tran 0.1n $&t_stop
+tran 1n $&t_stop 0 1n
 wrdata wake.data v(vdd) v(spike) i(vdd)
 
 * the self-test logic is not built, so its figure fails

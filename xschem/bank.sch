@@ -101,11 +101,11 @@ C {lab_pin.sym} 720 330 0 1 {name=p71 lab=vss}
 C {lab_pin.sym} 720 300 0 1 {name=p72 lab=vss}
 C {lab_pin.sym} 680 300 0 0 {name=p73 lab=fast}
 T {long channel, low leakage in slow range} 760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C_LOWER[5:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 600 0 0 {name=C_LOWER[6:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 570 0 0 {name=p74 lab=plate}
 C {lab_pin.sym} 100 630 0 0 {name=p75 lab=vss}
 T {membrane unit, 105 ff each} 160 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 400 600 0 0 {name=C_UPPER[4:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 400 600 0 0 {name=C_UPPER[5:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 400 570 0 0 {name=p76 lab=vss}
 C {lab_pin.sym} 400 630 0 0 {name=p77 lab=plate}
 T {stacked, metal4 bottom plate is plate} 460 540 0 0 0.2 0.2 {}
@@ -124,3 +124,10 @@ C {lab_pin.sym} 1400 330 0 0 {name=p85 lab=vss}
 C {capa.sym} 1500 300 0 0 {name=C_FAST value=3f lvs_ignore=open}
 C {lab_pin.sym} 1500 270 0 0 {name=p86 lab=fast}
 C {lab_pin.sym} 1500 330 0 0 {name=p87 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M_FLUSH L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 270 0 1 {name=p200 lab=plate}
+C {lab_pin.sym} 920 330 0 1 {name=p201 lab=vss}
+C {lab_pin.sym} 920 300 0 1 {name=p202 lab=vss}
+C {lab_pin.sym} 880 300 0 0 {name=p203 lab=fire}
+T {empties the bank during each pulse, so the} 960 240 0 0 0.2 0.2 {}
+T {slow range starts from 0 V like the fast one} 960 260 0 0 0.2 0.2 {}
