@@ -3,7 +3,29 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 leaves := header bias synmirror cellbody membrane bank schmitt
+RANGE ?= fast slow
+IIN ?= 1u
+
+.PHONY: typical test signoff corners crossings layout model selftest datasheet
+typical: netlist
+	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
+
+test: netlist
+	tclsh tests/all.tcl
+
+signoff: netlist
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	    signoff run $$config || exit 1; \
+	done
+
+corners crossings layout model selftest datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2
+	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc
+
+.PHONY: schematics
+schematics:
+	tclsh xschem/generate.tcl
 
 .PHONY: netlist
 netlist: $(leaves:%=build/netlist/%.spice) $(leaves:%=build/lvs/%.spice) build/netlist/core.spice build/lvs/core.spice

@@ -25,15 +25,15 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(spike)
 
-* place the range change 1 ns after the eighth spike edge
-tran 1n 1.5u 0 1n
+* place the range change 1 ns after the fifth spike edge
+tran 1n 2u 0 1n
 let half = 0.5 * v(vdd)[0]
-meas tran eighth when v(spike)=$&half rise=8
+meas tran fifth when v(spike)=$&half rise=5
 let t_en = 0.1u
-let t_change = eighth + 1n
+let t_change = fifth + 1n
 let t_two = t_change + 7u
 let t_tenth = t_two + 3.5u
-let t_back = t_tenth + 45u
+let t_back = t_tenth + 60u
 let t_last = t_back + 5u
 let t_stop = t_last + 1u
 alterparam t_change = $&t_change

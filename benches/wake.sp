@@ -24,11 +24,11 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(spike) i(vdd)
 
-* place the sleep entry 1 ns after the tenth spike edge
-tran 1n 2u 0 1n
+* place the sleep entry 1 ns after the sixth spike edge
+tran 1n 2.5u 0 1n
 let half = 0.5 * v(vdd)[0]
-meas tran tenth when v(spike)=$&half rise=10
-let t_sleep = tenth + 1n
+meas tran sixth when v(spike)=$&half rise=6
+let t_sleep = sixth + 1n
 alterparam t_sleep = $&t_sleep
 reset
 
