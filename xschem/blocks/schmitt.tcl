@@ -6,9 +6,9 @@ port in hold
 port out fire
 port out spike
 
-device pfet_01v8 MP1 -w 0.42 -l 4 -d upper -g vout -s vddv -b vddv -why {long and weak, limits the static current} -why {and sets the falling threshold near 0.3 V}
+device pfet_01v8 MP1 -w 0.42 -l 4 -d upper -g vout -s vddv -b vddv -why {long and weak, limits the static current}
 device pfet_01v8 MP2 -w 0.42 -l 4 -d trip -g vout -s upper -b vddv -why {as MP1}
-device nfet_01v8_lvt MN2 -w 4 -l 0.5 -d trip -g vout -s lower -b vss -why {lvt and wide, rising threshold near 0.55 V} -why {so vout needs little headroom above vmem - vth}
+device nfet_01v8_lvt MN2 -w 4 -l 0.5 -d trip -g vout -s lower -b vss -why {lvt and wide, rising threshold near 0.4 V} -why {so vout needs little headroom above vmem - vth}
 device nfet_01v8_lvt MN1 -w 4 -l 0.5 -d lower -g vout -s vss -b vss -why {as MN2}
 
 row
@@ -44,7 +44,7 @@ device nfet_01v8 MN11 -w 0.42 -l 0.15 -d held -g fire -s vss -b vss
 device nfet_01v8 MN12 -w 0.42 -l 0.15 -d held -g set -s vss -b vss
 
 row
-note {four long inverters time the pulse, about 6 ns at typical}
+note {four long inverters time the pulse, about 7 ns at typical}
 note {and long enough to empty the membrane and the bank}
 device pfet_01v8 MP13 -w 0.42 -l 2 -d late1 -g fire -s vddv -b vddv
 device nfet_01v8 MN13 -w 0.42 -l 2 -d late1 -g fire -s vss -b vss
