@@ -18,7 +18,10 @@ signoff: netlist
 	    signoff run $$config || exit 1; \
 	done
 
-corners crossings layout model selftest datasheet:
+crossings: netlist
+	tclsh scripts/crossings.tcl
+
+corners layout model selftest datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc
