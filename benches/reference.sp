@@ -34,7 +34,7 @@ rramp_vddv ramp_vddv 0 {rload}
 cramp_vddv ramp_vddv 0 300f
 
 * reference core of bias with the loop opened at the gate of Mmirror
-* Keep the sizes equal to xschem/bias.sch. The open loop cannot be reached inside the cell.
+* sizes repeat xschem/blocks/bias.tcl, because the loop cannot be opened inside the cell
 vopen open_vddv 0 {vdd}
 xopen_diode open_nbias open_nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xopen_degenerate open_pbias open_nbias open_sense 0 sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125
@@ -83,7 +83,7 @@ let start_enable = vecmax(outside_enable*time) - edge_enable
 let start_rewake = vecmax(outside_rewake*time) - edge_rewake
 let start_ramp = vecmax(outside_ramp*time) - edge_ramp
 
-* A reference that settles before vdd reaches 90 percent of its ramp counts as zero.
+* a reference that settles before vdd reaches 90 percent of its ramp counts as zero
 if start_ramp < 0
   let start_ramp = 0
 end
@@ -96,7 +96,7 @@ if start_ramp > start_us
 end
 let start_us = start_us*1e6
 
-* A reference away from the open core's current, or a ready that stays low, has not started.
+* a reference away from the open core current, or a ready that stays low, has not started
 let lowest = final_enable
 if final_rewake < lowest
   let lowest = final_rewake
