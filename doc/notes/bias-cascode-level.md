@@ -11,3 +11,5 @@ A pfet_01v8 of 3 by 3 um needs 1.17 V of source-gate voltage at 1 uA and 1.25 V 
 | fast | 1.978 V | 0.503 V | 1.47 V | 1.17 V |
 
 If the mirror is built from pfet_01v8_lvt, the diode should become pfet_01v8_lvt too, sized for about 0.9 V at 0.5 uA (0.42 by 4 um gives 0.89 V at the typical corner).
+
+The figures in this note come from block-level decks run during the design, which are not kept in the project.

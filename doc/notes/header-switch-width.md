@@ -9,3 +9,5 @@ The power switch was first drawn as a pfet_01v8_hvt of 12 um. Its on-resistance 
 | fast | 2.2 mV | 4.1 mV |
 
 The switch leaks well under 1 nA at the fast corner, so the wider device costs nothing in sleep.
+
+The figures in this note come from block-level decks run during the design, which are not kept in the project.
