@@ -18,3 +18,9 @@ cwire spike vss 20f
 rsource source pin 1k
 cwire pin vss 5f
 .ends pindrive
+
+* membrane source for the core alone, a kit pmos mirrored from an ideal reference
+.subckt source output reference vdd
+xdiode reference reference vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xsource output reference vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends source

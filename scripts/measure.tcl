@@ -9,6 +9,7 @@ set measure::failing {
     tracking {span_min 0 gate_headroom_mv -999}
     rewake {first_spike_us 999}
     typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999}
+    core {rate_mhz 0}
 }
 
 # the deck echoes "window NAME FROM TO" lines into its log
@@ -143,6 +144,15 @@ proc measure::typical {data windows} {
     dict set figures supply_ua [expr {-$current * 1e6}]
     dict set figures first_spike_us [expr {([lindex $edges 0] - $on) * 1e6}]
     return $figures
+}
+
+proc measure::core {data windows} {
+    lassign [window $windows release] from to
+    set edges [edges $data $from $to]
+    if {[llength $edges] < 4} {
+        error "measure: [llength $edges] spikes after release"
+    }
+    return [dict create rate_mhz [expr {1e-6 / [waveform::period $edges 1]}]]
 }
 
 proc measure::rewake {data windows} {
