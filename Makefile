@@ -54,3 +54,4 @@ build/lvs/%.spice: xschem/%.sch xschem/xschemrc
 .PHONY: study
 study:
 	tclsh scripts/loop_study.tcl tt
+	tclsh scripts/placement_study.tcl tt

@@ -1,10 +1,14 @@
 loop of the cell body broken at its reset, membrane at its ceiling, against the rising threshold
 
+.include spice/core.spice
 .include benches/fixture.spice
+
+.param t_en=0.1u edge=1n
 
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
-ven en_source 0 {vdd}
+* asleep at the operating point, so every latch starts from its sleep state
+ven en_source 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 xen en_source en 0 pindrive
 vheld held 0 0
 
@@ -40,7 +44,7 @@ tran 1n 6u
 let half = 0.5 * v(vdd)[0]
 meas tran ceiling_low find v(vout_low) at=6u
 meas tran ceiling_high find v(vout_high) at=6u
-meas tran rising find v(xcore.vout) when v(fire_probe)=$&half rise=1
+meas tran rising find v(xcore.vout) when v(fire_probe)=$&half rise=1 td=1u
 let lowest = ceiling_low
 if ceiling_high < lowest
   let lowest = ceiling_high

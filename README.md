@@ -69,10 +69,10 @@ The self-test logic, the model, the layout and the planted faults other than the
 
 On a fresh machine with the tools below, the main job and the tests are:
 
-    make signoff      # every configuration in signoff/, through the signoff command
-    make test         # netlists, then the Tcl tests of the measurement scripts and the schematic generator
+    make typical      # whole macro at the typical corner, both ranges, 1 uA
+    make test         # netlists, then the Tcl tests of the measurement scripts
 
-`make typical [RANGE=fast|slow] [IIN=1u]` runs the whole macro at the typical corner, both ranges by default, and prints the spike rate, the peak gate voltage, the supply current and the wake-up time, each tagged with its source. `make study` repeats the loop-gain study of the plain cell body recorded in doc/notes/cellbody-dc-point.md. `make crossings` runs the short benches at three crossings of the supply and temperature ranges, outside CI, and writes doc/crossings.md. The targets `corners`, `layout`, `model`, `selftest` and `datasheet` are not built and fail with a message.
+`make typical` takes `RANGE=fast|slow` and `IIN=1u` and prints the spike rate, the peak gate voltage, the supply current and the wake-up time, each tagged with its source. `make signoff` runs every configuration in signoff/ through the signoff command, and CI runs it after the tests. `make study` repeats the loop-gain study and the placement runs of the plain cell body recorded in doc/notes/cellbody-dc-point.md. `make crossings` runs the short benches at three crossings of the supply and temperature ranges, outside CI, and writes doc/crossings.md. The targets `corners`, `layout`, `model`, `selftest` and `datasheet` are not built and fail with a message.
 
 ## Tools
 
