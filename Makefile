@@ -21,7 +21,10 @@ signoff: netlist
 crossings: netlist
 	tclsh scripts/crossings.tcl
 
-corners layout model selftest datasheet:
+corners: netlist
+	tclsh scripts/corners.tcl
+
+model selftest datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc

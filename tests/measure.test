@@ -222,6 +222,26 @@ test rewake-silent {a wake with no spike fails} -body {
     removeDirectory rewake_silent
 } -returnCodes error -match glob -result {*no spike in window wake_100ns*}
 
+test core-rate {the core's rate is one over its mean period, not the inverse} -body {
+    set directory [makeDirectory core_rate]
+    lassign [train 125e-9 10e-9 10 200e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory core $columns {release 100e-9 1.6e-6}
+    format %.3g [dict get [measure::run core $directory] rate_mhz]
+} -cleanup {
+    removeDirectory core_rate
+} -result 8
+
+test core-too-few {three spikes after release give no rate} -body {
+    set directory [makeDirectory core_few]
+    lassign [train 125e-9 10e-9 3 200e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    write_case $directory core $columns {release 100e-9 1.6e-6}
+    measure::run core $directory
+} -cleanup {
+    removeDirectory core_few
+} -returnCodes error -match glob -result {*3 spikes after release*}
+
 test main-failing-values {a bench that cannot be measured prints failing values and exits 1} -body {
     set directory [makeDirectory main_failing]
     list [measure::main [list wake $directory]]
