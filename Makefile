@@ -29,10 +29,6 @@ model selftest datasheet:
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc
 
-.PHONY: schematics
-schematics:
-	tclsh xschem/generate.tcl
-
 .PHONY: netlist
 netlist: $(leaves:%=build/netlist/%.spice) $(leaves:%=build/lvs/%.spice) build/netlist/core.spice build/lvs/core.spice
 
