@@ -6,23 +6,39 @@ leaves := header bias synmirror cellbody membrane bank schmitt
 RANGE ?= fast slow
 IIN ?= 1u
 
-.PHONY: typical test signoff corners crossings layout model selftest datasheet
+.PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
 typical: netlist
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
 test: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist
+signoff: netlist build/layout/core.gds
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done
 
-crossings: netlist
+crossings: netlist build/layout/core.gds
 	tclsh scripts/crossings.tcl
 
-corners: netlist
+corners: netlist build/layout/core.gds
 	tclsh scripts/corners.tcl
+
+layout: netlist build/layout/core.gds
+	signoff run signoff/core.toml
+
+magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(magic) layout/core.tcl </dev/null
+	@test -s $@
+
+layout-png: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 model selftest datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
+The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -50,8 +50,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - R8
      - A locked limits file of its own kind was thought necessary for the drawn core.
      - none
-     - Not a fault. The core is not drawn yet.
-     - signoff/pending (layout)
+     - Not a fault. The drawn core has a configuration of kind analog, ``signoff/core.toml``, with the specification's three corners and its own row on the fast-range rate.
+     - ``signoff/core.toml``
    * - R9
      - A dropped synchronizer stage only adds latency in zero-delay RTL, so a planted fault of that kind would pass.
      - serious
@@ -72,3 +72,38 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - serious
      - Held for the plan. ``awake`` enters the bias, which resets its start-up timer and forces ``ready`` low while asleep, and the header discharges vddv.
      - row rewake_time
+   * - L1
+     - The study of R1 tried seven gate connections, all with the membrane on vmem. It never tried the capacitor on vout with the gate node at its parasitics, or a capacitor on vclamp, the placements in which the plain cell has been reported to oscillate by itself, so it did not show why the loop is closed through the Schmitt trigger.
+     - serious
+     - Both placements run in ``make study`` from a transient, in both ranges at 0.1, 1 and 2 uA, with the capacitance on vout swept and the bank on the gate. Every case settled at a DC point with under 0.01 mV of swing on vout, so no period could be scaled with the capacitance. The small limit cycle reported for those placements was not reproduced, and it would give far less than the swing that the Schmitt trigger needs.
+     - ``make study``, doc/notes/cellbody-dc-point.md
+   * - L2
+     - The leaf schematics were written by a Tcl generator from block descriptions and opened in xschem as a grid of devices joined only by net labels.
+     - serious
+     - The generator, the block descriptions and their test are removed. Every leaf is an xschem schematic with wires between pins, pins at the edges and the reason for each size beside its device. Each leaf's old and new netlists were compared once with netgen and match.
+     - LVS of the core in ``signoff/core.toml``, every row
+   * - L3
+     - The ``loop`` bench's operating point failed and fell back to a transient one, so the pulse latch could start in an undefined state.
+     - minor
+     - The bench holds ``en`` low at its operating point and raises it at 0.1 us, so every latch starts from its sleep state, and the measure of the threshold skips the wake edge (doc/notes/loop-bench-start.md).
+     - row trip_margin in ``signoff/loop.toml``
+   * - L4
+     - The ``sleep`` bench measured the power-down current from power-up only, while the macro sleeps between bursts with its latches and bank switch in a used state.
+     - minor
+     - The bench wakes the macro in the slow range at 1 uA, sleeps it at 6 us after at least two spikes, and averages the supply current from 8 to 9 us. Without the second spike the row fails.
+     - row sleep_current
+   * - L5
+     - The README's first command was ``make signoff``, while the main job of the macro is ``make typical``.
+     - minor
+     - ``make typical`` and ``make test`` are the README's two commands.
+     - README
+   * - L6
+     - The ``loop`` bench builds cell bodies from the core's leaves. Once the core is simulated from its flat extraction, those leaves no longer exist in the run, and trip_margin fails at every corner.
+     - serious
+     - ``loop`` and trip_margin moved to ``signoff/loop.toml``, which lists the seven leaves as schematics at the three corners and includes the core's SPICE for the probe core.
+     - row trip_margin in ``signoff/loop.toml``, oscillation rows on the extracted core
+   * - L7
+     - Neither planned circuit fault moves a figure of the model.
+     - serious
+     - Not built yet. The slip inside a block that builds the model's table (the bank switch's gates swapped) and its row on the model's own fast-range rate come with the model, and fault_macro_slip stays on the pending list.
+     - signoff/pending (model, fault_macro_slip)

@@ -1,0 +1,653 @@
+drc off
+units internal
+snap internal
+load core -silent
+
+# lengths are in um, magic's internal unit is 5 nm
+proc grid {value} {
+    return [expr {int(round($value * 200.0))}]
+}
+
+proc at {x1 y1 x2 y2} {
+    box values [grid [expr {min($x1, $x2)}]] [grid [expr {min($y1, $y2)}]] \
+        [grid [expr {max($x1, $x2)}]] [grid [expr {max($y1, $y2)}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# place a generated device with its origin, or with the lower left of its fixed box, at x y
+proc place {name type x y orient anchor args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args
+    set fixed [cellname list property [instance list celldef $name] FIXED_BBOX]
+    if {$anchor eq "corner"} {
+        set x [expr {$x - [lindex $fixed 0] / 200.0}]
+        set y [expr {$y - [lindex $fixed 1] / 200.0}]
+    }
+    # a turned selection keeps its lower left corner, so the move comes from the turned cell box
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    set ox [expr {-[lindex $fixed 0]}]
+    set oy [expr {-[lindex $fixed 1]}]
+    set corners [list [expr {$x1 - $ox}] [expr {$y1 - $oy}] [expr {$x2 - $ox}] [expr {$y2 - $oy}]]
+    switch $orient {
+        90 {clockwise 90}
+        180 {clockwise 180}
+        270 {clockwise 270}
+        h {sideways}
+    }
+    lassign [box values] x1 y1 x2 y2
+    set xs {}
+    set ys {}
+    foreach {px py} [list {*}$corners [lindex $corners 0] [lindex $corners 3] [lindex $corners 2] [lindex $corners 1]] {
+        switch $orient {
+            0 {lappend xs $px; lappend ys $py}
+            90 {lappend xs $py; lappend ys [expr {-$px}]}
+            180 {lappend xs [expr {-$px}]; lappend ys [expr {-$py}]}
+            270 {lappend xs [expr {-$py}]; lappend ys $px}
+            h {lappend xs [expr {-$px}]; lappend ys $py}
+        }
+    }
+    set dx [expr {[grid $x] - ($x1 - [tcl::mathfunc::min {*}$xs])}]
+    set dy [expr {[grid $y] - ($y1 - [tcl::mathfunc::min {*}$ys])}]
+    if {$dx > 0} {move e ${dx}i} elseif {$dx < 0} {move w [expr {-$dx}]i}
+    if {$dy > 0} {move n ${dy}i} elseif {$dy < 0} {move s [expr {-$dy}]i}
+    select clear
+    set ::origin($name) [list $x $y]
+    set ::fixed($name) [lmap v $fixed {expr {$v / 200.0}}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
+    rect m3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.165}] [expr {$x + 0.21}] [expr {$y + 0.165}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc mcon {x y} {
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
+proc stub {x y1 y2} {
+    rect m1 [expr {$x - 0.115}] $y1 [expr {$x + 0.115}] $y2
+}
+
+proc strap {layer width x1 y1 x2 y2} {
+    set h [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect $layer [expr {$x1 - $h}] $y1 [expr {$x2 + $h}] $y2
+    } else {
+        rect $layer $x1 [expr {$y1 - $h}] $x2 [expr {$y2 + $h}]
+    }
+}
+
+# channels of horizontal met2 tracks; each track may carry several nets side by side
+proc channel {name y0 step tracks} {
+    set i 0
+    foreach track $tracks {
+        foreach net $track {
+            set ::track($name,$net) [expr {$y0 + $i * $step}]
+            set ::reach($name,$net) {}
+        }
+        incr i
+    }
+}
+
+proc land {name net x y} {
+    if {![info exists ::track($name,$net)]} {error "no track for $net in $name"}
+    lappend ::reach($name,$net) $x
+    lappend ::stubs($name) [list $net $x $y $::track($name,$net)]
+    via1 $x $::track($name,$net)
+    stub $x $y $::track($name,$net)
+}
+
+proc reach {name net x} {
+    lappend ::reach($name,$net) $x
+}
+
+proc tracks {} {
+    foreach key [lsort [array names ::reach]] {
+        set xs $::reach($key)
+        if {[llength $xs] == 0} continue
+        lassign [split $key ,] name net
+        set y $::track($key)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+        rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
+        lappend ::spans($name) [list $net $y $x1 $x2]
+    }
+}
+
+# stop on tracks or stubs of different nets that would touch
+proc check {} {
+    foreach name [array names ::spans] {
+        foreach a $::spans($name) {
+            foreach b $::spans($name) {
+                lassign $a na ya a1 a2
+                lassign $b nb yb b1 b2
+                if {$na ne $nb && $ya == $yb && $a1 < $b2 + 0.3 && $b1 < $a2 + 0.3 && $na < $nb} {
+                    error "tracks of $na and $nb touch in $name ($a1 $a2) ($b1 $b2)"
+                }
+            }
+        }
+        if {![info exists ::stubs($name)]} continue
+        foreach a $::stubs($name) {
+            foreach b $::stubs($name) {
+                lassign $a na xa ya ta
+                lassign $b nb xb yb tb
+                if {$na eq $nb || $na > $nb} continue
+                if {abs($xa - $xb) >= 0.43} continue
+                set a1 [expr {min($ya, $ta) - 0.18}]
+                set a2 [expr {max($ya, $ta) + 0.18}]
+                set b1 [expr {min($yb, $tb) - 0.18}]
+                set b2 [expr {max($yb, $tb) + 0.18}]
+                if {$a1 < $b2 + 0.14 && $b1 < $a2 + 0.14} {
+                    error "stubs of $na and $nb touch in $name at $xa"
+                }
+            }
+        }
+    }
+}
+
+# vertical met3 link of one net across channels
+proc trunk {net x channels {extra {}}} {
+    set ys $extra
+    foreach name $channels {
+        set y $::track($name,$net)
+        reach $name $net $x
+        via2 $x $y
+        lappend ys $y
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [expr {max([tcl::mathfunc::max {*}$ys], $y1 + 0.8)}]
+    strap m3 0.33 $x $y1 $x $y2
+}
+
+# heights in the rows beside the array, from the centre of m_n
+proc mn {offset} {
+    return [expr {$::body_y + $offset}]
+}
+
+# the middle of the gap between two neighbours in a row
+proc between {left right} {
+    return [expr {([lindex $::origin($left) 0] + [lindex $::fixed($left) 2] + [lindex $::origin($right) 0] + [lindex $::fixed($right) 0]) / 2.0}]
+}
+
+# vertical met1 link of one net across channels, passing others on its way
+proc link {net x channels {passes {}}} {
+    set ys {}
+    foreach name $channels {
+        set y $::track($name,$net)
+        reach $name $net $x
+        via1 $x $y
+        lappend ys $y
+    }
+    set y1 [tcl::mathfunc::min {*}$ys]
+    set y2 [tcl::mathfunc::max {*}$ys]
+    stub $x $y1 $y2
+    foreach name [concat $channels $passes] {
+        lappend ::stubs($name) [list $net $x $y1 $y2]
+    }
+}
+
+# device rows: fixed boxes abut, bottoms on the row's base line
+proc row {base x {orient 0}} {
+    set ::row_orient $orient
+    set ::row_base $base
+    set ::row_x $x
+    set ::row_height 0
+}
+
+proc skip {distance} {
+    set ::row_x [expr {$::row_x + $distance}]
+    set ::row_height 0
+}
+
+# guard rings of unequal height may not overlap, so such neighbours stand apart
+proc device {name type params} {
+    set params [dict merge {topc 1 botc 0} $params]
+    box values 0 0 0 0
+    set def [magic::gencell_makecell sky130::sky130_fd_pr__$type {*}$params]
+    set height [lindex [cellname list property $def FIXED_BBOX] 3]
+    if {$::row_height != 0 && $height != $::row_height} {
+        set ::row_x [expr {$::row_x + 0.45}]
+    }
+    set ::row_height $height
+    place $name $type $::row_x $::row_base $::row_orient corner {*}$params
+    set ::orient($name) $::row_orient
+    set ::row_x [expr {$::row_x + [lindex $::fixed($name) 2] - [lindex $::fixed($name) 0]}]
+    set ::devparams($name) $params
+}
+
+# join the guard rings of a chain along their common bottom edge
+proc rings {first last} {
+    set y [expr {[lindex $::origin($first) 1] + [lindex $::fixed($first) 1]}]
+    set x1 [expr {[lindex $::origin($first) 0] + [lindex $::fixed($first) 0]}]
+    set x2 [expr {[lindex $::origin($last) 0] + [lindex $::fixed($last) 2]}]
+    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+# the kit's mos generator spaces source and drain columns by l + 0.29 um and centres the gate
+# contact 0.51 um inside the top of its fixed box
+proc column {name index} {
+    set nf [expr {[dict exists $::devparams($name) nf] ? [dict get $::devparams($name) nf] : 1}]
+    set pitch [expr {[dict get $::devparams($name) l] + 0.29}]
+    return [expr {[lindex $::origin($name) 0] + ($index - $nf / 2.0) * $pitch}]
+}
+
+proc pad {name} {
+    set offset [expr {[lindex $::fixed($name) 3] - 0.51}]
+    if {$::orient($name) == 180} {set offset [expr {-$offset}]}
+    return [expr {[lindex $::origin($name) 1] + $offset}]
+}
+
+# stubs from sources and drains and from the gate to their channels
+proc wire {name sd_channel gate_channel nets gate} {
+    set y [lindex $::origin($name) 1]
+    set i 0
+    foreach net $nets {
+        land $sd_channel $net [column $name $i] $y
+        incr i
+    }
+    gate $name $gate_channel $gate
+}
+
+proc gate {name channel net} {
+    set nf [expr {[dict exists $::devparams($name) nf] ? [dict get $::devparams($name) nf] : 1}]
+    if {$nf > 1} {
+        set reach [expr {($nf - 1) / 2.0 * ([dict get $::devparams($name) l] + 0.29) + 0.155}]
+        set x [lindex $::origin($name) 0]
+        rect m1 [expr {$x - $reach}] [expr {[pad $name] - 0.115}] [expr {$x + $reach}] [expr {[pad $name] + 0.115}]
+    }
+    land $channel $net [lindex $::origin($name) 0] [pad $name]
+}
+
+# guard ring tie at the left edge of a device
+proc tie {name net channel} {
+    set x [expr {[lindex $::origin($name) 0] + [lindex $::fixed($name) 0]}]
+    set y [lindex $::origin($name) 1]
+    mcon $x $y
+    land $channel $net $x $y
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    at $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+# mim array
+# each second-mim unit is turned a quarter and shifted 0.92 um toward its column's open side, so the
+# first unit's capm contact lies wholly under capm2 and its vss contact strip keeps 1.34 um from
+# capm2. neighbouring columns are mirrored so that their vss strips coincide.
+set unit {w 7.1 l 7.1}
+set pitch_y 8.0
+set column_x {0 8.44 18.22 26.66}
+set column_orient {0 h 0 h}
+set upper_shift {-0.92 0.92 -0.92 0.92}
+
+place XC1 cap_mim_m3_1 26.66 0 h origin {*}$unit
+set lower 0
+foreach col {0 1 2 3} {
+    foreach row {0 1} {
+        if {$col == 3 && $row == 0} continue
+        place XC_LOWER$lower cap_mim_m3_1 [lindex $column_x $col] [expr {$row * $pitch_y}] [lindex $column_orient $col] origin {*}$unit
+        incr lower
+    }
+}
+set upper 0
+foreach col {0 1 2} {
+    set x [expr {[lindex $column_x $col] + [lindex $upper_shift $col]}]
+    place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
+    incr upper
+    place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345}] 270 origin {*}$unit
+    incr upper
+}
+
+# mim vss
+rect m3 -7.6 -3.75 31.14 [expr {$pitch_y + 3.75}]
+foreach x {4.22 22.44} {
+    rect m4 [expr {$x - 0.24}] 3.6 [expr {$x + 0.24}] [expr {$pitch_y - 3.6}]
+}
+rect m4 -7.4 0.5 -6.0 7.5
+at -7.3 1.0 -6.1 3.5
+paint via3
+at -7.3 4.0 -6.1 7.0
+sky130::via4_draw
+rect m5 -7.6 -3.47 20.77 [expr {$pitch_y + 3.47}]
+
+# mim plate
+foreach col {0 1 2} {
+    set x [expr {[lindex $column_x $col] + [lindex $upper_shift $col]}]
+    rect m4 [expr {$x - 3.95}] 3.8 [expr {$x + 3.95}] 4.2
+}
+rect m4 2.9 -6.64 5.5 -5.3
+rect m4 13.2 -6.64 13.5 [expr {$pitch_y + 6.64}]
+rect m5 13.2 -6.75 13.5 -5.15
+rect m5 13.2 [expr {$pitch_y + 5.15}] 13.5 [expr {$pitch_y + 6.75}]
+rect m4 24.035 [expr {$pitch_y + 3.0}] 25.6 [expr {$pitch_y + 6.64}]
+rect m4 21.1 [expr {$pitch_y + 5.2}] 25.6 [expr {$pitch_y + 6.64}]
+
+# channels under the array
+set cell_bottom -6.75
+set pitch 0.56
+channel L0 -6.2 $pitch {vss {spike idle late1 late2 late3 expired held fire} set}
+set base_latch_n [expr {-6.2 + 2 * $pitch + 0.45}]
+channel L1 -1.77 $pitch {hold fire trip {idle late1 late3 held} {late2 expired} set}
+set base_latch_p [expr {-1.77 + 5 * $pitch + 0.45}]
+channel L2 5.27 $pitch {{idle late1 late2 late3 expired between} {series held} vddv {vdd fire}
+    {spike across set} vss feedback}
+set base_feedback [expr {5.27 + 6 * $pitch + 0.45}]
+# channels beside the array
+# m_n sits 2.3 um below the membrane's centre, so the rows beside the array end level with its top
+set body_y -2.3
+channel C0 [mn -2.45] -$pitch {{vmem vclamp} {discharge vout} vss plate}
+channel C1 [mn 4.35] $pitch {fire hold vddv {vclamp slow} fast vss {pass_pulldown hold_pulldown lower}
+    {fire_bar store trip} feedback}
+set base_bank_n [mn [expr {4.35 + 8 * $pitch + 0.5}]]
+channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow} {fire_bar vout} {store trip} range}
+set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
+channel C3 [expr {$base_bank_p + 2.76}] $pitch {vddv {fire_bar store slow trip} {pass_pullup fast upper} {hold_pullup vss}}
+
+# pulse latch and delay rows, under the mim array
+row $base_latch_n -7.6
+device XMN5 nfet_01v8 {w 0.84 l 0.15}
+device XMN6 nfet_01v8 {w 0.42 l 0.15}
+skip 1.55
+device XMN17 nfet_01v8 {w 0.42 l 0.15}
+skip 0.45
+foreach name {XMN13 XMN14 XMN15 XMN16} {device $name nfet_01v8 {w 0.42 l 2}}
+skip 0.45
+foreach {name params} {
+    XMN11 {w 0.42 l 0.15} XMN12 {w 0.42 l 0.15} XMN4 {w 0.42 l 0.15}
+    XMN9 {w 0.84 l 0.15} XMN10 {w 0.84 l 0.15}
+} {
+    device $name nfet_01v8 $params
+}
+row $base_latch_p -7.6 180
+device XMP6 pfet_01v8 {w 1.68 l 0.15}
+device XMP5 pfet_01v8 {w 1.68 l 0.15}
+skip 2.0
+foreach {name params} {
+    XMP17 {w 0.84 l 0.15} XMP13 {w 0.42 l 2} XMP14 {w 0.42 l 2} XMP15 {w 0.42 l 2}
+    XMP16 {w 0.42 l 2} XMP11 {w 0.84 l 0.15} XMP12 {w 0.84 l 0.15} XMP4 {w 0.84 l 0.15}
+    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15}
+} {
+    device $name pfet_01v8 $params
+}
+row $base_feedback -7.6
+device XMN8 nfet_01v8 {w 0.42 l 14}
+
+# cell body row
+row [mn -1.725] 36.5
+device XMC nfet_01v8_lvt {w 0.42 l 0.84}
+device XMX nfet_01v8 {w 2 l 0.15}
+device XMHM nfet_01v8 {w 0.42 l 0.15}
+device XMN nfet_01v8_lvt {w 1.875 l 0.15 nf 4}
+device XM_SWITCH_N nfet_01v8_lvt {w 4 l 0.25 nf 2}
+skip 1.3
+device XM_SWITCH_P pfet_01v8_lvt {w 4 l 0.35 nf 4}
+skip 1.3
+device XMF nfet_01v8 {w 0.42 l 0.15}
+device XMR nfet_01v8_lvt {w 0.42 l 0.63}
+device XMT nfet_01v8 {w 3 l 0.4}
+device XMHO nfet_01v8 {w 0.42 l 0.15}
+device XM_RESET nfet_01v8 {w 1 l 0.5}
+device XM_FLUSH nfet_01v8 {w 2 l 0.15}
+
+# bank latch and schmitt trigger rows
+row $base_bank_n 36.5
+device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 4}
+device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 4}
+device XMN3 nfet_01v8 {w 0.42 l 2}
+foreach {name params} {
+    XM_FIRE_N {w 0.42 l 0.15} XM_PASS_N1 {w 0.42 l 0.15} XM_PASS_N2 {w 0.42 l 0.15}
+    XM_HOLD_N2 {w 0.42 l 0.15} XM_HOLD_N1 {w 0.42 l 0.15} XM_SLOW_N {w 0.5 l 0.15}
+    XM_FAST_N {w 0.5 l 0.15}
+} {
+    device $name nfet_01v8 $params
+}
+row $base_bank_p 36.5 180
+device XMP2 pfet_01v8 {w 0.42 l 4}
+device XMP1 pfet_01v8 {w 0.42 l 4}
+device XMP3 pfet_01v8 {w 0.42 l 1}
+foreach {name params} {
+    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 0.42 l 0.15}
+    XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
+    XM_FAST_P {w 1 l 0.15}
+} {
+    device $name pfet_01v8 $params
+}
+
+# pulse latch and delay wiring
+wire XMN5 L0 L1 {vss spike} idle
+wire XMN6 L0 L1 {spike vss} hold
+tie XMN5 vss L0
+rings XMN5 XMN6
+wire XMN17 L0 L1 {vss idle} fire
+wire XMN13 L0 L1 {vss late1} fire
+wire XMN14 L0 L1 {vss late2} late1
+wire XMN15 L0 L1 {vss late3} late2
+wire XMN16 L0 L1 {vss expired} late3
+wire XMN11 L0 L1 {vss held} fire
+wire XMN12 L0 L1 {held vss} set
+wire XMN4 L0 L1 {vss set} trip
+wire XMN9 L0 L1 {vss fire} held
+wire XMN10 L0 L1 {fire vss} expired
+tie XMN17 vss L0
+rings XMN17 XMN10
+wire XMP6 L2 L1 {spike series} idle
+wire XMP5 L2 L1 {series vdd} hold
+tie XMP6 vdd L2
+rings XMP6 XMP5
+wire XMP17 L2 L1 {vddv idle} fire
+wire XMP13 L2 L1 {vddv late1} fire
+wire XMP14 L2 L1 {vddv late2} late1
+wire XMP15 L2 L1 {vddv late3} late2
+wire XMP16 L2 L1 {vddv expired} late3
+wire XMP11 L2 L1 {vddv across} fire
+wire XMP12 L2 L1 {across held} set
+wire XMP4 L2 L1 {set vddv} trip
+wire XMP9 L2 L1 {vddv between} held
+wire XMP10 L2 L1 {between fire} expired
+tie XMP17 vddv L2
+rings XMP17 XMP10
+
+# schmitt feedback device, its gate strapped to its drain
+foreach {index net} {0 feedback 1 vddv} {land L2 $net [column XMN8 $index] [lindex $origin(XMN8) 1]}
+lassign $origin(XMN8) x y
+rect m1 [expr {$x + 6.9}] $y [expr {$x + 7.26}] [expr {[pad XMN8] + 0.115}]
+tie XMN8 vss L2
+
+# latch links across the rows on met1, over the joints between guard rings
+set x [between XMN6 XMN17]
+link spike [expr {$x - 0.9}] {L0 L2} L1
+link idle $x {L0 L1 L2}
+link late1 [between XMN13 XMN14] {L0 L1 L2}
+link late2 [between XMN14 XMN15] {L0 L1 L2}
+link late3 [between XMN15 XMN16] {L0 L1 L2}
+link expired [between XMN16 XMN11] {L0 L1 L2}
+link held [between XMN11 XMN12] {L0 L1 L2}
+link set [between XMN12 XMN4] {L0 L1 L2}
+link fire [between XMN4 XMN9] {L0 L1 L2}
+
+# cell body wiring
+wire XMC C0 C1 {vmem discharge} vclamp
+wire XMX C0 C1 {vss vmem} fire
+wire XMHM C0 C1 {vmem vss} hold
+tie XMC vss C0
+rings XMC XM_SWITCH_N
+wire XMF C0 C1 {discharge vss} fire
+wire XMR C0 C1 {vss vclamp} fire
+wire XMT C0 C1 {vclamp vout} vddv
+wire XMHO C0 C1 {vout vss} hold
+wire XM_RESET C0 C1 {vss plate} fast
+wire XM_FLUSH C0 C1 {plate vss} fire
+tie XMF vss C0
+rings XMF XM_FLUSH
+
+# bank latch and schmitt trigger wiring
+wire XMN2 C1 C2 {lower trip lower trip lower} vout
+wire XMN1 C1 C2 {vss lower vss lower vss} vout
+wire XMN3 C1 C2 {lower feedback} trip
+tie XMN2 vss C1
+wire XM_FIRE_N C1 C2 {vss fire_bar} fire
+wire XM_PASS_N1 C1 C2 {vss pass_pulldown} range
+wire XM_PASS_N2 C1 C2 {pass_pulldown store} fire_bar
+wire XM_HOLD_N2 C1 C2 {store hold_pulldown} fire
+wire XM_HOLD_N1 C1 C2 {hold_pulldown vss} slow
+wire XM_SLOW_N C1 C2 {vss slow} store
+wire XM_FAST_N C1 C2 {vss fast} slow
+rings XMN2 XM_FAST_N
+wire XMP2 C3 C2 {trip upper} vout
+wire XMP1 C3 C2 {upper vddv} vout
+wire XMP3 C3 C2 {upper vss} trip
+tie XMP2 vddv C3
+wire XM_FIRE_P C3 C2 {vddv fire_bar} fire
+wire XM_PASS_P1 C3 C2 {vddv pass_pullup} range
+wire XM_HOLD_P2 C3 C2 {hold_pullup store} fire_bar
+wire XM_PASS_P2 C3 C2 {store pass_pullup} fire
+wire XM_HOLD_P1 C3 C2 {hold_pullup vddv} slow
+wire XM_SLOW_P C3 C2 {vddv slow} store
+wire XM_FAST_P C3 C2 {vddv fast} slow
+rings XMP2 XM_FAST_P
+
+# links from under the array up to the rows beside it
+trunk feedback 33.9 {L2 C1}
+trunk vddv 33.2 {L2 C1}
+trunk trip 34.6 {L1 C1 C2 C3}
+trunk hold 35.3 {L1 C1}
+trunk fire 36.0 {L1 C1 C2}
+
+# bank links across the rows
+trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
+trunk store [between XM_PASS_N2 XM_HOLD_N2] {C1 C2 C3}
+trunk slow [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
+trunk fast [expr {[lindex $origin(XM_FAST_N) 0] + 1.3}] {C1 C3}
+trunk vss [between XMN3 XM_FIRE_N] {C1 C3}
+trunk vclamp [expr {[lindex $origin(XMN) 0] - 0.7}] {C0 C1}
+
+# m_n: fingers joined on met2, gate looped round on met1
+lassign $origin(XMN) x y
+foreach dx {-0.96 0 0.96} {via1 [expr {$x + $dx}] [mn -0.5]}
+foreach dx {-0.48 0.48} {via1 [expr {$x + $dx}] [mn 0.5]}
+rect m1 [expr {$x - 1.5}] [mn 1.10] [expr {$x + 0.865}] [mn 1.33]
+rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x + 0.385}] [mn -1.10]
+rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x - 1.26}] [mn 1.88]
+via1 [expr {$x - 1.38}] [mn 1.7]
+land C0 vmem [expr {$x - 1.38}] [mn -1.2]
+
+# bank switch: nmos gate looped round on met1, pmos gate fingers joined by a bar
+lassign $origin(XM_SWITCH_N) x y
+via1 $x [mn 1.7]
+foreach dx {-0.54 0.54} {via1 [expr {$x + $dx}] [mn 0]}
+rect m1 [expr {$x + 0.125}] [mn 3.22] [expr {$x + 1.04}] [mn 3.45]
+rect m1 [expr {$x - 0.415}] [mn -1.33] [expr {$x + 1.04}] [mn -1.10]
+rect m1 [expr {$x + 0.81}] [mn -1.33] [expr {$x + 1.04}] [mn 3.45]
+land C1 slow [expr {$x + 0.925}] [mn 3.3]
+lassign $origin(XM_SWITCH_P) x y
+foreach dx {-0.64 0.64} {via1 [expr {$x + $dx}] [mn 1.7]}
+foreach dx {-1.28 0 1.28} {via1 [expr {$x + $dx}] [mn 0]}
+gate XM_SWITCH_P C1 fast
+tie XM_SWITCH_P vddv C1
+
+# lanes over the cell body row
+set x_mn [lindex $origin(XMN) 0]
+set x_vout [expr {$x_mn + 1.3}]
+set x_bank [expr {([lindex $origin(XM_SWITCH_N) 0] + [lindex $fixed(XM_SWITCH_N) 2] + [lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 0]) / 2.0}]
+set x_reset [expr {([lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 2] + [lindex $origin(XMF) 0] + [lindex $fixed(XMF) 0]) / 2.0}]
+set x_xmt_vout [column XMT 1]
+strap m2 0.26 [expr {$x_mn - 1.14}] [mn -0.5] [expr {$x_xmt_vout + 0.18}] [mn -0.5]
+via1 $x_xmt_vout [mn -0.5]
+strap m2 0.26 [expr {$x_mn - 0.66}] [mn 0.5] [expr {$x_mn + 0.66}] [mn 0.5]
+strap m2 0.26 [expr {[lindex $origin(XM_SWITCH_N) 0] - 0.72}] [mn 0] [expr {$x_reset + 0.19}] [mn 0]
+strap m2 0.26 [expr {$x_mn - 1.51}] [mn 1.7] [expr {[lindex $origin(XM_SWITCH_P) 0] + 0.82}] [mn 1.7]
+
+# vmem: membrane plate down to the cell body and out to the port
+set y $track(C0,vmem)
+rect m4 30.6 [expr {$y - 0.3}] 32.83 [expr {$y + 0.3}]
+rect m4 30.6 [expr {$y - 0.3}] 31.0 -3.0
+via3 32.66 $y
+via2 32.66 $y
+reach C0 vmem 32.66
+strap m3 0.33 32.66 $cell_bottom 32.66 $y
+
+# vout up to the schmitt trigger
+via2 $x_vout [mn -0.5]
+reach C2 vout $x_vout
+via2 $x_vout $track(C2,vout)
+strap m3 0.33 $x_vout [mn -0.5] $x_vout $track(C2,vout)
+
+# vddv from m_n's drains to the rows beside the array
+via2 $x_mn [mn 0.5]
+trunk vddv $x_mn {C1 C3} [mn 0.5]
+
+# plate from the bank switch to the stacked bank and the reset devices
+via2 $x_bank [mn 0]
+strap m3 0.33 $x_bank [mn 0] $x_bank 5.0
+via3 $x_bank 5.0
+rect m4 30.5 4.8 [expr {$x_bank + 0.2}] 5.2
+via2 $x_reset [mn 0]
+reach C0 plate $x_reset
+via2 $x_reset $track(C0,plate)
+strap m3 0.33 $x_reset $track(C0,plate) $x_reset [mn 0]
+
+# vss into the mim bottom plates
+reach C0 vss 29.0
+strap m2 0.26 29.0 -4.3 29.0 $track(C0,vss)
+via2 29.0 -4.2
+rect m3 28.3 -4.6 29.7 -3.75
+reach C1 vss 31.35
+via2 31.35 $track(C1,vss)
+rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
+reach L0 vss 25.0
+via2 25.0 $track(L0,vss)
+strap m3 0.33 25.0 $track(L0,vss) 25.0 -3.6
+reach L2 vss 4.22
+via2 4.22 $track(L2,vss)
+
+# supplies and spike out to the left edge, vss down to the bottom edge
+set left_edge -8.1
+foreach net {vdd vddv spike} {reach L2 $net [expr {$left_edge + 0.18}]}
+rect m3 -7.6 $cell_bottom -6.6 -3.7
+
+# inputs down to the bottom edge
+foreach {net channel x} {range C2 63.6 hold C1 64.3 fire C1 65.0} {
+    reach $channel $net $x
+    via2 $x $track($channel,$net)
+    strap m3 0.33 $x $cell_bottom $x $track($channel,$net)
+}
+
+# tracks
+tracks
+check
+
+# ports in the schematic's order, counterclockwise from vdd on the left edge
+set edge [expr {$cell_bottom + 0.3}]
+foreach {net index} {vdd 1 vddv 2} {
+    pin $net $index m2 $left_edge [expr {$track(L2,$net) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,$net) + 0.13}]
+}
+pin vss 3 m3 -7.6 $cell_bottom -6.6 $edge
+pin vmem 4 m3 32.495 $cell_bottom 32.825 $edge
+foreach {net index x} {range 5 63.6 hold 6 64.3 fire 7 65.0} {
+    pin $net $index m3 [expr {$x - 0.165}] $cell_bottom [expr {$x + 0.165}] $edge
+}
+pin spike 8 m2 $left_edge [expr {$track(L2,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,spike) + 0.13}]
+
+gds write build/layout/core.gds
+quit -noprompt
