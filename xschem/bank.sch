@@ -52,12 +52,10 @@ N 180 300 200 300 {lab=vddv}
 N 180 360 180 400 {lab=fire_bar}
 N 180 400 180 440 {lab=fire_bar}
 N 180 400 300 400 {lab=fire_bar}
-N 300 400 300 430 {lab=fire_bar}
 N 180 470 200 470 {lab=vss}
 N 200 470 200 500 {lab=vss}
 N 180 500 200 500 {lab=vss}
 N 180 500 180 640 {lab=vss}
-N 300 490 300 640 {lab=vss}
 N 40 110 400 110 {lab=range}
 N 400 110 500 110 {lab=range}
 N 400 110 400 500 {lab=range}
@@ -100,8 +98,6 @@ N 1060 500 1100 500 {lab=slow}
 N 540 300 1020 300 {lab=store}
 N 1020 320 1180 320 {lab=store}
 N 1180 320 1240 320 {lab=store}
-N 1180 320 1180 330 {lab=store}
-N 1180 390 1180 400 {lab=vss}
 N 1240 170 1280 170 {lab=store}
 N 1240 170 1240 320 {lab=store}
 N 1240 320 1240 440 {lab=store}
@@ -132,20 +128,15 @@ N 1620 470 1640 470 {lab=vss}
 N 1620 470 1620 640 {lab=vss}
 N 1320 300 1480 300 {lab=slow}
 N 1480 300 1540 300 {lab=slow}
-N 1480 300 1480 330 {lab=slow}
-N 1480 390 1480 400 {lab=vss}
 N 1620 300 1880 300 {lab=fast}
 N 1880 60 1880 300 {lab=fast}
 N 1880 300 1880 400 {lab=fast}
 N 1880 400 1920 400 {lab=fast}
-N 1880 400 1880 470 {lab=fast}
-N 1880 530 1880 640 {lab=vss}
 N 1960 300 1960 370 {lab=plate}
 N 1960 300 2260 300 {lab=plate}
 N 2260 300 2620 300 {lab=plate}
 N 2620 300 2840 300 {lab=plate}
-N 2840 300 3040 300 {lab=plate}
-N 3040 300 3120 300 {lab=plate}
+N 2840 300 3120 300 {lab=plate}
 N 1960 400 1980 400 {lab=vss}
 N 1980 400 1980 430 {lab=vss}
 N 1960 430 1980 430 {lab=vss}
@@ -160,8 +151,6 @@ N 2620 300 2620 390 {lab=plate}
 N 2620 450 2620 640 {lab=vss}
 N 2840 300 2840 390 {lab=plate}
 N 2840 450 2840 640 {lab=vss}
-N 3040 300 3040 390 {lab=plate}
-N 3040 450 3040 640 {lab=vss}
 N 1880 60 3160 60 {lab=fast}
 N 3160 60 3160 220 {lab=fast}
 N 3160 220 3200 220 {lab=fast}
@@ -191,7 +180,6 @@ N 1880 640 1960 640 {lab=vss}
 N 1960 640 2260 640 {lab=vss}
 N 2260 640 2620 640 {lab=vss}
 N 2620 640 2840 640 {lab=vss}
-N 2840 640 3040 640 {lab=vss}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 40 640 0 1 {name=p2 lab=vss}
 C {iopin.sym} 3640 150 0 0 {name=p3 lab=vmem}
@@ -225,9 +213,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 300 460 0 0 {name=C_FIRE_BAR
-value=1f
-lvs_ignore=open}
 C {lab_pin.sym} 180 270 0 0 {name=l1 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 300 400 0 1 {name=l2 sig_type=std_logic lab=fire_bar}
 C {sky130_fd_pr/pfet_01v8.sym} 520 110 0 0 {name=M_PASS_P1
@@ -357,10 +342,6 @@ C {lab_pin.sym} 1100 230 0 1 {name=l14 sig_type=std_logic lab=fire_bar}
 C {lab_pin.sym} 1100 380 0 1 {name=l15 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1100 500 0 1 {name=l16 sig_type=std_logic lab=slow}
 C {lab_wire.sym} 780 300 0 0 {name=l17 sig_type=std_logic lab=store}
-C {capa.sym} 1180 360 0 0 {name=C_STORE
-value=1f
-lvs_ignore=open}
-C {lab_pin.sym} 1180 400 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 170 0 0 {name=M_SLOW_P
 L=0.15
 W=1
@@ -418,14 +399,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} 1420 300 0 0 {name=l19 sig_type=std_logic lab=slow}
-C {capa.sym} 1480 360 0 0 {name=C_SLOW
-value=3f
-lvs_ignore=open}
-C {lab_pin.sym} 1480 400 0 0 {name=l20 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1760 300 0 0 {name=l21 sig_type=std_logic lab=fast}
-C {capa.sym} 1880 500 0 0 {name=C_FAST
-value=3f
-lvs_ignore=open}
 C {sky130_fd_pr/nfet_01v8.sym} 1940 400 0 0 {name=M_RESET
 L=0.5
 W=1
@@ -456,9 +430,6 @@ spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 420 0 0 {name=C_LOWER[6:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_2.sym} 2840 420 2 0 {name=C_UPPER[5:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {capa.sym} 3040 420 0 0 {name=C_PLATE
-value=5f
-lvs_ignore=open}
 C {lab_wire.sym} 2140 300 0 0 {name=l22 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 2180 400 0 0 {name=l23 sig_type=std_logic lab=fire}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 220 2 1 {name=M_SWITCH_P

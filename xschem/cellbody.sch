@@ -8,7 +8,6 @@ T {cell body} 60 20 0 0 0.4 0.4 {}
 T {hold, minimum size} 220 290 0 0 0.2 0.2 {layer=8}
 T {reset, empties 0.13 pF in under 1 ns} 340 490 0 0 0.2 0.2 {layer=8}
 T {standard vt to keep leakage off vmem} 340 505 0 0 0.2 0.2 {layer=8}
-T {wire load} 160 195 0 0 0.2 0.2 {layer=8}
 T {published ratio 0.5} 780 330 0 1 0.2 0.2 {layer=8}
 T {minimum switch, MC limits the current} 780 490 0 1 0.2 0.2 {layer=8}
 T {opens MC between firings, so no dc point} 780 505 0 1 0.2 0.2 {layer=8}
@@ -18,8 +17,6 @@ T {published ratio 7.5, series clamp} 1100 280 0 0 0.2 0.2 {layer=8}
 T {gate on vddv holds vclamp below vddv - vth} 1100 295 0 0 0.2 0.2 {layer=8}
 T {published ratio 0.67} 1100 490 0 0 0.2 0.2 {layer=8}
 T {weaker than MN, so vout falls only after vmem} 1100 505 0 0 0.2 0.2 {layer=8}
-T {wire load} 1280 435 0 0 0.2 0.2 {layer=8}
-T {wire load} 1400 325 0 0 0.2 0.2 {layer=8}
 T {hold, minimum size} 1500 490 0 0 0.2 0.2 {layer=8}
 N 40 0 1080 0 {lab=vddv}
 N 1080 0 1080 70 {lab=vddv}
@@ -41,8 +38,6 @@ N 200 260 220 260 {lab=vss}
 N 220 260 220 290 {lab=vss}
 N 200 290 220 290 {lab=vss}
 N 200 290 200 330 {lab=vss}
-N 120 100 120 140 {lab=vmem}
-N 120 200 120 220 {lab=vss}
 N 320 100 320 430 {lab=vmem}
 N 320 460 340 460 {lab=vss}
 N 340 460 340 490 {lab=vss}
@@ -67,8 +62,6 @@ N 1080 280 1080 300 {lab=vclamp}
 N 1080 300 1080 380 {lab=vclamp}
 N 1080 380 1080 430 {lab=vclamp}
 N 840 300 1080 300 {lab=vclamp}
-N 1080 380 1240 380 {lab=vclamp}
-N 1240 440 1240 560 {lab=vss}
 N 1080 460 1100 460 {lab=vss}
 N 1100 460 1100 490 {lab=vss}
 N 1080 490 1100 490 {lab=vss}
@@ -77,8 +70,6 @@ N 1080 170 1360 170 {lab=vout}
 N 1360 170 1480 170 {lab=vout}
 N 1480 170 1480 430 {lab=vout}
 N 1480 170 1560 170 {lab=vout}
-N 1360 170 1360 270 {lab=vout}
-N 1360 330 1360 560 {lab=vss}
 N 1400 460 1440 460 {lab=hold}
 N 1480 460 1500 460 {lab=vss}
 N 1500 460 1500 490 {lab=vss}
@@ -118,9 +109,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {capa.sym} 120 170 0 0 {name=CW1
-value=3f
-lvs_ignore=open}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 300 0 1 {name=MC
 L=0.84
 W=0.42
@@ -191,12 +179,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {capa.sym} 1240 410 0 0 {name=CW3
-value=1f
-lvs_ignore=open}
-C {capa.sym} 1360 300 0 0 {name=CW2
-value=3f
-lvs_ignore=open}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 460 0 0 {name=MHO
 L=0.15
 W=0.42
@@ -212,7 +194,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 200 330 0 0 {name=l1 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 120 220 0 0 {name=l2 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 730 300 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 250 0 0 {name=l4 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 1150 100 0 1 {name=l5 sig_type=std_logic lab=vss}

@@ -16,24 +16,20 @@ T {rising-edge feedback,} 450 470 0 0 0.2 0.2 {layer=8}
 T {short so trip stays light} 450 485 0 0 0.2 0.2 {layer=8}
 T {long series device keeps the feedback weak} 900 440 0 0 0.2 0.2 {layer=8}
 T {and the rising threshold low} 900 455 0 0 0.2 0.2 {layer=8}
-T {wire load} 1075 420 0 0 0.2 0.2 {layer=8}
 T {sets the pulse latch} 1240 200 0 0 0.2 0.2 {layer=8}
 T {minimum, only the latch input} 1240 470 0 0 0.2 0.2 {layer=8}
-T {wire load} 1375 420 0 0 0.2 0.2 {layer=8}
 T {second nor, a short set still latches a full pulse} 1460 30 0 0 0.25 0.25 {}
 T {minimum nor, series pmos doubled} 1600 140 0 0 0.2 0.2 {layer=8}
 T {minimum nor, series pmos doubled} 1600 260 0 0 0.2 0.2 {layer=8}
 T {minimum, a short set still latches} 1600 470 0 0 0.2 0.2 {layer=8}
 T {minimum, latch feedback} 1860 470 0 0 0.2 0.2 {layer=8}
-T {wire load} 2015 420 0 0 0.2 0.2 {layer=8}
-T {pulse latch, nor of held and expired drives fire} 2100 30 0 0 0.25 0.25 {}
+T {pulse latch, nor of held and expired, buffered onto fire} 2100 30 0 0 0.25 0.25 {}
 T {series pmos doubled,} 2280 140 0 0 0.2 0.2 {layer=8}
-T {fire drives about 20 fF} 2280 155 0 0 0.2 0.2 {layer=8}
+T {sets pulse fast} 2280 155 0 0 0.2 0.2 {layer=8}
 T {series pmos doubled,} 2280 260 0 0 0.2 0.2 {layer=8}
-T {fire drives about 20 fF} 2280 275 0 0 0.2 0.2 {layer=8}
-T {pull-down for the 20 fF on fire} 2280 470 0 0 0.2 0.2 {layer=8}
-T {pull-down for the 20 fF on fire} 2540 470 0 0 0.2 0.2 {layer=8}
-T {wire load} 2675 420 0 0 0.2 0.2 {layer=8}
+T {sets pulse fast} 2280 275 0 0 0.2 0.2 {layer=8}
+T {clears pulse fast} 2280 470 0 0 0.2 0.2 {layer=8}
+T {clears pulse fast} 2540 470 0 0 0.2 0.2 {layer=8}
 T {four long inverters time the pulse, about 7 ns at typical,} 160 872 0 0 0.25 0.25 {}
 T {long enough to empty the membrane and the bank} 160 890 0 0 0.25 0.25 {}
 T {2 um channel, about 1.5 ns a stage} 300 1060 0 0 0.2 0.2 {layer=8}
@@ -57,7 +53,9 @@ T {series pmos doubled,} 1840 1130 0 0 0.2 0.2 {layer=8}
 T {flip-flop clock pin and 20 fF} 1840 1145 0 0 0.2 0.2 {layer=8}
 T {edge matched to the pmos pair} 1840 1330 0 0 0.2 0.2 {layer=8}
 T {minimum, holds spike low asleep} 2100 1330 0 0 0.2 0.2 {layer=8}
-T {wire load} 2215 1140 0 0 0.2 0.2 {layer=8}
+T {buffer, the reset devices see fire only} 2560 130 0 0 0.2 0.2 {layer=8}
+T {once the latch has regenerated} 2560 145 0 0 0.2 0.2 {layer=8}
+T {drives the resets, about 60 fF} 2820 180 0 0 0.2 0.2 {layer=8}
 N 40 300 180 300 {lab=vout}
 N 180 110 240 110 {lab=vout}
 N 180 110 180 230 {lab=vout}
@@ -99,8 +97,6 @@ N 710 440 880 440 {lab=feedback}
 N 880 350 880 380 {lab=vddv}
 N 800 410 840 410 {lab=vddv}
 N 880 410 940 410 {lab=vss}
-N 1060 300 1060 330 {lab=trip}
-N 1060 390 1060 400 {lab=vss}
 N 1140 170 1180 170 {lab=trip}
 N 1140 170 1140 300 {lab=trip}
 N 1140 300 1140 440 {lab=trip}
@@ -117,8 +113,6 @@ N 1220 470 1240 470 {lab=vss}
 N 1220 470 1220 640 {lab=vss}
 N 1220 300 1360 300 {lab=set}
 N 1360 300 1500 300 {lab=set}
-N 1360 300 1360 330 {lab=set}
-N 1360 390 1360 400 {lab=vss}
 N 1500 230 1540 230 {lab=set}
 N 1500 230 1500 300 {lab=set}
 N 1500 300 1500 440 {lab=set}
@@ -146,8 +140,6 @@ N 1580 470 1580 640 {lab=vss}
 N 1840 470 1840 640 {lab=vss}
 N 1580 300 2000 300 {lab=held}
 N 2000 300 2140 300 {lab=held}
-N 2000 300 2000 330 {lab=held}
-N 2000 390 2000 400 {lab=vss}
 N 2140 110 2220 110 {lab=held}
 N 2140 110 2140 300 {lab=held}
 N 2140 300 2140 440 {lab=held}
@@ -160,11 +152,11 @@ N 2280 80 2280 110 {lab=vddv}
 N 2260 80 2280 80 {lab=vddv}
 N 2260 140 2260 200 {lab=between}
 N 2260 230 2320 230 {lab=vddv}
-N 2260 260 2260 300 {lab=fire}
-N 2260 300 2260 340 {lab=fire}
-N 2260 340 2260 410 {lab=fire}
-N 2520 340 2520 410 {lab=fire}
-N 2260 340 2520 340 {lab=fire}
+N 2260 260 2260 300 {lab=pulse}
+N 2260 300 2260 340 {lab=pulse}
+N 2260 340 2260 410 {lab=pulse}
+N 2520 340 2520 410 {lab=pulse}
+N 2260 340 2520 340 {lab=pulse}
 N 2260 440 2280 440 {lab=vss}
 N 2280 440 2280 470 {lab=vss}
 N 2260 470 2280 470 {lab=vss}
@@ -173,10 +165,29 @@ N 2540 440 2540 470 {lab=vss}
 N 2520 470 2540 470 {lab=vss}
 N 2260 470 2260 640 {lab=vss}
 N 2520 470 2520 640 {lab=vss}
-N 2260 300 2660 300 {lab=fire}
-N 2660 300 2760 300 {lab=fire}
-N 2660 300 2660 330 {lab=fire}
-N 2660 390 2660 400 {lab=vss}
+N 2260 300 2580 300 {lab=pulse}
+N 2580 240 2580 300 {lab=pulse}
+N 2580 300 2580 360 {lab=pulse}
+N 2620 270 2620 300 {lab=pulse_bar}
+N 2620 300 2620 330 {lab=pulse_bar}
+N 2620 300 2740 300 {lab=pulse_bar}
+N 2740 240 2740 300 {lab=pulse_bar}
+N 2740 300 2740 360 {lab=pulse_bar}
+N 2780 270 2780 300 {lab=fire}
+N 2780 300 2780 330 {lab=fire}
+N 2780 300 2900 300 {lab=fire}
+N 2260 0 2620 0 {lab=vddv}
+N 2620 0 2780 0 {lab=vddv}
+N 2620 0 2620 210 {lab=vddv}
+N 2780 0 2780 210 {lab=vddv}
+N 2620 240 2640 240 {lab=vddv}
+N 2780 240 2800 240 {lab=vddv}
+N 2520 640 2620 640 {lab=vss}
+N 2620 640 2780 640 {lab=vss}
+N 2620 390 2620 640 {lab=vss}
+N 2780 390 2780 640 {lab=vss}
+N 2620 360 2640 360 {lab=vss}
+N 2780 360 2800 360 {lab=vss}
 N 40 0 280 0 {lab=vddv}
 N 280 0 1220 0 {lab=vddv}
 N 1220 0 1580 0 {lab=vddv}
@@ -306,14 +317,12 @@ N 1180 1440 1520 1440 {lab=vss}
 N 1520 1440 1820 1440 {lab=vss}
 N 1820 1440 2080 1440 {lab=vss}
 N 1820 1160 2300 1160 {lab=spike}
-N 1820 1050 2200 1050 {lab=series}
-N 2200 1110 2200 1120 {lab=vss}
 C {iopin.sym} 40 800 0 1 {name=p1 lab=vdd}
 C {iopin.sym} 40 0 0 1 {name=p2 lab=vddv}
 C {iopin.sym} 40 640 0 1 {name=p3 lab=vss}
 C {ipin.sym} 40 300 0 0 {name=p4 lab=vout}
 C {ipin.sym} 40 860 0 0 {name=p5 lab=hold}
-C {opin.sym} 2760 300 0 0 {name=p6 lab=fire}
+C {opin.sym} 2900 300 0 0 {name=p6 lab=fire}
 C {opin.sym} 2300 1160 0 0 {name=p7 lab=spike}
 C {sky130_fd_pr/pfet_01v8.sym} 260 110 0 0 {name=MP1
 L=4
@@ -425,10 +434,6 @@ C {lab_wire.sym} 840 440 0 0 {name=l9 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 880 350 0 0 {name=l10 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 800 410 0 0 {name=l11 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 940 410 0 1 {name=l12 sig_type=std_logic lab=vss}
-C {capa.sym} 1060 360 0 0 {name=CW1
-value=1f
-lvs_ignore=open}
-C {lab_pin.sym} 1060 400 0 0 {name=l13 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 170 0 0 {name=MP4
 L=0.15
 W=0.84
@@ -458,10 +463,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} 1300 300 0 0 {name=l14 sig_type=std_logic lab=set}
-C {capa.sym} 1360 360 0 0 {name=CW5
-value=1f
-lvs_ignore=open}
-C {lab_pin.sym} 1360 400 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1560 110 0 0 {name=MP11
 L=0.15
 W=0.84
@@ -518,15 +519,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 110 0 0 {name=l16 sig_type=std_logic lab=fire}
-C {lab_pin.sym} 1760 440 0 0 {name=l17 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1500 110 0 0 {name=l16 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 1760 440 0 0 {name=l17 sig_type=std_logic lab=pulse}
 C {lab_wire.sym} 1580 170 0 0 {name=l18 sig_type=std_logic lab=across}
 C {lab_pin.sym} 1640 230 0 1 {name=l19 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 1700 300 0 0 {name=l20 sig_type=std_logic lab=held}
-C {capa.sym} 2000 360 0 0 {name=CW4
-value=1f
-lvs_ignore=open}
-C {lab_pin.sym} 2000 400 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 110 0 0 {name=MP9
 L=0.15
 W=1.68
@@ -587,10 +584,6 @@ C {lab_pin.sym} 2200 230 0 0 {name=l22 sig_type=std_logic lab=expired}
 C {lab_pin.sym} 2440 440 0 0 {name=l23 sig_type=std_logic lab=expired}
 C {lab_wire.sym} 2260 170 0 0 {name=l24 sig_type=std_logic lab=between}
 C {lab_pin.sym} 2320 230 0 1 {name=l25 sig_type=std_logic lab=vddv}
-C {capa.sym} 2660 360 0 0 {name=CW2
-value=5f
-lvs_ignore=open}
-C {lab_pin.sym} 2660 400 0 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 100 920 0 0 {name=l27 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 100 1440 0 0 {name=l28 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1030 0 0 {name=MP13
@@ -799,7 +792,65 @@ spiceprefix=X
 C {lab_pin.sym} 2000 1300 0 0 {name=l36 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 1820 1050 0 1 {name=l37 sig_type=std_logic lab=series}
 C {lab_pin.sym} 1880 1100 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {capa.sym} 2200 1080 0 0 {name=CW3
-value=1f
-lvs_ignore=open}
-C {lab_pin.sym} 2200 1120 0 0 {name=l39 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 240 0 0 {name=MP18
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 360 0 0 {name=MN18
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 2760 240 0 0 {name=MP19
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2760 360 0 0 {name=MN19
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_wire.sym} 2680 300 0 0 {name=l60 sig_type=std_logic lab=pulse_bar}
+C {lab_wire.sym} 2420 300 0 0 {name=l61 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 2640 240 0 1 {name=l62 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 2800 240 0 1 {name=l63 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 2640 360 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2800 360 0 1 {name=l65 sig_type=std_logic lab=vss}
