@@ -14,6 +14,17 @@ if {[catch {exec signoff sim signoff/aucspikecell.toml typical --corner typical 
 }
 
 set line [lindex [split $log "\n"] 0]
+
+# the run keeps the core's netlist under a name that says whether it was extracted
+if {[file exists [file join $out netlists core.schematic.spice]]} {
+    set source schematic
+} elseif {[file exists [file join $out netlists core.spice]]} {
+    set source extracted
+} else {
+    puts stderr "typical: the run kept no netlist of the core"
+    exit 1
+}
+
 set figures [dict create]
 foreach {- name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $line] {
     dict set figures $name $value
@@ -28,10 +39,10 @@ puts "$range range, $current input, typical corner"
 set missing 0
 foreach {name label unit} $rows {
     if {![dict exists $figures $name]} {
-        puts [format "  %-18s not measured (schematic)" $label]
+        puts [format "  %-18s not measured (%s)" $label $source]
         set missing 1
         continue
     }
-    puts [format "  %-18s %8.4g %-3s (schematic)" $label [dict get $figures $name] $unit]
+    puts [format "  %-18s %8.4g %-3s (%s)" $label [dict get $figures $name] $unit $source]
 }
 exit $missing
