@@ -7,7 +7,7 @@ RANGE ?= fast slow
 IIN ?= 1u
 
 .PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
-typical: netlist
+typical: netlist build/layout/core.gds
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
 test: netlist
