@@ -346,21 +346,22 @@ rect m4 21.1 [expr {$pitch_y + 5.2}] 25.6 [expr {$pitch_y + 6.64}]
 # channels under the array
 set cell_bottom -6.75
 set pitch 0.56
-channel L0 -6.2 $pitch {vss {spike idle late1 late2 late3 expired held fire} set}
-set base_latch_n [expr {-6.2 + 2 * $pitch + 0.45}]
-channel L1 -1.77 $pitch {hold fire trip {idle late1 late3 held} {late2 expired} set}
+channel L0 -5.6 $pitch {vss {spike idle late1 late2 late3 expired held pulse pulse_bar fire} set}
+set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
+channel L1 -1.77 $pitch {hold {pulse pulse_bar} {trip fire} {idle late1 late3 held} {late2 expired} set}
 set base_latch_p [expr {-1.77 + 5 * $pitch + 0.45}]
-channel L2 5.27 $pitch {{idle late1 late2 late3 expired between} {series held} vddv {vdd fire}
-    {spike across set} vss feedback}
+channel L2 5.27 $pitch {{idle late1 late2 late3 expired between pulse_bar} {series held} vddv {vdd pulse}
+    {spike across set fire} vss feedback}
 set base_feedback [expr {5.27 + 6 * $pitch + 0.45}]
 # channels beside the array
 # m_n sits 2.3 um below the membrane's centre, so the rows beside the array end level with its top
 set body_y -2.3
-channel C0 [mn -2.45] -$pitch {{vmem vclamp} {discharge vout} vss plate}
-channel C1 [mn 4.35] $pitch {fire hold vddv {vclamp slow} fast vss {pass_pulldown hold_pulldown lower}
+# the track below vmem stays free as far as m_n, and a free track parts fire from hold
+channel C0 [mn -2.45] -$pitch {{vmem vclamp} plate vss discharge}
+channel C1 [mn 3.79] $pitch {fire {} hold vddv {vclamp slow} fast vss {pass_pulldown hold_pulldown lower}
     {fire_bar store trip} feedback}
 set base_bank_n [mn [expr {4.35 + 8 * $pitch + 0.5}]]
-channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow} {fire_bar vout} {store trip} range}
+channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow vout} fire_bar {store trip} range}
 set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
 channel C3 [expr {$base_bank_p + 2.76}] $pitch {vddv {fire_bar store slow trip} {pass_pullup fast upper} {hold_pullup vss}}
 
@@ -375,7 +376,7 @@ foreach name {XMN13 XMN14 XMN15 XMN16} {device $name nfet_01v8 {w 0.42 l 2}}
 skip 0.45
 foreach {name params} {
     XMN11 {w 0.42 l 0.15} XMN12 {w 0.42 l 0.15} XMN4 {w 0.42 l 0.15}
-    XMN9 {w 0.84 l 0.15} XMN10 {w 0.84 l 0.15}
+    XMN9 {w 0.84 l 0.15} XMN10 {w 0.84 l 0.15} XMN18 {w 0.42 l 0.15} XMN19 {w 0.84 l 0.15}
 } {
     device $name nfet_01v8 $params
 }
@@ -386,7 +387,7 @@ skip 2.0
 foreach {name params} {
     XMP17 {w 0.84 l 0.15} XMP13 {w 0.42 l 2} XMP14 {w 0.42 l 2} XMP15 {w 0.42 l 2}
     XMP16 {w 0.42 l 2} XMP11 {w 0.84 l 0.15} XMP12 {w 0.84 l 0.15} XMP4 {w 0.84 l 0.15}
-    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15}
+    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15} XMP18 {w 0.84 l 0.15} XMP19 {w 1.68 l 0.15}
 } {
     device $name pfet_01v8 $params
 }
@@ -444,13 +445,15 @@ wire XMN13 L0 L1 {vss late1} fire
 wire XMN14 L0 L1 {vss late2} late1
 wire XMN15 L0 L1 {vss late3} late2
 wire XMN16 L0 L1 {vss expired} late3
-wire XMN11 L0 L1 {vss held} fire
+wire XMN11 L0 L1 {vss held} pulse
 wire XMN12 L0 L1 {held vss} set
 wire XMN4 L0 L1 {vss set} trip
-wire XMN9 L0 L1 {vss fire} held
-wire XMN10 L0 L1 {fire vss} expired
+wire XMN9 L0 L1 {vss pulse} held
+wire XMN10 L0 L1 {pulse vss} expired
+wire XMN18 L0 L1 {vss pulse_bar} pulse
+wire XMN19 L0 L1 {vss fire} pulse_bar
 tie XMN17 vss L0
-rings XMN17 XMN10
+rings XMN17 XMN19
 wire XMP6 L2 L1 {spike series} idle
 wire XMP5 L2 L1 {series vdd} hold
 tie XMP6 vdd L2
@@ -460,13 +463,15 @@ wire XMP13 L2 L1 {vddv late1} fire
 wire XMP14 L2 L1 {vddv late2} late1
 wire XMP15 L2 L1 {vddv late3} late2
 wire XMP16 L2 L1 {vddv expired} late3
-wire XMP11 L2 L1 {vddv across} fire
+wire XMP11 L2 L1 {vddv across} pulse
 wire XMP12 L2 L1 {across held} set
 wire XMP4 L2 L1 {set vddv} trip
 wire XMP9 L2 L1 {vddv between} held
-wire XMP10 L2 L1 {between fire} expired
+wire XMP10 L2 L1 {between pulse} expired
+wire XMP18 L2 L1 {vddv pulse_bar} pulse
+wire XMP19 L2 L1 {vddv fire} pulse_bar
 tie XMP17 vddv L2
-rings XMP17 XMP10
+rings XMP17 XMP19
 
 # schmitt feedback device, its gate strapped to its drain
 foreach {index net} {0 feedback 1 vddv} {land L2 $net [column XMN8 $index] [lindex $origin(XMN8) 1]}
@@ -484,18 +489,40 @@ link late3 [between XMN15 XMN16] {L0 L1 L2}
 link expired [between XMN16 XMN11] {L0 L1 L2}
 link held [between XMN11 XMN12] {L0 L1 L2}
 link set [between XMN12 XMN4] {L0 L1 L2}
-link fire [between XMN4 XMN9] {L0 L1 L2}
+link pulse [between XMN4 XMN9] {L0 L1 L2}
+link pulse_bar [between XMN18 XMN19] {L0 L1 L2}
+
+# fire from the buffer to the delay line along the bottom edge, clear of held, set and trip
+# vias on the edge track turn their met1 sideways so that nothing crosses the cell's bottom
+set x_buffer [expr {[lindex $origin(XMN19) 0] + [lindex $fixed(XMN19) 2] + 0.45}]
+set x_delay [between XMN17 XMN13]
+set y_fire [expr {$cell_bottom + 0.15}]
+foreach x [list $x_delay $x_buffer] {
+    rect m1 [expr {$x - 0.18}] [expr {$y_fire - 0.13}] [expr {$x + 0.18}] [expr {$y_fire + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y_fire - 0.13}] [expr {$x + 0.13}] [expr {$y_fire + 0.13}]
+}
+strap m2 0.26 [expr {$x_delay - 0.18}] $y_fire [expr {$x_buffer + 0.18}] $y_fire
+link fire $x_buffer {L0 L2} L1
+stub $x_buffer $y_fire $track(L0,fire)
+reach L1 fire $x_delay
+via1 $x_delay $track(L1,fire)
+stub $x_delay $y_fire $track(L1,fire)
+foreach {channel x top} [list L0 $x_buffer $track(L0,fire) L0 $x_delay $track(L1,fire) L1 $x_delay $track(L1,fire)] {
+    lappend stubs($channel) [list fire $x $y_fire $top]
+}
 
 # cell body wiring
 wire XMC C0 C1 {vmem discharge} vclamp
 wire XMX C0 C1 {vss vmem} fire
 wire XMHM C0 C1 {vmem vss} hold
-tie XMC vss C0
+tie XM_SWITCH_N vss C0
 rings XMC XM_SWITCH_N
 wire XMF C0 C1 {discharge vss} fire
 wire XMR C0 C1 {vss vclamp} fire
-wire XMT C0 C1 {vclamp vout} vddv
-wire XMHO C0 C1 {vout vss} hold
+land C0 vclamp [column XMT 0] [lindex $origin(XMT) 1]
+gate XMT C1 vddv
+land C0 vss [column XMHO 1] [lindex $origin(XMHO) 1]
+gate XMHO C1 hold
 wire XM_RESET C0 C1 {vss plate} fast
 wire XM_FLUSH C0 C1 {plate vss} fire
 tie XMF vss C0
@@ -532,14 +559,15 @@ trunk feedback 33.9 {L2 C1}
 trunk vddv 33.2 {L2 C1}
 trunk trip 34.6 {L1 C1 C2 C3}
 trunk hold 35.3 {L1 C1}
-trunk fire 36.0 {L1 C1 C2}
+trunk fire 36.0 {L2 C1}
 
 # bank links across the rows
+trunk fire [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2}
 trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
 trunk store [between XM_PASS_N2 XM_HOLD_N2] {C1 C2 C3}
 trunk slow [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
 trunk fast [expr {[lindex $origin(XM_FAST_N) 0] + 1.3}] {C1 C3}
-trunk vss [between XMN3 XM_FIRE_N] {C1 C3}
+trunk vss [between XMN3 XM_FIRE_N] {C0 C1 C3}
 trunk vclamp [expr {[lindex $origin(XMN) 0] - 0.7}] {C0 C1}
 
 # m_n: fingers joined on met2, gate looped round on met1
@@ -572,8 +600,7 @@ set x_vout [expr {$x_mn + 1.3}]
 set x_bank [expr {([lindex $origin(XM_SWITCH_N) 0] + [lindex $fixed(XM_SWITCH_N) 2] + [lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 0]) / 2.0}]
 set x_reset [expr {([lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 2] + [lindex $origin(XMF) 0] + [lindex $fixed(XMF) 0]) / 2.0}]
 set x_xmt_vout [column XMT 1]
-strap m2 0.26 [expr {$x_mn - 1.14}] [mn -0.5] [expr {$x_xmt_vout + 0.18}] [mn -0.5]
-via1 $x_xmt_vout [mn -0.5]
+strap m2 0.26 [expr {$x_mn - 1.14}] [mn -0.5] [expr {$x_vout + 0.19}] [mn -0.5]
 strap m2 0.26 [expr {$x_mn - 0.66}] [mn 0.5] [expr {$x_mn + 0.66}] [mn 0.5]
 strap m2 0.26 [expr {[lindex $origin(XM_SWITCH_N) 0] - 0.72}] [mn 0] [expr {$x_reset + 0.19}] [mn 0]
 strap m2 0.26 [expr {$x_mn - 1.51}] [mn 1.7] [expr {[lindex $origin(XM_SWITCH_P) 0] + 0.82}] [mn 1.7]
@@ -587,8 +614,18 @@ via2 32.66 $y
 reach C0 vmem 32.66
 strap m3 0.33 32.66 $cell_bottom 32.66 $y
 
-# vout up to the schmitt trigger
+# vout up to the schmitt trigger, and to XMT on met4 above the bank switch and the plate strap
 via2 $x_vout [mn -0.5]
+foreach x [list $x_vout $x_xmt_vout] {via3 $x [mn -0.5]}
+via1 $x_xmt_vout [mn -0.5]
+via2 $x_xmt_vout [mn -0.5]
+rect m3 [expr {$x_xmt_vout - 0.21}] [mn -0.8] [expr {$x_xmt_vout + 0.21}] [mn -0.2]
+strap m4 0.33 $x_vout [mn -0.5] $x_xmt_vout [mn -0.5]
+set y [expr {[lindex $origin(XMHO) 1] - 0.2}]
+foreach x [list $x_xmt_vout [column XMHO 0]] {via1 $x $y}
+rect m1 [expr {$x_xmt_vout - 0.13}] $y [expr {$x_xmt_vout + 0.13}] [mn -0.5]
+rect m2 [expr {$x_xmt_vout - 0.18}] $y [expr {$x_xmt_vout + 0.18}] [mn -0.5]
+strap m2 0.26 $x_xmt_vout $y [column XMHO 0] $y
 reach C2 vout $x_vout
 via2 $x_vout $track(C2,vout)
 strap m3 0.33 $x_vout [mn -0.5] $x_vout $track(C2,vout)
@@ -608,16 +645,10 @@ via2 $x_reset $track(C0,plate)
 strap m3 0.33 $x_reset $track(C0,plate) $x_reset [mn 0]
 
 # vss into the mim bottom plates
-reach C0 vss 29.0
-strap m2 0.26 29.0 -4.3 29.0 $track(C0,vss)
-via2 29.0 -4.2
-rect m3 28.3 -4.6 29.7 -3.75
 reach C1 vss 31.35
 via2 31.35 $track(C1,vss)
 rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
-reach L0 vss 25.0
-via2 25.0 $track(L0,vss)
-strap m3 0.33 25.0 $track(L0,vss) 25.0 -3.6
+via2 -7.1 $track(L0,vss)
 reach L2 vss 4.22
 via2 4.22 $track(L2,vss)
 
@@ -627,7 +658,7 @@ foreach net {vdd vddv spike} {reach L2 $net [expr {$left_edge + 0.18}]}
 rect m3 -7.6 $cell_bottom -6.6 -3.7
 
 # inputs down to the bottom edge
-foreach {net channel x} {range C2 63.6 hold C1 64.3 fire C1 65.0} {
+foreach {net channel x} {range C2 63.6 hold C1 64.3 fire C1 65.7} {
     reach $channel $net $x
     via2 $x $track($channel,$net)
     strap m3 0.33 $x $cell_bottom $x $track($channel,$net)
@@ -644,7 +675,7 @@ foreach {net index} {vdd 1 vddv 2} {
 }
 pin vss 3 m3 -7.6 $cell_bottom -6.6 $edge
 pin vmem 4 m3 32.495 $cell_bottom 32.825 $edge
-foreach {net index x} {range 5 63.6 hold 6 64.3 fire 7 65.0} {
+foreach {net index x} {range 5 63.6 hold 6 64.3 fire 7 65.7} {
     pin $net $index m3 [expr {$x - 0.165}] $cell_bottom [expr {$x + 0.165}] $edge
 }
 pin spike 8 m2 $left_edge [expr {$track(L2,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,spike) + 0.13}]

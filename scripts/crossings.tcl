@@ -22,25 +22,36 @@ set figures {
     loop {trip_margin_mv {at least 100}}
 }
 
-# the first line of a run names its figures, the last names the netlists it simulated
-set rows {}
+# one run a bench over every crossing, which prints a line "BENCH CROSSING: figures" for each
+set values [dict create]
 set netlists {}
+foreach {bench config} $benches {
+    set out [file join build crossings $bench]
+    catch {exec signoff sim $config $bench --corner [join [dict keys $crossings] ,] -j 5 --out $out 2>@1} log
+    set lines [split [string trim $log] "\n"]
+    foreach line $lines {
+        if {[regexp "^$bench (\\w+): (.*)\$" $line -> name text]} {
+            foreach {- figure value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $text] {
+                dict set values $name $bench $figure $value
+            }
+            puts $line
+        }
+    }
+    regsub {^Not a sign-off\.\s*(.*?);\s*runs in .*$} [lindex $lines end] {\1} used
+    dict set netlists $bench $used
+}
+
+set rows {}
 foreach {name words} $crossings {
     foreach {bench config} $benches {
-        set out [file join build crossings $name $bench]
-        catch {exec signoff sim $config $bench --corner $name --out $out 2>@1} log
-        set lines [split [string trim $log] "\n"]
-        set values [dict create]
-        foreach {- figure value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} [lindex $lines 0]] {
-            dict set values $figure $value
-        }
         foreach {figure limit} [dict get $figures $bench] {
-            set value [expr {[dict exists $values $figure] ? [format %.4g [dict get $values $figure]] : "not measured"}]
+            if {[dict exists $values $name $bench $figure]} {
+                set value [format %.4g [dict get $values $name $bench $figure]]
+            } else {
+                set value "not measured"
+            }
             lappend rows [list $words $bench $figure $limit $value]
         }
-        regsub {^Not a sign-off\.\s*(.*?);\s*runs in .*$} [string trim [lindex $lines end]] {\1} used
-        dict set netlists $bench $used
-        puts "$name $bench: [lindex $lines 0]"
     }
 }
 
