@@ -445,7 +445,7 @@ wire XMN13 L0 L1 {vss late1} fire
 wire XMN14 L0 L1 {vss late2} late1
 wire XMN15 L0 L1 {vss late3} late2
 wire XMN16 L0 L1 {vss expired} late3
-wire XMN11 L0 L1 {vss held} pulse
+wire XMN11 L0 L1 {vss held} fire
 wire XMN12 L0 L1 {held vss} set
 wire XMN4 L0 L1 {vss set} trip
 wire XMN9 L0 L1 {vss pulse} held
@@ -463,7 +463,7 @@ wire XMP13 L2 L1 {vddv late1} fire
 wire XMP14 L2 L1 {vddv late2} late1
 wire XMP15 L2 L1 {vddv late3} late2
 wire XMP16 L2 L1 {vddv expired} late3
-wire XMP11 L2 L1 {vddv across} pulse
+wire XMP11 L2 L1 {vddv across} fire
 wire XMP12 L2 L1 {across held} set
 wire XMP4 L2 L1 {set vddv} trip
 wire XMP9 L2 L1 {vddv between} held

@@ -56,6 +56,8 @@ T {minimum, holds spike low asleep} 2100 1330 0 0 0.2 0.2 {layer=8}
 T {buffer, the reset devices see fire only} 2560 130 0 0 0.2 0.2 {layer=8}
 T {once the latch has regenerated} 2560 145 0 0 0.2 0.2 {layer=8}
 T {drives the resets, about 60 fF} 2820 180 0 0 0.2 0.2 {layer=8}
+T {raises trip during the pulse,} 760 110 0 0 0.2 0.2 {layer=8}
+T {so set is gone when the delay line clears} 760 125 0 0 0.2 0.2 {layer=8}
 N 40 300 180 300 {lab=vout}
 N 180 110 240 110 {lab=vout}
 N 180 110 180 230 {lab=vout}
@@ -189,7 +191,11 @@ N 2780 390 2780 640 {lab=vss}
 N 2620 360 2640 360 {lab=vss}
 N 2780 360 2800 360 {lab=vss}
 N 40 0 280 0 {lab=vddv}
-N 280 0 1220 0 {lab=vddv}
+N 280 0 1060 0 {lab=vddv}
+N 1060 0 1220 0 {lab=vddv}
+N 1060 0 1060 240 {lab=vddv}
+N 1060 270 1080 270 {lab=vddv}
+N 1000 270 1020 270 {lab=pulse_bar}
 N 1220 0 1580 0 {lab=vddv}
 N 1580 0 2260 0 {lab=vddv}
 N 40 640 280 640 {lab=vss}
@@ -519,8 +525,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 110 0 0 {name=l16 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 1760 440 0 0 {name=l17 sig_type=std_logic lab=pulse}
+C {lab_pin.sym} 1500 110 0 0 {name=l16 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 1760 440 0 0 {name=l17 sig_type=std_logic lab=fire}
 C {lab_wire.sym} 1580 170 0 0 {name=l18 sig_type=std_logic lab=across}
 C {lab_pin.sym} 1640 230 0 1 {name=l19 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 1700 300 0 0 {name=l20 sig_type=std_logic lab=held}
@@ -854,3 +860,19 @@ C {lab_pin.sym} 2640 240 0 1 {name=l62 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 2800 240 0 1 {name=l63 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 2640 360 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2800 360 0 1 {name=l65 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 270 0 0 {name=MP20
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1000 270 0 0 {name=l66 sig_type=std_logic lab=pulse_bar}
+C {lab_pin.sym} 1080 270 0 1 {name=l67 sig_type=std_logic lab=vddv}
