@@ -350,7 +350,7 @@ channel L0 -5.6 $pitch {vss {spike idle late1 late2 late3 expired held pulse pul
 set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
 channel L1 -1.77 $pitch {hold {pulse pulse_bar} {trip fire} {idle late1 late3 held} {late2 expired} set}
 set base_latch_p [expr {-1.77 + 5 * $pitch + 0.45}]
-channel L2 5.27 $pitch {{idle late1 late2 late3 expired between pulse_bar} {series held} vddv {vdd pulse}
+channel L2 5.27 $pitch {{idle late1 late2 late3 expired between pulse_bar trip} {series held} vddv {vdd pulse}
     {spike across set fire} vss feedback}
 set base_feedback [expr {5.27 + 6 * $pitch + 0.45}]
 # channels beside the array
@@ -387,7 +387,8 @@ skip 2.0
 foreach {name params} {
     XMP17 {w 0.84 l 0.15} XMP13 {w 0.42 l 2} XMP14 {w 0.42 l 2} XMP15 {w 0.42 l 2}
     XMP16 {w 0.42 l 2} XMP11 {w 0.84 l 0.15} XMP12 {w 0.84 l 0.15} XMP4 {w 0.84 l 0.15}
-    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15} XMP18 {w 0.84 l 0.15} XMP19 {w 1.68 l 0.15}
+    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15} XMP18 {w 0.84 l 0.15} XMP20 {w 0.42 l 0.15}
+    XMP19 {w 1.68 l 0.15}
 } {
     device $name pfet_01v8 $params
 }
@@ -469,6 +470,7 @@ wire XMP4 L2 L1 {set vddv} trip
 wire XMP9 L2 L1 {vddv between} held
 wire XMP10 L2 L1 {between pulse} expired
 wire XMP18 L2 L1 {vddv pulse_bar} pulse
+wire XMP20 L2 L1 {vddv trip} pulse_bar
 wire XMP19 L2 L1 {vddv fire} pulse_bar
 tie XMP17 vddv L2
 rings XMP17 XMP19
@@ -491,10 +493,11 @@ link held [between XMN11 XMN12] {L0 L1 L2}
 link set [between XMN12 XMN4] {L0 L1 L2}
 link pulse [between XMN4 XMN9] {L0 L1 L2}
 link pulse_bar [between XMN18 XMN19] {L0 L1 L2}
+link trip [between XMP20 XMP19] {L1 L2}
 
 # fire from the buffer to the delay line along the bottom edge, clear of held, set and trip
 # vias on the edge track turn their met1 sideways so that nothing crosses the cell's bottom
-set x_buffer [expr {[lindex $origin(XMN19) 0] + [lindex $fixed(XMN19) 2] + 0.45}]
+set x_buffer [expr {[lindex $origin(XMP19) 0] + [lindex $fixed(XMP19) 2] + 0.45}]
 set x_delay [between XMN17 XMN13]
 set y_fire [expr {$cell_bottom + 0.15}]
 foreach x [list $x_delay $x_buffer] {

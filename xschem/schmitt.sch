@@ -195,7 +195,7 @@ N 280 0 1060 0 {lab=vddv}
 N 1060 0 1220 0 {lab=vddv}
 N 1060 0 1060 240 {lab=vddv}
 N 1060 270 1080 270 {lab=vddv}
-N 1000 270 1020 270 {lab=pulse_bar}
+N 1000 270 1020 270 {lab=idle}
 N 1220 0 1580 0 {lab=vddv}
 N 1580 0 2260 0 {lab=vddv}
 N 40 640 280 640 {lab=vss}
@@ -874,5 +874,5 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1000 270 0 0 {name=l66 sig_type=std_logic lab=pulse_bar}
+C {lab_pin.sym} 1000 270 0 0 {name=l66 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 1080 270 0 1 {name=l67 sig_type=std_logic lab=vddv}
