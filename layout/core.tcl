@@ -348,7 +348,7 @@ set cell_bottom -6.75
 set pitch 0.56
 channel L0 -5.6 $pitch {vss {spike idle late1 late2 late3 expired held pulse pulse_bar fire} set}
 set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
-channel L1 -1.77 $pitch {hold {pulse pulse_bar} {trip fire} {idle late1 late3 held} {late2 expired} set}
+channel L1 -1.77 $pitch {hold {set pulse pulse_bar} {trip fire} {late1 late3 held} {late2 expired} idle}
 set base_latch_p [expr {-1.77 + 5 * $pitch + 0.45}]
 channel L2 5.27 $pitch {{idle late1 late2 late3 expired between pulse_bar trip} {series held} vddv {vdd pulse}
     {spike across set fire} vss feedback}
@@ -470,7 +470,7 @@ wire XMP4 L2 L1 {set vddv} trip
 wire XMP9 L2 L1 {vddv between} held
 wire XMP10 L2 L1 {between pulse} expired
 wire XMP18 L2 L1 {vddv pulse_bar} pulse
-wire XMP20 L2 L1 {vddv trip} pulse_bar
+wire XMP20 L2 L1 {vddv trip} idle
 wire XMP19 L2 L1 {vddv fire} pulse_bar
 tie XMP17 vddv L2
 rings XMP17 XMP19
