@@ -392,6 +392,9 @@ foreach {name params} {
 } {
     device $name pfet_01v8 $params
 }
+# the wake follower is an nmos, so it stands clear of the pmos row's n-well
+skip 0.9
+device XMN20 nfet_01v8_lvt {w 0.42 l 0.5}
 row $base_feedback -7.6
 device XMN8 nfet_01v8 {w 0.42 l 14}
 
@@ -474,6 +477,8 @@ wire XMP20 L2 L1 {vddv trip} idle
 wire XMP19 L2 L1 {vddv fire} pulse_bar
 tie XMP17 vddv L2
 rings XMP17 XMP19
+wire XMN20 L2 L1 {trip vddv} hold
+tie XMN20 vss L2
 
 # schmitt feedback device, its gate strapped to its drain
 foreach {index net} {0 feedback 1 vddv} {land L2 $net [column XMN8 $index] [lindex $origin(XMN8) 1]}
@@ -497,7 +502,7 @@ link trip [between XMP20 XMP19] {L1 L2}
 
 # fire from the buffer to the delay line along the bottom edge, clear of held, set and trip
 # vias on the edge track turn their met1 sideways so that nothing crosses the cell's bottom
-set x_buffer [expr {[lindex $origin(XMP19) 0] + [lindex $fixed(XMP19) 2] + 0.45}]
+set x_buffer [expr {[lindex $origin(XMN20) 0] + [lindex $fixed(XMN20) 2] + 0.45}]
 set x_delay [between XMN17 XMN13]
 set y_fire [expr {$cell_bottom + 0.15}]
 foreach x [list $x_delay $x_buffer] {

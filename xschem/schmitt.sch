@@ -46,7 +46,7 @@ T {the output nor} 1540 1075 0 0 0.2 0.2 {layer=8}
 T {minimum, drives} 1540 1330 0 0 0.2 0.2 {layer=8}
 T {the output nor} 1540 1345 0 0 0.2 0.2 {layer=8}
 T {isolation nor on vdd, spike is fire while hold is released} 1880 820 0 0 0.25 0.25 {}
-T {hold covers the power-up of vddv, when the pulse latch can start set} 1880 840 0 0 0.2 0.2 {}
+T {hold also covers the power-up of vddv} 1880 840 0 0 0.2 0.2 {}
 T {series pmos doubled,} 1840 990 0 0 0.2 0.2 {layer=8}
 T {flip-flop clock pin and 20 fF} 1840 1005 0 0 0.2 0.2 {layer=8}
 T {series pmos doubled,} 1840 1130 0 0 0.2 0.2 {layer=8}
@@ -58,6 +58,9 @@ T {once the latch has regenerated} 2560 145 0 0 0.2 0.2 {layer=8}
 T {drives the resets, about 60 fF} 2820 180 0 0 0.2 0.2 {layer=8}
 T {raises trip during the pulse,} 760 110 0 0 0.2 0.2 {layer=8}
 T {so set is gone when the delay line clears} 760 125 0 0 0.2 0.2 {layer=8}
+T {follower, holds trip up} 700 310 0 0 0.2 0.2 {layer=8}
+T {while hold is asserted,} 700 325 0 0 0.2 0.2 {layer=8}
+T {so the latch wakes reset} 700 340 0 0 0.2 0.2 {layer=8}
 N 40 300 180 300 {lab=vout}
 N 180 110 240 110 {lab=vout}
 N 180 110 180 230 {lab=vout}
@@ -88,7 +91,11 @@ N 700 230 700 260 {lab=vss}
 N 700 200 760 200 {lab=vddv}
 N 280 300 620 300 {lab=trip}
 N 620 300 680 300 {lab=trip}
-N 680 300 1060 300 {lab=trip}
+N 680 300 940 300 {lab=trip}
+N 940 300 1060 300 {lab=trip}
+N 940 270 940 300 {lab=trip}
+N 940 240 960 240 {lab=vss}
+N 880 240 900 240 {lab=hold}
 N 1060 300 1140 300 {lab=trip}
 N 620 200 620 300 {lab=trip}
 N 620 200 660 200 {lab=trip}
@@ -191,7 +198,9 @@ N 2780 390 2780 640 {lab=vss}
 N 2620 360 2640 360 {lab=vss}
 N 2780 360 2800 360 {lab=vss}
 N 40 0 280 0 {lab=vddv}
-N 280 0 1060 0 {lab=vddv}
+N 280 0 940 0 {lab=vddv}
+N 940 0 1060 0 {lab=vddv}
+N 940 0 940 210 {lab=vddv}
 N 1060 0 1220 0 {lab=vddv}
 N 1060 0 1060 240 {lab=vddv}
 N 1060 270 1080 270 {lab=vddv}
@@ -876,3 +885,19 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 270 0 0 {name=l66 sig_type=std_logic lab=idle}
 C {lab_pin.sym} 1080 270 0 1 {name=l67 sig_type=std_logic lab=vddv}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 920 240 0 0 {name=MN20
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 880 240 0 0 {name=l68 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 960 240 0 1 {name=l69 sig_type=std_logic lab=vss}
