@@ -2,7 +2,7 @@
 
 aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about ten times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable.
 
-The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire` of about 7 ns empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is thirteen units against the membrane's one.
+The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is thirteen units against the membrane's one.
 
 ```
             vdd (always on)
@@ -29,41 +29,45 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 | en | input | 1 wakes the macro, 0 puts it to sleep with `spike` held low |
 | range | input | 0 selects the fast range, 1 adds the slow bank |
 | isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
-| spike | output | one pulse of about 7 ns for each firing, for one flip-flop clock pin and 20 fF |
+| spike | output | one pulse for each firing into one flip-flop clock pin and 20 fF, 10.2 ns wide at the typical corner in the spike waveform of `make typical` |
 
 `en` and `range` are taken only while no pulse is in flight, so sleep entry and range changes never cut a pulse.
 
+## Layout
+
+The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 75.98 by 22.74 um (1,727.8 um2). The eight first-MIM units form one array with the membrane at its corner next to M_N, and the six second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap. The pulse latch, the delay line and the Schmitt trigger's feedback device sit under the MIM array, whose bottom plates are vss on met3, and the other Schmitt devices and the bank's range latch sit in rows away from vmem. The ports are labelled on metal at the cell's edge.
+
+![core layout](doc/core_layout.png)
+
+The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with the kit's layer colours.
+
 ## Results
 
-All figures come from one run of `signoff run signoff/aucspikecell.toml` on the schematic netlists, with estimated wire loads and junction areas. The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Mismatch figures are from 30 fixed seeds at the typical corner. No figure is from an extracted layout yet.
+The figures below are from `make signoff`, that is `signoff run signoff/aucspikecell.toml` with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn. Each figure is the range over the corners or samples that its row names. The limits are those of the specification and of signoff/aucspikecell.limits.toml, and the sign-off run judges them.
 
-| Figure | Limit | Typical | Slow | Fast | Source |
-|---|---|---|---|---|---|
-| fast-range rate at 1 uA | 2 to 20 MHz | 6.97 | 5.36 | 9.95 | schematic |
-| slow-to-fast period ratio at 1 uA | 8 to 12 | 10.04 | 10.27 | 9.14 | schematic |
-| period ratio, 30 mismatch samples | 8 to 12 | 9.94 to 10.12 | | | schematic |
-| fast-range rate sigma over mean, mismatch | at most 0.10 | 0.054 | | | schematic |
-| every mismatch sample oscillates, both ranges, 0.1, 1 and 2 uA | all | all 30 | | | schematic |
-| span, rate at 2 uA over rate at 0.1 uA, smaller range | at least 12 (typical), 10 | 14.4 | 14.8 | 12.9 | schematic |
-| supply minus peak gate voltage of M_N | at least 0 mV | 670 | 371 | 1049 | schematic |
-| enable to first spike, fast range, 1 uA | at most 2 us | 0.21 | 0.27 | 0.15 | schematic |
-| active supply current, fast range, 1 uA | at most 20 uA | 6.14 | | | schematic |
-| power-down current | at most 200 nA | | | 35.6 | schematic |
-| reference start-up to 90 percent | at most 1 us | 0.083 | 0.104 | 0.071 | schematic |
-| reference loop gain | at most 0.8 | 0.398 | 0.409 | 0.392 | schematic |
-| rate spread over the corners (stretch) | at most 2 | 1.86 | | | schematic |
+| Row | Figure | Where | Core |
+|---|---|---|---|
+| fast_rate | 4.49 to 8.26 MHz at 1 uA | typical, slow, fast | extracted |
+| range_ratio | 8.59 to 9.65 | typical, slow, fast | extracted |
+| range_ratio_mismatch | 9.34 to 9.54 | 30 samples | extracted |
+| rate_sigma | 5.3 percent | 30 samples | extracted |
+| oscillation_fast, oscillation_slow | every sample oscillates | 30 samples | extracted |
+| gate_peak | 288 to 992 mV of headroom | typical, slow, fast | extracted |
+| function_typical | span 13.95 | typical | extracted |
+| function_corners | span 12.5 to 14.1 | typical, slow, fast | extracted |
+| wake_time | 0.166 to 0.301 us | typical, slow, fast | extracted |
+| rewake_time | 0.168 to 0.306 us | typical, slow, fast | extracted |
+| active_current | 7.15 uA | typical | extracted |
+| sleep_current | 35.4 nA, after a burst in the slow range | fast | extracted |
+| zero_input_spikes, runt_pulses_sleep, runt_pulses_range | none | typical, slow, fast | extracted |
+| reference_startup | 0.071 to 0.104 us | typical, slow, fast | extracted |
+| reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | extracted |
 
-The rows of the project's own configuration, from the same run:
+The same run leaves six rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench, selftest_reset, flow_routed and flow_slack. The SystemVerilog model, the self-test logic, its flow, the datasheet and the two faults that those parts catch are not built yet.
 
-| Figure | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| spikes after a wake with no input | 0 | 0 | 0 | 0 |
-| runt pulses, sleep entry 1 ns after a spike edge | 0 | 0 | 0 | 0 |
-| runt pulses, range change 1 ns after a spike edge | 0 | 0 | 0 | 0 |
-| vout at the membrane's ceiling above the rising threshold | at least 100 mV | 1149 | 845 | 1354 |
-| first spike after sleeps of 10 ns to 100 us | at most 2 us | 0.22 | 0.28 | 0.15 |
+`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against the schematic's 9.36 (doc/notes/vmem-wiring.md). `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
 
-The self-test logic, the model, the layout and the planted faults other than the start-up fault are not built yet. The rows that wait for them are listed in `signoff/pending`, which CI prints.
+The schematic and extracted figures side by side are in doc/corners.md (`make corners`), and the figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
 
 ## Use
 
@@ -72,20 +76,33 @@ On a fresh machine with the tools below, the main job and the tests are:
     make typical      # whole macro at the typical corner, both ranges, 1 uA
     make test         # netlists, then the Tcl tests of the measurement scripts
 
-`make typical` takes `RANGE=fast|slow` and `IIN=1u` and prints the spike rate, the peak gate voltage, the supply current and the wake-up time, each tagged with its source. `make signoff` runs every configuration in signoff/ through the signoff command, and CI runs it after the tests. `make study` repeats the loop-gain study and the placement runs of the plain cell body recorded in doc/notes/cellbody-dc-point.md. `make crossings` runs the short benches at three crossings of the supply and temperature ranges, outside CI, and writes doc/crossings.md. The targets `corners`, `layout`, `model`, `selftest` and `datasheet` are not built and fail with a message.
+`make typical` takes `RANGE=fast|slow` and `IIN=1u` and prints the spike rate, the peak gate voltage, the supply current and the wake-up time, each tagged extracted when the run used the drawn core's extraction and schematic otherwise. The other targets are these:
+
+| Target | What it does |
+|---|---|
+| `make signoff` | every configuration in signoff/ through the signoff command, as CI does after the tests |
+| `make layout` | draws the core with Magic, then `signoff run signoff/core.toml` (DRC in Magic and KLayout, LVS, capacitance extraction, the core's own bench and the layout fault) |
+| `make layout-png` | doc/core_layout.png from the GDS |
+| `make corners` | the core's rows at the three corners and in 30 mismatch samples, on the schematic and on the extracted core, written to doc/corners.md |
+| `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
+| `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
+
+The targets `model`, `selftest` and `datasheet` are not built and fail with a message.
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, tclsh 8.6 with tcltest, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). `.ci/run` installs the Debian packages it uses and checks for the rest.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Sources
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, generated by `xschem/generate.tcl` from the block descriptions in `xschem/blocks/`, where sizes and their reasons are edited |
+| xschem/ | leaf schematics, drawn in xschem with the reason for each size beside its device |
 | spice/ | the core and the macro, hand-written SPICE above the leaves |
+| layout/ | the Magic script that draws the core |
 | benches/ | ngspice testbenches, one for each group of rows, and their fixtures |
-| scripts/ | Tcl measurement scripts read by the benches, the `make typical` report and the loop study |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
+| scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the cell body studies and the layout plot |
+| signoff/ | the configurations, the copy of the locked limits and the pending list |
+| crossings/ | configurations for the crossing runs, kept outside signoff/ so that CI does not run them |
 | tests/ | Tcl tests, their cases and the planted faults |
-| doc/ | the design review table and notes on design failures |
+| doc/ | the design review table, the corner and crossing records, the layout plot and notes on design failures |
