@@ -65,7 +65,7 @@ The figures below are from `make signoff`, that is `signoff run signoff/aucspike
 
 The same run leaves six rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench, selftest_reset, flow_routed and flow_slack. The SystemVerilog model, the self-test logic, its flow, the datasheet and the two faults that those parts catch are not built yet.
 
-`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against the schematic's 9.36 (doc/notes/vmem-wiring.md). `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
+`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
 
 The schematic and extracted figures side by side are in doc/corners.md (`make corners`), and the figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
 
