@@ -65,9 +65,9 @@ The figures below are from `make signoff`, that is `signoff run signoff/aucspike
 
 The same run leaves six rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench, selftest_reset, flow_routed and flow_slack. The SystemVerilog model, the self-test logic, its flow, the datasheet and the two faults that those parts catch are not built yet.
 
-`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
+`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The area and the vmem capacitance stay on the pending list as unmet. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
 
-The schematic and extracted figures side by side are in doc/corners.md (`make corners`), and the figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
+The schematic and extracted figures side by side are in doc/corners.md (`make corners`). The same run took the `ranges` bench through 200 mismatch samples at the typical corner with the extracted core. Every sample oscillated in both ranges, the period ratio spread over 9.34 to 9.54, and the fast-range rate's sigma over mean was 4.3 percent. The figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
 
 ## Use
 
@@ -83,7 +83,7 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make signoff` | every configuration in signoff/ through the signoff command, as CI does after the tests |
 | `make layout` | draws the core with Magic, then `signoff run signoff/core.toml` (DRC in Magic and KLayout, LVS, capacitance extraction, the core's own bench and the layout fault) |
 | `make layout-png` | doc/core_layout.png from the GDS |
-| `make corners` | the core's rows at the three corners and in 30 mismatch samples, on the schematic and on the extracted core, written to doc/corners.md |
+| `make corners` | the core's rows at the three corners and in their mismatch samples, on the schematic and on the extracted core, then `ranges` in 200 mismatch samples on the extracted core, written to doc/corners.md |
 | `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
 
