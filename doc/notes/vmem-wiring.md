@@ -4,4 +4,4 @@ The architecture budgets 5 fF of layout capacitance on vmem, because each femtof
 
 Most of it is not routing. About 5.9 fF is the edge of the membrane's own MIM unit, measured by removing the unit from the extraction, and about 2.9 fF is the coupling between the interleaved source and drain fingers of the bank switch. The rest is M_N's gate loop, the drains of XMX, XMHM and XMC, and the strap, which already runs on met2 over the shortest path from M_N's gate to the membrane, the bank switch and the vmem port. Two drawing passes took the coupling from 17.1 fF to 16.6 fF. Going further needs a smaller membrane contact or a different switch, not a different route.
 
-The rows see the capacitance through the period ratio. On the extracted core it is 8.59 at the fast corner, which still meets the row, and every other row that is built holds (`signoff run signoff/aucspikecell.toml`, the run of `make signoff`).
+The rows see the capacitance through the period ratio. On the extracted core it is 8.59 at the fast corner, which still meets the row, and every other row that is built holds (`signoff run signoff/aucspikecell.toml`, the run of `make signoff`). The capacitance stays on the pending list as vmem_wiring.
