@@ -201,4 +201,4 @@ C {lab_pin.sym} 1150 250 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 940 520 0 0 {name=l7 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 1400 460 0 0 {name=l8 sig_type=std_logic lab=hold}
 C {lab_wire.sym} 1000 300 0 0 {name=l9 sig_type=std_logic lab=vclamp}
-C {lab_wire.sym} 800 345 1 0 {name=l10 sig_type=std_logic lab=discharge}
+C {lab_wire.sym} 800 420 1 0 {name=l10 sig_type=std_logic lab=discharge}
