@@ -5,23 +5,24 @@ export PDK_ROOT
 leaves := header bias synmirror cellbody membrane bank schmitt
 RANGE ?= fast slow
 IIN ?= 1u
+CORNER ?= typical
 
 .PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
-typical: netlist build/layout/core.gds
+typical: netlist build/layout/core.gds build/model/typical/table.svh
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
 test: netlist
 	tclsh tests/all.tcl
 
-signoff: netlist build/layout/core.gds
+signoff: netlist build/layout/core.gds build/cosim/selftest_wake.vvp
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	    signoff run $$config || exit 1; \
 	done
 
-crossings: netlist build/layout/core.gds
+crossings: netlist build/layout/core.gds build/cosim/selftest_wake.vvp
 	tclsh scripts/crossings.tcl
 
-corners: netlist build/layout/core.gds
+corners: netlist build/layout/core.gds build/cosim/selftest_wake.vvp
 	tclsh scripts/corners.tcl
 
 layout: netlist build/layout/core.gds
@@ -35,12 +36,28 @@ build/layout/core.gds: layout/core.tcl
 	$(magic) layout/core.tcl </dev/null
 	@test -s $@
 
+# the wake bench runs the self-test in Icarus through d_cosim
+build/cosim/selftest_wake.vvp: benches/selftest_wake.sv rtl/selftest.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -o $@ $^
+
 layout-png: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-model selftest datasheet:
+# the model's table from this corner's block runs, kept in rtl/ from the typical corner
+model: netlist build/layout/core.gds
+	signoff sim signoff/aucspikecell.toml model --corner $(CORNER) --out build/model/$(CORNER)/run
+	@cp build/model/$(CORNER)/run/spec/model/$(CORNER)/aucspikecell_table.svh build/model/$(CORNER)/table.svh
+	@if [ "$(CORNER)" = typical ]; then cp build/model/typical/table.svh rtl/aucspikecell_table.svh; fi
+	@cat build/model/$(CORNER)/table.svh
+
+model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.sv rtl/aucspikecell_model.sv scripts/model.tcl
+build/model/typical/table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
+	$(MAKE) model CORNER=typical
+
+selftest datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc

@@ -4,7 +4,7 @@ namespace eval measure {}
 
 # values printed when a figure cannot be made, each failing its row
 set measure::failing {
-    wake {first_spike_us 999 rate_mhz 0 supply_ua 999 zero_input_spikes 999 runt_pulses 999}
+    wake {first_spike_us 999 rate_mhz 0 supply_ua 999 zero_input_spikes 999 runt_pulses 999 selftest_pass 0 selftest_count 0}
     ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999}
     tracking {span_min 0 gate_headroom_mv -999}
     rewake {first_spike_us 999}
@@ -80,7 +80,25 @@ proc measure::wake {data windows} {
     dict set figures supply_ua [expr {-$current * 1e6}]
     dict set figures zero_input_spikes [llength [edges $data $zero_on $zero_off]]
     dict set figures runt_pulses [runts $data $on [lindex $times end]]
+    set figures [dict merge $figures [selftest $data $off]]
     return $figures
+}
+
+# the self-test's outputs through dac bridges, read as the sleep entry begins
+proc measure::selftest {data time} {
+    set half [expr {0.5 * [full_swing $data]}]
+    set times [waveform::column $data time]
+    set level {}
+    foreach name {done fault} {
+        dict set level $name [expr {[waveform::sample $times [waveform::column $data v($name)] $time] > $half}]
+    }
+    set count 0
+    for {set bit 9} {$bit >= 0} {incr bit -1} {
+        set high [expr {[waveform::sample $times [waveform::column $data v(count$bit)] $time] > $half}]
+        set count [expr {2 * $count + $high}]
+    }
+    set pass [expr {[dict get $level done] && ![dict get $level fault]}]
+    return [list selftest_pass $pass selftest_count $count]
 }
 
 proc measure::ranges {data windows} {

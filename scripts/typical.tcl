@@ -29,6 +29,24 @@ set figures [dict create]
 foreach {- name value} [regexp -all -inline {(\w+)=([-+0-9.eE]+)} $line] {
     dict set figures $name $value
 }
+# the model from the typical corner's table
+set table [file join build model typical]
+set binary [file join build typical $range model_tb.vvp]
+set scale [dict get {u 1e-6 n 1e-9 p 1e-12 {} 1} [string trimleft $current 0123456789.]]
+set amperes [expr {[string trimright $current unp] * $scale}]
+set modelled [dict create]
+if {[catch {
+    exec iverilog -g2012 -I $table -o $binary rtl/aucspikecell_model.sv benches/model_tb.sv 2>@1
+    exec vvp -n $binary +current=$amperes +slow=$slow
+} output]} {
+    puts stderr $output
+    exit 1
+}
+if {[regexp -line {^period_ns = (\S+)$} $output -> period] && [regexp -line {^first_ns = (\S+)$} $output -> first]} {
+    dict set modelled rate_mhz [expr {1e3 / $period}]
+    dict set modelled first_spike_us [expr {$first * 1e-3}]
+}
+
 set rows {
     rate_mhz {spike rate} MHz
     gate_peak_v {peak gate voltage} V
@@ -41,8 +59,16 @@ foreach {name label unit} $rows {
     if {![dict exists $figures $name]} {
         puts [format "  %-18s not measured (%s)" $label $source]
         set missing 1
-        continue
+    } else {
+        puts [format "  %-18s %8.4g %-3s (%s)" $label [dict get $figures $name] $unit $source]
     }
-    puts [format "  %-18s %8.4g %-3s (%s)" $label [dict get $figures $name] $unit $source]
+    if {$name in {rate_mhz first_spike_us}} {
+        if {![dict exists $modelled $name]} {
+            puts [format "  %-18s not measured (model)" $label]
+            set missing 1
+        } else {
+            puts [format "  %-18s %8.4g %-3s (model)" $label [dict get $modelled $name] $unit]
+        }
+    }
 }
 exit $missing

@@ -190,6 +190,21 @@ proc waveform::mean {times values from to} {
     return [expr {$area / $covered}]
 }
 
+# the last sample at or before time
+proc waveform::sample {times values time} {
+    set result {}
+    foreach t $times v $values {
+        if {$t > $time} {
+            break
+        }
+        set result $v
+    }
+    if {$result eq ""} {
+        error "waveform: no sample at or before $time"
+    }
+    return $result
+}
+
 proc waveform::maximum {times values from to} {
     set peak -Inf
     foreach t $times v $values {

@@ -44,6 +44,21 @@ proc constant {times value} {
     return [lrepeat [llength $times] $value]
 }
 
+# self-test outputs through dac bridges, done rising at a given time
+proc selftest_columns {times done_at fault count {full 1.8}} {
+    set columns [dict create]
+    set done {}
+    foreach t $times {
+        lappend done [expr {$t >= $done_at ? $full : 0.0}]
+    }
+    dict set columns v(done) $done
+    dict set columns v(fault) [constant $times [expr {$fault * $full}]]
+    for {set bit 0} {$bit < 10} {incr bit} {
+        dict set columns v(count$bit) [constant $times [expr {(($count >> $bit) & 1) * $full}]]
+    }
+    return $columns
+}
+
 test crossing-rise {a rising crossing is placed on the rising edge} -body {
     lassign [train 100e-9 30e-9 1] times values
     format %.3g [lindex [waveform::crossings $times $values 0.9 rise] 0]
@@ -134,13 +149,38 @@ test wake-known {wake figures of a 125 ns train that starts 300 ns after enable}
     set directory [makeDirectory wake_known]
     lassign [train 125e-9 10e-9 12 500e-9] times spike
     set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    set columns [dict merge $columns [selftest_columns $times 1.5e-6 0 6]]
     write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
     set figures [measure::run wake $directory]
     list [format %.3g [dict get $figures first_spike_us]] [format %.3g [dict get $figures rate_mhz]] \
-        [format %.3g [dict get $figures supply_ua]] [dict get $figures zero_input_spikes] [dict get $figures runt_pulses]
+        [format %.3g [dict get $figures supply_ua]] [dict get $figures zero_input_spikes] [dict get $figures runt_pulses] \
+        [dict get $figures selftest_pass] [dict get $figures selftest_count]
 } -cleanup {
     removeDirectory wake_known
-} -result {0.301 8 12 0 0}
+} -result {0.301 8 12 0 0 1 6}
+
+test wake-selftest-fault {a self-test that raised fault does not pass} -body {
+    set directory [makeDirectory wake_fault]
+    lassign [train 125e-9 10e-9 12 500e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    set columns [dict merge $columns [selftest_columns $times 1.5e-6 1 1]]
+    write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
+    set figures [measure::run wake $directory]
+    list [dict get $figures selftest_pass] [dict get $figures selftest_count]
+} -cleanup {
+    removeDirectory wake_fault
+} -result {0 1}
+
+test wake-selftest-late {done after the sleep entry does not pass} -body {
+    set directory [makeDirectory wake_late]
+    lassign [train 125e-9 10e-9 12 500e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    set columns [dict merge $columns [selftest_columns $times 2.05e-6 0 8]]
+    write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
+    dict get [measure::run wake $directory] selftest_pass
+} -cleanup {
+    removeDirectory wake_late
+} -result 0
 
 test wake-cut-pulse {a pulse cut to a fifth of the width counts as a runt} -body {
     set directory [makeDirectory wake_cut]
@@ -149,6 +189,7 @@ test wake-cut-pulse {a pulse cut to a fifth of the width counts as a runt} -body
     lset times end-2 [expr {[lindex $times end-4] + 4e-9}]
     lset times end-1 [expr {[lindex $times end-4] + 6e-9}]
     set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike i(vdd) [constant $times -12e-6]]
+    set columns [dict merge $columns [selftest_columns $times 1.5e-6 0 6]]
     write_case $directory wake $columns {wake 200e-9 2e-6 zero 2.1e-6 2.2e-6}
     dict get [measure::run wake $directory] runt_pulses
 } -cleanup {
@@ -247,6 +288,6 @@ test main-failing-values {a bench that cannot be measured prints failing values 
     list [measure::main [list wake $directory]]
 } -cleanup {
     removeDirectory main_failing
-} -result 1 -output "first_spike_us = 999\nrate_mhz = 0\nsupply_ua = 999\nzero_input_spikes = 999\nrunt_pulses = 999\n" -errorOutput {*} -match glob
+} -result 1 -output "first_spike_us = 999\nrate_mhz = 0\nsupply_ua = 999\nzero_input_spikes = 999\nrunt_pulses = 999\nselftest_pass = 0\nselftest_count = 0\n" -errorOutput {*} -match glob
 
 cleanupTests

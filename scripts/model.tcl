@@ -1,0 +1,249 @@
+source [file join [file dirname [info script]] measure.tcl]
+
+namespace eval model {}
+
+set model::currents {0.1u 0.2u 0.5u 1u 2u}
+set model::checks {0.3u 1.4u}
+
+proc model::amperes {text} {
+    if {![regexp {^([0-9.]+)u$} $text -> value] || ![string is double -strict $value]} {
+        error "model: bad current $text"
+    }
+    return [expr {$value * 1e-6}]
+}
+
+# a run deck: the deck's title, the corner and the cells, then its body with rooted includes
+proc model::compose {deck root header netlist path} {
+    set channel [open [file join $root $deck] r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set out [list [lindex $lines 0] ".include $header" ".include $netlist" ".include [file join [file dirname $path] flop.spice]"]
+    foreach line [lrange $lines 1 end] {
+        if {[regexp {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $root $file]"
+        }
+        lappend out $line
+    }
+    set channel [open $path w]
+    puts $channel [join $out "\n"]
+    close $channel
+}
+
+# the spike load's flip-flop, taken from the kit's netlist
+proc model::flop {path} {
+    set kit [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set channel [open $kit r]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n(\.subckt sky130_fd_sc_hd__dfxtp_1 .*?\n\.ends[^\n]*)} $text -> cell]} {
+        error "model: no sky130_fd_sc_hd__dfxtp_1 in $kit"
+    }
+    set channel [open $path w]
+    puts $channel $cell
+    close $channel
+}
+
+proc model::simulate {directory name} {
+    set log [file join $directory $name.log]
+    set here [pwd]
+    cd $directory
+    set failed [catch {exec ngspice -b $name.sp >$log 2>@1} message]
+    cd $here
+    if {$failed} {
+        error "model: ngspice failed on $name ($message), see $log"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^.*(Error|error:).*$} $text line]} {
+        error "model: ngspice reported '$line' on $name"
+    }
+    return [measure::windows $log]
+}
+
+# period from the edges in a window, or 0 where too few edges fall in it
+proc model::period {directory name windows skip} {
+    lassign [measure::window $windows $name] from to
+    set data [waveform::read [file join $directory $name]]
+    set edges [measure::edges $data $from $to]
+    if {[llength $edges] < $skip + 2} {
+        return 0
+    }
+    return [waveform::period $edges $skip]
+}
+
+proc model::pulse_width {directory name windows} {
+    lassign [measure::window $windows $name] from to
+    set data [waveform::read [file join $directory $name]]
+    set times [waveform::column $data time]
+    set widths {}
+    foreach pulse [waveform::pulses $times [waveform::column $data v(spike)] [measure::full_swing $data] $from $to] {
+        lappend widths [lindex $pulse 3]
+    }
+    if {[llength $widths] == 0} {
+        return 0
+    }
+    return [waveform::median $widths]
+}
+
+# last time the reference's sense node lies outside 10 percent of its final level
+proc model::wake_delay {directory windows} {
+    lassign [measure::window $windows wake] from to
+    set data [waveform::read [file join $directory wake.data]]
+    set times [waveform::column $data time]
+    set sense [waveform::column $data v(xwakebias.sense)]
+    set final [waveform::mean $times $sense [expr {$to - 100e-9}] $to]
+    if {!($final > 0)} {
+        return 0
+    }
+    set band [expr {0.1 * $final}]
+    set last ""
+    set previous {}
+    foreach t $times v $sense {
+        set outside [expr {abs($v - $final) - $band}]
+        if {$t > $from && $outside > 0} {
+            set last ""
+        } elseif {$t > $from && $last eq "" && [llength $previous] == 2} {
+            lassign $previous t0 outside0
+            if {$outside0 > 0} {
+                set last [expr {$t0 + ($t - $t0) * $outside0 / ($outside0 - $outside)}]
+            }
+        }
+        set previous [list $t $outside]
+    }
+    if {$last eq "" || $last > $to - 100e-9} {
+        return 0
+    }
+    return [expr {$last - $from}]
+}
+
+proc model::table_text {corner wake pulse periods} {
+    set lines [list \
+        "// written by scripts/model.tcl (make model) from block runs at the $corner corner" \
+        [format "localparam real WAKE_NS = %.4f;" [expr {$wake * 1e9}]] \
+        [format "localparam real PULSE_NS = %.4f;" [expr {$pulse * 1e9}]]]
+    set k 0
+    foreach current $model::currents {
+        lappend lines [format "localparam real CURRENT_%d = %.4g;" $k [amperes $current]]
+        incr k
+    }
+    foreach range {fast slow} {
+        set k 0
+        foreach current $model::currents {
+            set name [string toupper $range]_NS_$k
+            lappend lines [format "localparam real %s = %.4f;" $name [expr {[dict get $periods ${range}_$current] * 1e9}]]
+            incr k
+        }
+    }
+    return "[join $lines "\n"]\n"
+}
+
+# the model's period in Icarus, from the table in directory
+proc model::icarus {root directory range current} {
+    set binary [file join $directory model_tb.vvp]
+    if {![file exists $binary]} {
+        exec iverilog -g2012 -I $directory -o $binary \
+            [file join $root rtl aucspikecell_model.sv] [file join $root benches model_tb.sv] \
+            >[file join $directory iverilog.log] 2>@1
+    }
+    set slow [expr {$range eq "slow"}]
+    set output [exec vvp -n $binary +current=[amperes $current] +slow=$slow]
+    if {![regexp -line {^period_ns = ([-+0-9.eE]+)$} $output -> period]} {
+        error "model: no period from the model at $range $current"
+    }
+    regexp -line {^first_ns = ([-+0-9.eE]+)$} $output -> first
+    return [list [expr {$period * 1e-9}] [expr {$first * 1e-9}]]
+}
+
+proc model::run {root directory header netlist corner} {
+    file mkdir $directory
+    set channel [open [file join $directory .spiceinit] w]
+    puts $channel "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    close $channel
+
+    flop [file join $directory flop.spice]
+
+    # block runs behind the table
+    compose benches/model_blocks.sp $root $header $netlist [file join $directory blocks.sp]
+    set windows [simulate $directory blocks]
+    set wake [wake_delay $directory $windows]
+    set pulse [pulse_width $directory fast_1u $windows]
+    set periods [dict create]
+    set complete [expr {$wake > 0 && $pulse > 0}]
+    foreach range {fast slow} {
+        foreach current $model::currents {
+            set period [period $directory ${range}_$current $windows 0]
+            dict set periods ${range}_$current $period
+            set complete [expr {$complete && $period > 0}]
+        }
+    }
+    set table [table_text $corner $wake $pulse $periods]
+    set channel [open [file join $directory aucspikecell_table.svh] w]
+    puts -nonewline $channel $table
+    close $channel
+
+    # the whole macro off the table
+    compose benches/model_macro.sp $root $header $netlist [file join $directory macro.sp]
+    set windows [simulate $directory macro]
+
+    set figures [dict create fast_rate_mhz 0 error_pct 999 wake_us 999]
+    if {!$complete} {
+        puts stderr "model: the table has a point with fewer than two spikes, see [file join $directory aucspikecell_table.svh]"
+        return $figures
+    }
+    lassign [icarus $root $directory fast 1u] period first
+    dict set figures fast_rate_mhz [expr {1e-6 / $period}]
+    dict set figures wake_us [expr {($first) * 1e6}]
+
+    set pairs {}
+    foreach range {fast slow} {
+        foreach current $model::checks {
+            set measured [period $directory ${range}_$current $windows 1]
+            if {!($measured > 0)} {
+                puts stderr "model: the macro gave fewer than three spikes at $range $current"
+                return $figures
+            }
+            set modelled [lindex [icarus $root $directory $range $current] 0]
+            puts stderr [format "model: %s %s macro %.4f MHz, model %.4f MHz" \
+                $range $current [expr {1e-6 / $measured}] [expr {1e-6 / $modelled}]]
+            lappend pairs $measured $modelled
+        }
+    }
+    dict set figures error_pct [worst_error $pairs]
+    return $figures
+}
+
+# worst rate error in percent over pairs of transistor and model periods
+proc model::worst_error {pairs} {
+    set worst 0.0
+    foreach {measured modelled} $pairs {
+        if {!($measured > 0 && $modelled > 0)} {
+            error "model: a period of $measured or $modelled s gives no rate"
+        }
+        set worst [expr {max($worst, 100.0 * abs($measured / $modelled - 1.0))}]
+    }
+    return $worst
+}
+
+proc model::main {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            puts stderr "model: $name is unset, so run this under signoff"
+            return 2
+        }
+    }
+    set root [pwd]
+    if {[catch {run $root $::env(SIGNOFF_DIR) $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_CORNER)} figures]} {
+        puts stderr $figures
+        return 1
+    }
+    dict for {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    return 0
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    exit [model::main]
+}

@@ -1,0 +1,132 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts model.tcl]
+set cases [file join $root tests cases]
+
+proc write_table {path columns} {
+    set names [dict keys $columns]
+    set channel [open $path w]
+    puts $channel " [join $names {  }]"
+    set length [llength [dict get $columns time]]
+    for {set i 0} {$i < $length} {incr i} {
+        set row {}
+        foreach name $names {
+            lappend row [format %.9e [lindex [dict get $columns $name] $i]]
+        }
+        puts $channel " [join $row {  }]"
+    }
+    close $channel
+}
+
+# spikes of 10 ns on a 1.8 V swing, the first at start
+proc spikes {period count start stop} {
+    set times {0.0}
+    set values {0.0}
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$start + $k * $period}]
+        lappend times $rise [expr {$rise + 1e-9}] [expr {$rise + 10e-9}] [expr {$rise + 11e-9}]
+        lappend values 0.0 1.8 1.8 0.0
+    }
+    lappend times $stop
+    lappend values 0.0
+    return [dict create time $times v(vdd) [lrepeat [llength $times] 1.8] v(spike) $values]
+}
+
+test amperes-micro {a current in microamperes} -body {
+    format %.3g [model::amperes 0.3u]
+} -result 3e-07
+
+test amperes-bare {a current with no unit fails} -body {
+    model::amperes 1.4
+} -returnCodes error -match glob -result {*bad current*}
+
+test period-known {the period of a 200 ns train, with and without the first edge} -body {
+    set directory [makeDirectory period_known]
+    write_table [file join $directory fast_1u] [spikes 200e-9 4 700e-9 2e-6]
+    set windows {fast_1u {600e-9 2e-6}}
+    list [format %.4g [model::period $directory fast_1u $windows 0]] [format %.4g [model::period $directory fast_1u $windows 1]]
+} -cleanup {
+    removeDirectory period_known
+} -result {2e-07 2e-07}
+
+test period-short {a window with too few edges gives no period} -body {
+    set directory [makeDirectory period_short]
+    write_table [file join $directory slow_1u] [spikes 2e-6 2 700e-9 3e-6]
+    set windows {slow_1u {600e-9 3e-6}}
+    list [format %.3g [model::period $directory slow_1u $windows 0]] [model::period $directory slow_1u $windows 1]
+} -cleanup {
+    removeDirectory period_short
+} -result {2e-06 0}
+
+test period-garbled {a garbled data file fails} -body {
+    set directory [makeDirectory period_garbled]
+    file copy [file join $cases garbled.data] [file join $directory fast_1u]
+    model::period $directory fast_1u {fast_1u {0 1e-6}} 0
+} -cleanup {
+    removeDirectory period_garbled
+} -returnCodes error -match glob -result {*waveform*}
+
+# sense node ramps from 0 at 150 ns to 0.5 V at 250 ns, so it enters the band at 240 ns
+test wake-known {the wake delay ends where the reference enters its band} -body {
+    set directory [makeDirectory wake_known]
+    set times {0.0 150e-9 250e-9 600e-9}
+    write_table [file join $directory wake.data] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(xwakebias.sense) {0.0 0.0 0.5 0.5}]
+    format %.3g [model::wake_delay $directory {wake {100e-9 600e-9}}]
+} -cleanup {
+    removeDirectory wake_known
+} -result 1.4e-07
+
+test wake-unsettled {a reference still moving at the end gives no wake delay} -body {
+    set directory [makeDirectory wake_unsettled]
+    set times {0.0 150e-9 590e-9 600e-9}
+    write_table [file join $directory wake.data] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(xwakebias.sense) {0.0 0.0 0.2 0.5}]
+    model::wake_delay $directory {wake {100e-9 600e-9}}
+} -cleanup {
+    removeDirectory wake_unsettled
+} -result 0
+
+test worst-both-orders {the worst error is found whichever pair comes first} -body {
+    set a [model::worst_error {1.0e-6 1.02e-6 1.05e-6 1.0e-6}]
+    set b [model::worst_error {1.05e-6 1.0e-6 1.0e-6 1.02e-6}]
+    list [format %.3g $a] [format %.3g $b]
+} -result {5 5}
+
+test worst-sign {a model slower or faster than the transistors counts alike} -body {
+    list [format %.3g [model::worst_error {1.0e-6 1.1e-6}]] [format %.3g [model::worst_error {1.1e-6 1.0e-6}]]
+} -result {9.09 10}
+
+test worst-empty-period {a zero period fails} -body {
+    model::worst_error {1.0e-6 0}
+} -returnCodes error -match glob -result {*gives no rate*}
+
+test compose-includes {a run deck roots relative includes and keeps the title first} -body {
+    set directory [makeDirectory compose]
+    set channel [open [file join $directory deck.sp] w]
+    puts $channel "title line\n.include benches/fixture.spice\n.include /abs/cells.spice\n.end"
+    close $channel
+    model::compose deck.sp $directory /h/header.spice /n/cells.spice [file join $directory run.sp]
+    set channel [open [file join $directory run.sp] r]
+    set lines [split [string trim [read $channel]] "\n"]
+    close $channel
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2] [lindex $lines 4] [lindex $lines 5]
+} -cleanup {
+    removeDirectory compose
+} -match glob -result {{title line} {.include /h/header.spice} {.include /n/cells.spice} {.include */compose/benches/fixture.spice} {.include /abs/cells.spice}}
+
+test table-order {the table puts each period under its range and current} -body {
+    set periods [dict create]
+    set k 1
+    foreach range {fast slow} {
+        foreach current $model::currents {
+            dict set periods ${range}_$current [expr {$k * 1e-9}]
+            incr k
+        }
+    }
+    set text [model::table_text typical 70e-9 10e-9 $periods]
+    list [regexp -line {^localparam real FAST_NS_3 = 4.0000;$} $text] [regexp -line {^localparam real SLOW_NS_0 = 6.0000;$} $text] \
+        [regexp -line {^localparam real CURRENT_4 = 2e-06;$} $text] [regexp -line {^localparam real WAKE_NS = 70.0000;$} $text]
+} -result {1 1 1 1}
+
+cleanupTests
