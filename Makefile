@@ -40,7 +40,11 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-model selftest datasheet:
+selftest:
+	tclsh scripts/selftest_sim.tcl
+	$(MAKE) flow
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc

@@ -63,11 +63,43 @@ The figures below are from `make signoff`, that is `signoff run signoff/aucspike
 | reference_startup | 0.071 to 0.104 us | typical, slow, fast | extracted |
 | reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | extracted |
 
-The same run leaves six rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench, selftest_reset, flow_routed and flow_slack. The SystemVerilog model, the self-test logic, its flow, the datasheet and the two faults that those parts catch are not built yet.
+The rows of the self-test logic, selftest_bench and selftest_reset, are described under Self-test logic below. Four rows stay open, all on the pending list. They are whole_circuit, which needs the self-test logic in the wake bench, model_agreement, flow_routed and flow_slack. The table fit of the SystemVerilog model, the flow of the self-test logic, the datasheet and the fault that the model catches are not built yet.
 
 `signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The area and the vmem capacitance stay on the pending list as unmet. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
 
 The schematic and extracted figures side by side are in doc/corners.md (`make corners`). The same run took the `ranges` bench through 200 mismatch samples at the typical corner with the extracted core. Every sample oscillated in both ranges, the period ratio spread over 9.34 to 9.54, and the fast-range rate's sigma over mean was 4.3 percent. The figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
+
+## Self-test logic
+
+rtl/selftest.sv counts the macro's spikes over a window of clock cycles and flags a count outside the bounds given to it. A free-running 10-bit counter in the spike domain is kept in Gray code and crosses into the clock domain through two flip-flops for each bit. When `start` is asserted, the logic waits SETTLE cycles, samples the count and then runs back-to-back windows of WINDOW cycles for as long as `start` stays high. The end of each window updates `count`, `done` and `fault`. Negating `start` stops the windows and holds the last result, and asserting it again clears `done` and `fault` on the next clock edge.
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | tile clock, 10 MHz in the testbenches |
+| rst_n | input | reset, asserted low and asynchronously in both domains |
+| start | input | runs the windows while high, synchronous to clk |
+| spike | input | the macro's spike output, at most 100 MHz |
+| count_min, count_max | input, 10 bits | bounds of a good count, both inclusive |
+| count | output, 10 bits | spikes in the last finished window |
+| done | output | high once the first window after `start` has finished |
+| fault | output | high when the last count lies outside count_min to count_max |
+
+The release of `rst_n` passes through two flip-flops in each domain, so the spike counter starts with the third spike edge after release. A window tells apart at most 1023 spikes, so WINDOW is at most 102 cycles for a 100 MHz spike train on a 10 MHz clock. SETTLE is at least 2, because a shorter settle samples the crossing's flip-flops before they hold a count after a reset.
+
+`make selftest` runs scripts/selftest_sim.tcl and then `make flow`. The script compiles and runs two Icarus testbenches in `$SIGNOFF_DIR` or build/selftest, keeps their output in log files there, and prints the figures `failures` and `unknown_outputs`. It prints no figure and exits non-zero when a testbench does not compile or run, or when its log lacks the summary line. The sign-off command runs it as the bench `selftest_sim`, which feeds the rows selftest_bench and selftest_reset.
+
+benches/selftest_tb.sv drives two instances of the logic from the real-number model, one with the default SETTLE and WINDOW and one with a window long enough to wrap the spike counter in a few windows. It measures the model's period in the fast range at 1 uA, sets fixed bounds around the count that period gives, and takes the expected count of every window from the model's own spike edges, so it holds for any table. A count is allowed one spike either way only where a spike edge falls within the testbench's aperture of a sampling clock edge. Its cases cover the fast range at 0.1, 0.5, 1 and 2 uA, the slow range at 1 uA, a sleeping macro, bounds placed on and one past the count at both ends, `start` negated and asserted again, and a reset in the middle of a window.
+
+| Check | Made |
+|---|---|
+| count equal to the spikes in the window | at every window end |
+| done high | at every window end |
+| fault equal to the count against count_min and count_max | at every window end |
+| outputs held between window ends and while `start` is low | at every clock edge, counted once for each case |
+| outputs cleared 1 ns after `rst_n` is asserted and while it is held | at every reset |
+| a count inside, below and above the fixed bounds, on count_min and one below it, on count_max and one above it, a window across the wrap of the spike counter, a reset in a window, and done set again after a restart | once for each instance, at the end |
+
+benches/selftest_reset.sv counts outputs that are X or Z after a reset. It powers up with `rst_n` low and the clock stopped, then starts the clock, asserts `rst_n` again in a window with the clock and spikes running, and once more with the clock stopped. One instance sees a sleeping macro and the other a running one. Both testbenches give no failed check and no unknown output with the current table, and the planted fault tests/faults/gray_bit.patch, a wrong bit in the Gray-to-binary conversion, makes selftest_bench fail.
 
 ## Use
 
@@ -86,12 +118,13 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make corners` | the core's rows at the three corners and in their mismatch samples, on the schematic and on the extracted core, then `ranges` in 200 mismatch samples on the extracted core, written to doc/corners.md |
 | `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
+| `make selftest` | the Icarus testbenches of the self-test logic through scripts/selftest_sim.tcl, then `make flow` |
 
-The targets `model`, `selftest` and `datasheet` are not built and fail with a message.
+The targets `model` and `datasheet` are not built and fail with a message.
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, Icarus Verilog 13, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Sources
 
@@ -100,7 +133,8 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | xschem/ | leaf schematics, drawn in xschem with the reason for each size beside its device |
 | spice/ | the core and the macro, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws the core |
-| benches/ | ngspice testbenches, one for each group of rows, and their fixtures |
+| rtl/ | the self-test logic and the real-number model of the macro with its table |
+| benches/ | ngspice testbenches, one for each group of rows, and their fixtures, and the Icarus testbenches of the self-test logic |
 | scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the cell body studies and the layout plot |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | crossings/ | configurations for the crossing runs, kept outside signoff/ so that CI does not run them |
