@@ -57,7 +57,11 @@ model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.
 build/model/typical/table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
 	$(MAKE) model CORNER=typical
 
-selftest datasheet:
+selftest:
+	tclsh scripts/selftest_sim.tcl
+	$(MAKE) flow
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2
 	@exit 1
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc
