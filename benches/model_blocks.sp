@@ -28,6 +28,17 @@ xsynmirror vdd isyn vbpc vmem synmirror
 xcore vdd vdd 0 vmem range hold fire spike core
 xload spike vdd 0 spikeload
 
+* edge counter that ends each run at the second spike
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd})
+.model flop d_dff(clk_delay=1p)
+.model high d_pullup
+acount [spike] [spike_d] to_digital
+aone one_d high
+afirst one_d spike_d null null first_d null flop
+asecond first_d spike_d null null second_d null flop
+areport [second_d] [second] to_analog
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,15 +53,17 @@ echo window wake $&t_en $&t_release
 tran 1n $&t_release 0 1n
 wrdata wake.data v(vdd) v(xwakebias.sense)
 
-* two edges past the release, from period bounds at the slow corner
+* each run stops at its second spike, under a limit that holds the slow range at the slow corner
 * the first cycle after the release is a whole one, because the reference has settled
 foreach current 0.1u 0.2u 0.5u 1u 2u
   alterparam slow = 0
   alterparam iin = $current
   reset
-  let t_stop = t_release + 2.2 * 0.25u * 1u / $current
+  let t_stop = t_release + 2.2 * 2.45u * 1u / $current
   echo window fast_$current $&t_release $&t_stop
+  stop when v(second) > 1
   tran 1n $&t_stop 0 1n
+  delete all
   wrdata fast_$current v(vdd) v(spike)
 end
 
@@ -60,7 +73,9 @@ foreach current 0.1u 0.2u 0.5u 1u 2u
   reset
   let t_stop = t_release + 2.2 * 2.45u * 1u / $current
   echo window slow_$current $&t_release $&t_stop
+  stop when v(second) > 1
   tran 1n $&t_stop 0 1n
+  delete all
   wrdata slow_$current v(vdd) v(spike)
 end
 .endc

@@ -18,21 +18,35 @@ xrange range_source range 0 pindrive
 xdut vdd 0 en range isyn spike aucspikecell
 xload spike vdd 0 spikeload
 
+* edge counter that ends each run at the third spike
+.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd})
+.model flop d_dff(clk_delay=1p)
+.model high d_pullup
+acount [spike] [spike_d] to_digital
+aone one_d high
+afirst one_d spike_d null null first_d null flop
+asecond first_d spike_d null null second_d null flop
+athird second_d spike_d null null third_d null flop
+areport [third_d] [third] to_analog
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(spike)
 
-* three edges past the wake, from period bounds at the slow corner
+* each run stops at its third spike, under a limit that holds the slow range at the slow corner
 let t_en = 0.1u
 foreach current 0.3u 1.4u
   alterparam slow = 0
   alterparam iin = $current
   reset
-  let t_stop = t_en + 0.5u + 3.3 * 0.25u * 1u / $current
+  let t_stop = t_en + 0.5u + 3.3 * 2.45u * 1u / $current
   echo window fast_$current $&t_en $&t_stop
+  stop when v(third) > 1
   tran 1n $&t_stop 0 1n
+  delete all
   wrdata fast_$current v(vdd) v(spike)
 end
 
@@ -42,7 +56,9 @@ foreach current 0.3u 1.4u
   reset
   let t_stop = t_en + 0.5u + 3.3 * 2.45u * 1u / $current
   echo window slow_$current $&t_en $&t_stop
+  stop when v(third) > 1
   tran 1n $&t_stop 0 1n
+  delete all
   wrdata slow_$current v(vdd) v(spike)
 end
 .endc
