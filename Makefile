@@ -6,7 +6,7 @@ leaves := header bias synmirror cellbody membrane bank schmitt
 RANGE ?= fast slow
 IIN ?= 1u
 
-.PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
+.PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet
 typical: netlist build/layout/core.gds
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
@@ -39,6 +39,9 @@ layout-png: doc/core_layout.png
 
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
+
+flow:
+	@tclsh scripts/flow.tcl
 
 model selftest datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2

@@ -63,7 +63,9 @@ The figures below are from `make signoff`, that is `signoff run signoff/aucspike
 | reference_startup | 0.071 to 0.104 us | typical, slow, fast | extracted |
 | reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | extracted |
 
-The same run leaves six rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench, selftest_reset, flow_routed and flow_slack. The SystemVerilog model, the self-test logic, its flow, the datasheet and the two faults that those parts catch are not built yet.
+The same run leaves four rows open, all on the pending list. They are whole_circuit, which needs the self-test logic, model_agreement, selftest_bench and selftest_reset. The SystemVerilog model, the self-test logic's bench, the datasheet and the two faults that those parts catch are not built yet.
+
+The self-test logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the selftest_flow bench). The routed block has no DRC, antenna or routing violation, and its worst slack is 0.181 ns, a hold check at the fast corner, with the slow and fast corners timed one at a time on extracted parasitics and 5 percent derates. The run takes a little over two minutes.
 
 `signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The area and the vmem capacitance stay on the pending list as unmet. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
 
@@ -85,13 +87,14 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make layout-png` | doc/core_layout.png from the GDS |
 | `make corners` | the core's rows at the three corners and in their mismatch samples, on the schematic and on the extracted core, then `ranges` in 200 mismatch samples on the extracted core, written to doc/corners.md |
 | `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
+| `make flow` | the stock OpenROAD flow on the self-test logic in build/flow, then its routing violations and worst slack |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
 
 The targets `model`, `selftest` and `datasheet` are not built and fail with a message.
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). `make flow` needs OpenROAD-flow-scripts under `FLOW_HOME`, with its Yosys and OpenROAD. The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Sources
 
@@ -100,8 +103,9 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | xschem/ | leaf schematics, drawn in xschem with the reason for each size beside its device |
 | spice/ | the core and the macro, hand-written SPICE above the leaves |
 | layout/ | the Magic script that draws the core |
+| flow/ | the self-test logic's design settings, constraints and stage scripts for the stock OpenROAD flow |
 | benches/ | ngspice testbenches, one for each group of rows, and their fixtures |
-| scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the cell body studies and the layout plot |
+| scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the flow run, the cell body studies and the layout plot |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | crossings/ | configurations for the crossing runs, kept outside signoff/ so that CI does not run them |
 | tests/ | Tcl tests, their cases and the planted faults |
