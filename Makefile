@@ -7,7 +7,7 @@ RANGE ?= fast slow
 IIN ?= 1u
 CORNER ?= typical
 
-.PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
+.PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet
 typical: netlist build/layout/core.gds build/model/typical/table.svh
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
@@ -56,6 +56,9 @@ model: netlist build/layout/core.gds
 model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.sv rtl/aucspikecell_model.sv scripts/model.tcl
 build/model/typical/table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
 	$(MAKE) model CORNER=typical
+
+flow:
+	@tclsh scripts/flow.tcl
 
 selftest:
 	tclsh scripts/selftest_sim.tcl
