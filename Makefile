@@ -7,7 +7,7 @@ RANGE ?= fast slow
 IIN ?= 1u
 CORNER ?= typical
 
-.PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet
+.PHONY: typical test signoff corners crossings layout layout-png model selftest datasheet plots
 typical: netlist build/layout/core.gds build/model/typical/table.svh
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
@@ -56,6 +56,19 @@ model: netlist build/layout/core.gds
 model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.sv rtl/aucspikecell_model.sv scripts/model.tcl
 build/model/typical/table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
 	$(MAKE) model CORNER=typical
+
+# the rate plot reads the model tables of the last sign-off run
+plot_corners := typical slow fast
+model_table = build/signoff/aucspikecell/spec/model/$(1)/aucspikecell_table.svh
+model_tables := $(foreach corner,$(plot_corners),$(call model_table,$(corner)))
+
+plots: netlist build/layout/core.gds
+	@for table in $(model_tables); do \
+	    if [ ! -f $$table ]; then echo "make plots: no $$table, so run make signoff first" >&2; exit 1; fi; \
+	done
+	tclsh scripts/plot.tcl rate doc/rate.png $(foreach corner,$(plot_corners),$(corner) $(call model_table,$(corner)))
+	signoff sim signoff/aucspikecell.toml waveform --corner typical --out build/plots/waveform
+	tclsh scripts/plot.tcl wake doc/wake.png build/plots/waveform/spec/waveform/typical/signals.data
 
 selftest:
 	tclsh scripts/selftest_sim.tcl

@@ -119,12 +119,13 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
 | `make selftest` | the Icarus testbenches of the self-test logic through scripts/selftest_sim.tcl, then `make flow` |
+| `make plots` | doc/rate.png from the model tables of the last `make signoff` run at the three corners, and doc/wake.png from the `waveform` bench at the typical corner, both drawn by scripts/plot.tcl with gnuplot |
 
 The targets `model` and `datasheet` are not built and fail with a message.
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, Icarus Verilog 13, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`. `.ci/run` installs the Debian packages it uses and checks for the rest.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, Icarus Verilog 13, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`, and `make plots` needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Sources
 
@@ -135,8 +136,8 @@ The project needs the `signoff` command, which is the project's sign-off. Its la
 | layout/ | the Magic script that draws the core |
 | rtl/ | the self-test logic and the real-number model of the macro with its table |
 | benches/ | ngspice testbenches, one for each group of rows, and their fixtures, and the Icarus testbenches of the self-test logic |
-| scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the cell body studies and the layout plot |
+| scripts/ | Tcl measurement scripts read by the benches, the `make typical`, `make corners` and `make crossings` reports, the cell body studies and the plots |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | crossings/ | configurations for the crossing runs, kept outside signoff/ so that CI does not run them |
 | tests/ | Tcl tests, their cases and the planted faults |
-| doc/ | the design review table, the corner and crossing records, the layout plot and notes on design failures |
+| doc/ | the design review table, the corner and crossing records, the layout, rate and wake plots and notes on design failures |
