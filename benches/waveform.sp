@@ -32,7 +32,7 @@ let first_spike_us = (t_spike - t_en) * 1e6
 print first_spike_us
 
 * table for the plot
-* Link overlay.data to signals.data before the gnuplot command, because ngspice 45 removes
+* link overlay.data to signals.data before the gnuplot command, because ngspice 45 removes
 * overlay.data once png/quit has drawn overlay.png, and any other gnuplot_terminal starts
 * gnuplot in the background with a window. ngspice rewrites the file in place, so the link keeps it.
 set gnuplot_terminal=png/quit
