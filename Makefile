@@ -77,9 +77,13 @@ selftest:
 	tclsh scripts/selftest_sim.tcl
 	$(MAKE) flow
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2
-	@exit 1
+# the datasheet reads the last runs of make signoff
+datasheet: netlist build/layout/core.gds
+	@for name in aucspikecell core loop; do \
+	    if [ ! -f build/signoff/$$name/report.json ]; then echo "make datasheet: no run of signoff/$$name.toml, so run make signoff first" >&2; exit 1; fi; \
+	done
+	$(MAKE) plots layout-png
+	tclsh scripts/datasheet.tcl doc/datasheet.md
 xschem := xschem -n -s -q -x --rcfile xschem/xschemrc
 
 .PHONY: netlist

@@ -55,8 +55,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - R9
      - A dropped synchronizer stage only adds latency in zero-delay RTL, so a planted fault of that kind would pass.
      - serious
-     - The planted logic fault is a wrong bit in the Gray-to-binary conversion. The self-test logic is not built yet.
-     - signoff/pending (selftest)
+     - The planted logic fault is a wrong bit in the Gray-to-binary conversion (tests/faults/gray_bit.patch), which the self-checking testbench catches with 157 failed checks.
+     - row selftest_bench, fault gray_bit
    * - C1
      - The loop-gain condition cannot be met in the slow range, and a reset driven from the Schmitt trigger's first stage would hold vmem low at rest, while M_C could still stall the membrane below the trip level.
      - serious
@@ -105,8 +105,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - L7
      - Neither planned circuit fault moves a figure of the model.
      - serious
-     - Not built yet. The slip inside a block that builds the model's table (the bank switch's gates swapped) and its row on the model's own fast-range rate come with the model, and fault_macro_slip stays on the pending list.
-     - signoff/pending (model, fault_macro_slip)
+     - The fault bank_gates swaps the bank switch's gates in the core's layout, which the table's block runs simulate from the extraction. The bank's reset device then holds the plate, and with it vmem, at vss in the fast range, so the fast range never fires and the model's own rate at 1 uA falls to 0 against the row model_fast_rate (2 to 20 MHz) at every corner. The fault macro_range ties the core's range pin to vss in the macro, which the block runs do not include, and model_agreement reads 89 to 90 percent.
+     - row model_fast_rate, row model_agreement, faults bank_gates and macro_range
    * - L8
      - The kit's stacked MIM generators, placed one over the other, short the bank's plate to vss (concentric) or break the capm2 spacing to unrelated met4 (turned by 180 degrees).
      - serious

@@ -43,33 +43,54 @@ The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with 
 
 ## Results
 
-The figures below are from `make signoff`, that is `signoff run signoff/aucspikecell.toml` with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn. Each figure is the range over the corners or samples that its row names. The limits are those of the specification and of signoff/aucspikecell.limits.toml, and the sign-off run judges them.
+The figures below are from one run of `make signoff`, which runs `signoff run` on each configuration in signoff/. The configuration `signoff/aucspikecell.toml` simulates the whole macro with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner, and it gave SIGNOFF PASS. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn, so the source extracted below means the macro with the extracted core. Each figure is the range over the corners or samples that its row names. The limits are those of the specification in signoff/aucspikecell.limits.toml, and the sign-off run judges them. doc/datasheet.md (`make datasheet`) gives each row with its limit, its typical and worst figure and where the worst was found.
 
-| Row | Figure | Where | Core |
-|---|---|---|---|
-| fast_rate | 4.49 to 8.26 MHz at 1 uA | typical, slow, fast | extracted |
-| range_ratio | 8.59 to 9.65 | typical, slow, fast | extracted |
-| range_ratio_mismatch | 9.34 to 9.54 | 30 samples | extracted |
-| rate_sigma | 5.3 percent | 30 samples | extracted |
-| oscillation_fast, oscillation_slow | every sample oscillates | 30 samples | extracted |
-| gate_peak | 288 to 992 mV of headroom | typical, slow, fast | extracted |
-| function_typical | span 13.95 | typical | extracted |
-| function_corners | span 12.5 to 14.1 | typical, slow, fast | extracted |
-| wake_time | 0.166 to 0.301 us | typical, slow, fast | extracted |
-| rewake_time | 0.168 to 0.306 us | typical, slow, fast | extracted |
-| active_current | 7.15 uA | typical | extracted |
-| sleep_current | 35.4 nA, after a burst in the slow range | fast | extracted |
-| zero_input_spikes, runt_pulses_sleep, runt_pulses_range | none | typical, slow, fast | extracted |
-| reference_startup | 0.071 to 0.104 us | typical, slow, fast | extracted |
-| reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | extracted |
+| Row | Figure | Where | Source | Run |
+|---|---|---|---|---|
+| fast_rate | 4.48 to 8.26 MHz at 1 uA | typical, slow, fast | extracted | aucspikecell |
+| range_ratio | 8.59 to 9.65 | typical, slow, fast | extracted | aucspikecell |
+| range_ratio_mismatch | 9.34 to 9.54 | 30 samples | extracted | aucspikecell |
+| rate_sigma | 5.3 percent | 30 samples | extracted | aucspikecell |
+| oscillation_fast, oscillation_slow | every sample oscillates | 30 samples | extracted | aucspikecell |
+| gate_peak | 288 to 992 mV of headroom | typical, slow, fast | extracted | aucspikecell |
+| function_typical | span 13.95 | typical | extracted | aucspikecell |
+| function_corners | span 12.5 to 14.1 | typical, slow, fast | extracted | aucspikecell |
+| wake_time | 0.167 to 0.302 us | typical, slow, fast | extracted | aucspikecell |
+| rewake_time | 0.168 to 0.306 us | typical, slow, fast | extracted | aucspikecell |
+| active_current | 7.18 uA | typical | extracted | aucspikecell |
+| sleep_current | 35.4 nA, after a burst in the slow range | fast | extracted | aucspikecell |
+| zero_input_spikes, runt_pulses_sleep, runt_pulses_range | none | typical, slow, fast | extracted | aucspikecell |
+| whole_circuit | the self-test passes, counting 5 to 8 spikes in its 1 us window | typical, slow, fast | extracted, self-test in Icarus | aucspikecell |
+| reference_startup | 0.071 to 0.104 us | typical, slow, fast | schematic | aucspikecell |
+| reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | schematic | aucspikecell |
+| model_agreement | 0.50 to 0.98 percent | typical, slow, fast | model against extracted | aucspikecell |
+| model_fast_rate | 4.48 to 8.23 MHz at 1 uA | typical, slow, fast | model | aucspikecell |
+| selftest_bench, selftest_reset | no failed check, no unknown output | one run | RTL in Icarus | aucspikecell |
+| flow_routed, flow_slack | no violation, worst slack 0.181 ns | slow and fast corners of the flow | routed self-test logic | aucspikecell |
+| fast_rate of the core alone | 4.66 to 8.23 MHz at 1 uA | typical, slow, fast | extracted | core |
+| vmem_wiring | 16.69 fF, unmet | one extraction | extracted | core |
+| trip_margin | 689 mV or more | typical, slow, fast | schematic | loop |
 
-The rows of the self-test logic, selftest_bench and selftest_reset, are described under Self-test logic below. Four rows stay open, all on the pending list. They are whole_circuit, which needs the self-test logic in the wake bench, model_agreement, flow_routed and flow_slack. The table fit of the SystemVerilog model, the flow of the self-test logic, the datasheet and the fault that the model catches are not built yet.
+The same run caught the four planted faults of `signoff/aucspikecell.toml`. The Gray-bit fault gave 157 failed checks, the start-up slip no reference current, the macro's range pin tied to vss a model error of 88.9 to 90.3 percent, and the bank switch's gates swapped no spike in the fast range, so the model's own rate at 1 uA was 0 MHz. The stretch target on the spread of the fast-range rate over the corners, at most 2, is met at 1.84.
 
-The self-test logic goes through the stock OpenROAD flow on sky130hd (`make flow`, the selftest_flow bench). The routed block has no DRC, antenna or routing violation, and its worst slack is 0.181 ns, a hold check at the fast corner, with the slow and fast corners timed one at a time on extracted parasitics and 5 percent derates. The run takes a little over two minutes.
-
-`signoff run signoff/core.toml` (`make layout`) signs off the drawn core with SIGNOFF PASS. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench gives 4.66 to 8.23 MHz at 1 uA over the three corners on the extraction. The core measures 1,727.8 um2, above the architecture's goal of 1,200 um2. Its extraction puts 16.6 fF of coupling capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The area and the vmem capacitance stay on the pending list as unmet. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS with 689 mV or more over the three corners.
+`signoff run signoff/core.toml` (`make layout`) gives SIGNOFF OPEN for the drawn core. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench meets its row. Two figures stay on the pending list as unmet. The extraction adds 16.69 fF of capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The core measures 1,727.8 um2 against the architecture's goal of 1,200 um2. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS.
 
 The schematic and extracted figures side by side are in doc/corners.md (`make corners`). The same run took the `ranges` bench through 200 mismatch samples at the typical corner with the extracted core. Every sample oscillated in both ranges, the period ratio spread over 9.34 to 9.54, and the fast-range rate's sigma over mean was 4.3 percent. The figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
+
+## Model
+
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. After `en` rises it waits the reference's start-up, then integrates the membrane's charge as the time over the charging time, which is the table's period less the pulse width, and fires a pulse of the measured width when the charge reaches one. The period is kept at 0.1, 0.2, 0.5, 1 and 2 uA in each range and is interpolated linearly in 1/isyn, as the charge balance on the membrane gives. `range` is taken only between pulses, as in the macro.
+
+The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs block decks of the bias, the synaptic mirror and the core at the corner in use, with the core from its extraction, and takes the period from the first two spikes after `hold` is released and the wake delay from the settling of the reference's sense node behind the header (benches/model_blocks.sp). It then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp), runs the model in Icarus at the same points (benches/model_tb.sv), and prints error_pct, the worst rate error of the four, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. Each transient stops at its last needed spike, so the bench takes about 80 s at a corner. `make model` runs it at `CORNER` (typical by default), prints the table and keeps the typical corner's table in rtl/. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+
+| Point | Typical | Slow | Fast |
+|---|---|---|---|
+| fast range, 0.3 uA, transistors and model | 2.027 and 2.037 MHz | 1.545 and 1.551 MHz | 2.990 and 3.006 MHz |
+| fast range, 1.4 uA | 7.749 and 7.770 MHz | 5.933 and 5.943 MHz | 10.81 and 10.84 MHz |
+| slow range, 0.3 uA | 0.2026 and 0.2039 MHz | 0.1495 and 0.1503 MHz | 0.3279 and 0.3311 MHz |
+| slow range, 1.4 uA | 0.8462 and 0.8489 MHz | 0.6372 and 0.6379 MHz | 1.297 and 1.303 MHz |
+
+The model is faster than the transistors at every point, by 0.1 to 1.0 percent. The block runs feed the core from the bench supply where the macro feeds it through the header, and that difference was not measured apart. The model's first spike comes 0.249 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md).
 
 ## Self-test logic
 
@@ -122,13 +143,13 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make flow` | the stock OpenROAD flow on the self-test logic in build/flow, then its routing violations and worst slack |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
 | `make selftest` | the Icarus testbenches of the self-test logic through scripts/selftest_sim.tcl, then `make flow` |
+| `make model` | the `model` bench at `CORNER` (typical by default), then its table, kept in rtl/ from the typical corner |
 | `make plots` | doc/rate.png from the model tables of the last `make signoff` run at the three corners, and doc/wake.png from the `waveform` bench at the typical corner, both drawn by scripts/plot.tcl with gnuplot |
-
-The targets `model` and `datasheet` are not built and fail with a message.
+| `make datasheet` | doc/datasheet.md from the last runs of `make signoff`, after `make plots` and `make layout-png`, with the energy per spike from two runs of the `typical` bench |
 
 ## Tools
 
-The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, Icarus Verilog 13, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). `make flow` needs OpenROAD-flow-scripts under `FLOW_HOME`, with its Yosys and OpenROAD. The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`, and `make plots` needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox). `.ci/run` installs the Debian packages it uses and checks for the rest.
+The project needs the `signoff` command, which is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. It also needs ngspice 45, xschem, Magic, tclsh 8.6 with tcltest, Icarus Verilog 13, GNU make and the SKY130 kit under `PDK_ROOT` (default /opt/pdk). `make flow` needs OpenROAD-flow-scripts under `FLOW_HOME`, with its Yosys and OpenROAD. The sign-off command runs Netgen and KLayout itself. `make layout-png` needs KLayout's Python module through `PYTHON_EXE`, and `make plots` needs gnuplot with its pngcairo terminal (Debian's gnuplot-nox). `make datasheet` reads the sign-off reports with tcllib's json package. `.ci/run` installs the Debian packages it uses and checks for the rest.
 
 ## Sources
 
