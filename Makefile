@@ -8,7 +8,7 @@ IIN ?= 1u
 CORNER ?= typical
 
 .PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet plots
-typical: netlist build/layout/core.gds build/model/typical/table.svh
+typical: netlist build/layout/core.gds build/model/typical/aucspikecell_table.svh
 	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
 
 test: netlist
@@ -49,12 +49,12 @@ doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 # the model's table from this corner's block runs, kept in rtl/ from the typical corner
 model: netlist build/layout/core.gds
 	signoff sim signoff/aucspikecell.toml model --corner $(CORNER) --out build/model/$(CORNER)/run
-	@cp build/model/$(CORNER)/run/spec/model/$(CORNER)/aucspikecell_table.svh build/model/$(CORNER)/table.svh
-	@if [ "$(CORNER)" = typical ]; then cp build/model/typical/table.svh rtl/aucspikecell_table.svh; fi
-	@cat build/model/$(CORNER)/table.svh
+	@cp build/model/$(CORNER)/run/spec/model/$(CORNER)/aucspikecell_table.svh build/model/$(CORNER)/aucspikecell_table.svh
+	@if [ "$(CORNER)" = typical ]; then cp build/model/typical/aucspikecell_table.svh rtl/aucspikecell_table.svh; fi
+	@cat build/model/$(CORNER)/aucspikecell_table.svh
 
 model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.sv rtl/aucspikecell_model.sv scripts/model.tcl
-build/model/typical/table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
+build/model/typical/aucspikecell_table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
 	$(MAKE) model CORNER=typical
 
 flow:
