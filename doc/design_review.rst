@@ -115,10 +115,10 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - L9
      - The devices do not fit 35 by 35 um. Side by side the core is about 1,800 um2.
      - minor
-     - The core is 75.98 by 22.74 um, 1,727.8 um2, with the pulse latch, the delay line and MN8 under the MIM array on li, met1 and met2. The goal of 1,200 um2 is not reached, because the cell body, the bank switch and the Schmitt trigger's long devices still sit beside the array. The area stays on the pending list as core_area.
+     - The core is 75.98 by 22.74 um, 1,727.8 um2, with the pulse latch, the delay line and MN8 under the MIM array on li, met1 and met2. The goal of 1,200 um2 is not reached, because the cell body, the bank switch and the Schmitt trigger's long devices still sit beside the array. The area is a goal of ``signoff/core.toml`` and stays on the pending list as core:goals:core.area_um2.
      - figure core.area_um2 of ``signoff/core.toml``
    * - L10
      - The planned floorplan routed vmem into the row that makes ``fire``. About 6 fF of detour spends a third of the fast corner's ratio margin.
      - minor
-     - The membrane sits at the corner of the MIM array next to M_N, the bank switch beside M_N, and vmem runs on short met2 straps. The Schmitt trigger and the latches sit in rows on the far side. The 5 fF budget is still missed, at 16.6 fF of coupling on vmem, most of it the membrane unit's edge and the switch's fingers (doc/notes/vmem-wiring.md). It stays on the pending list as vmem_wiring. The period ratio at the fast corner on the extracted core is 8.59.
-     - row range_ratio at the fast corner on the extracted core
+     - The membrane sits at the corner of the MIM array next to M_N, the bank switch beside M_N, and vmem runs on short met2 straps. The Schmitt trigger and the latches sit in rows on the far side. The 5 fF budget is still missed at 16.69 fF on vmem, most of it the membrane unit's edge and the switch's fingers, which alone exceed the budget. Three drawing attempts are recorded in doc/notes/vmem-wiring.md. The row vmem_wiring of ``signoff/core.toml`` holds the budget and stays on the pending list as core:spec:vmem_wiring. The period ratio at the fast corner on the extracted core is 8.59.
+     - row vmem_wiring of ``signoff/core.toml``, row range_ratio at the fast corner on the extracted core

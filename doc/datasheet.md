@@ -114,5 +114,5 @@ These items stand on the pending list, signoff/pending, with their best figures.
 
 | Item | Reason |
 |---|---|
-| core:spec:vmem_wiring | the extraction adds 16.69 fF on vmem against the budget of 5 fF, most of it the membrane unit's edge (about 5.9 fF) and the bank switch's fingers (about 2.9 fF). Two drawing passes took it from 17.1 fF, and range_ratio still holds at 8.59 at the fast corner |
+| core:spec:vmem_wiring | out of reach with this membrane unit and bank switch, whose edge (about 5.9 fF) and fingers (about 2.9 fF) alone exceed the budget of 5 fF. Best figure 16.69 fF after three drawing attempts (17.1 fF, 16.69 fF, and 16.63 fF with a wider array pitch that broke the MIM spacing rules), recorded in doc/notes/vmem-wiring.md. range_ratio still holds at 8.59 at the fast corner |
 | core:goals:core.area_um2 | the drawn core is 1,727.8 um2 against the goal of 1,200 um2, with the cell body, the bank switch and the Schmitt trigger's long devices beside the MIM array, and only the pulse latch, the delay line, the wake follower and the Schmitt trigger's feedback device under it |
