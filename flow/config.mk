@@ -18,8 +18,8 @@ export CORE_UTILIZATION = 35
 export PLACE_DENSITY = 0.55
 
 # timing repair
-# The flow's own repair after the tree would still time the ports from the clock's source.
-# It runs in post_cts.tcl instead, once the SDC has been read again with the tree built
+# the flow's own repair after the tree would still time the ports from the clock's source.
+# it runs in post_cts.tcl instead, once the SDC has been read again with the tree built
 # and counts the port delays from the registers' mean clock arrival.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(project)/flow/post_cts.tcl

@@ -23,14 +23,14 @@ set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
 # Gray code crossing
-# Each Gray bit reaches its first flip-flop within one spike period, so that the clock
+# each Gray bit reaches its first flip-flop within one spike period, so that the clock
 # domain never samples a code that is two counts apart. Hold across the domains is not judged.
 set_max_delay 10.0 -ignore_clock_latency -to [get_pins gray_meta*/D]
 set_false_path -hold -to [get_pins gray_meta*/D]
 
 # asynchronous reset
-# Each domain releases the reset through two flip-flops of its own, so removal is not judged.
-# The input delay only gives the path a start. The bound takes the place of its clock relation.
+# each domain releases the reset through two flip-flops of its own, so removal is not judged.
+# the input delay only gives the path a start. The bound takes the place of its clock relation.
 set_input_delay {*}$outside 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

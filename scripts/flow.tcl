@@ -88,7 +88,7 @@ set routing [session routing {
     puts "figure antennas [check_antennas -verbose]"
 }]
 
-# The count is the detailed router's final DRC markers, nets that break the antenna rule and signal nets without wires.
+# the count is the detailed router's final DRC markers, nets that break the antenna rule and signal nets without wires.
 set markers 0
 set channel [open $reports/5_route_drc.rpt]
 foreach line [split [read $channel] \n] {
@@ -128,7 +128,7 @@ foreach {corner lib rule} $corners {
             error "the time unit is not 1 ns"
         }
 
-        # The extraction rules hold no via resistance, so give each cut the kit's value.
+        # the extraction rules hold no via resistance, so give each cut the kit's value.
         foreach {layer ohms} {mcon 9.3 via 4.5 via2 3.41 via3 3.41 via4 0.38} {
             [[ord::get_db_tech] findLayer $layer] setResistance $ohms
         }
@@ -137,7 +137,7 @@ foreach {corner lib rule} $corners {
         write_spef $::env(FLOW_SPEF)
         read_spef $::env(FLOW_SPEF)
 
-        # The SDC's port delays follow the built tree. The parasitics are read again after it,
+        # the SDC's port delays follow the built tree. The parasitics are read again after it,
         # since the timer keeps the reduced nets from before a later set_load.
         set ::clock_tree_built 1
         source $::env(FLOW_SDC)
@@ -155,7 +155,7 @@ foreach {corner lib rule} $corners {
             error "check_setup: $problems"
         }
 
-        # Unused outputs, such as an adder's carry or a tie cell's other pin, drive no load and count as unannotated.
+        # unused outputs, such as an adder's carry or a tie cell's other pin, drive no load and count as unannotated.
         sta::redirect_string_begin
         report_parasitic_annotation -report_unannotated
         set annotation [sta::redirect_string_end]
