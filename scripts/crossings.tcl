@@ -16,7 +16,7 @@ set benches {
 }
 set figures {
     core {rate_mhz {2 to 20}}
-    wake {first_spike_us {at most 2} rate_mhz {2 to 20} zero_input_spikes 0 runt_pulses 0}
+    wake {first_spike_us {at most 2} rate_mhz {2 to 20} zero_input_spikes 0 runt_pulses 0 selftest_pass {at least 1}}
     tracking {span_min {at least 10} gate_headroom_mv {at least 0}}
     reference {start_us {at most 1} loop_gain {at most 0.8}}
     loop {trip_margin_mv {at least 100}}
