@@ -1,6 +1,6 @@
 # aucspikecell
 
-aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about ten times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable.
+aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about nine times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable. A self-test block in SystemVerilog counts its spikes over a window of the tile clock, and a real-number SystemVerilog model stands in for the macro in logic simulation. The datasheet is doc/datasheet.md.
 
 The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is thirteen units against the membrane's one.
 
@@ -43,7 +43,7 @@ The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with 
 
 ## Results
 
-The figures below are from one run of `make signoff`, which runs `signoff run` on each configuration in signoff/. The configuration `signoff/aucspikecell.toml` simulates the whole macro with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner, and it gave SIGNOFF PASS. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn, so the source extracted below means the macro with the extracted core. Each figure is the range over the corners or samples that its row names. The limits are those of the specification in signoff/aucspikecell.limits.toml, and the sign-off run judges them. doc/datasheet.md (`make datasheet`) gives each row with its limit, its typical and worst figure and where the worst was found.
+The figures below are from one run of `make signoff`, which runs `signoff run` on each configuration in signoff/. The configuration `signoff/aucspikecell.toml` simulates the whole macro with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner, and it gave SIGNOFF PASS. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn, so the source extracted below means the macro with the extracted core. Each figure is the range over the corners or samples that its row names. The limits are those of the specification in signoff/aucspikecell.limits.toml, and the sign-off run judges them. The sign-off table marks the macro's rows as met on the schematic, because the header, the bias and the synaptic mirror are schematics, while each run's cells.spice holds the core as extracted by Magic. doc/datasheet.md (`make datasheet`) gives each row with its limit, its typical and worst figure and where the worst was found.
 
 | Row | Figure | Where | Source | Run |
 |---|---|---|---|---|
@@ -121,6 +121,8 @@ benches/selftest_tb.sv drives two instances of the logic from the real-number mo
 | outputs held between window ends and while `start` is low | at every clock edge, counted once for each case |
 | outputs cleared 1 ns after `rst_n` is asserted and while it is held | at every reset |
 | a count inside, below and above the fixed bounds, on count_min and one below it, on count_max and one above it, a window across the wrap of the spike counter, a reset in a window, and done set again after a restart | once for each instance, at the end |
+
+The wake bench runs the logic in Icarus through ngspice's d_cosim, with the macro's spike, a 10 MHz bench clock and `start` tied to `en` (benches/selftest_wake.sv). SETTLE and WINDOW are 10 cycles each and the bounds are 2 and 20 spikes, which is the specification's 2 to 20 MHz over the 1 us window. The bench reads `done`, `fault` and `count` through dac bridges as the sleep entry begins, and whole_circuit takes a finished window with `fault` low as a pass. Because the Icarus simulation cannot be reset, the bench makes its enable sequence in one transient with XSPICE gates (doc/notes/wake-cosim-single-run.md).
 
 benches/selftest_reset.sv counts outputs that are X or Z after a reset. It powers up with `rst_n` low and the clock stopped, then starts the clock, asserts `rst_n` again in a window with the clock and spikes running, and once more with the clock stopped. One instance sees a sleeping macro and the other a running one. Both testbenches give no failed check and no unknown output with the current table, and the planted fault tests/faults/gray_bit.patch, a wrong bit in the Gray-to-binary conversion, makes selftest_bench fail.
 
