@@ -37,7 +37,7 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@
 
 # the wake bench runs the self-test in Icarus through d_cosim
-build/cosim/selftest_wake.vvp: benches/selftest_wake.sv rtl/selftest.sv
+build/cosim/selftest_wake.vvp: benches/selftest_wake.sv rtl/selftest.sv rtl/reset_synchronizer.sv
 	@mkdir -p build/cosim
 	iverilog -g2012 -o $@ $^
 

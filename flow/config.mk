@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 export DESIGN_NAME = selftest
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(project)/rtl/selftest.sv
+export VERILOG_FILES = $(project)/rtl/selftest.sv $(project)/rtl/reset_synchronizer.sv
 export SDC_FILE = $(project)/flow/selftest.sdc
 
 # corners

@@ -16,17 +16,13 @@ module selftest #(
 );
 
     // spike domain reset, released on spike edges
-    logic spike_reset_meta, spike_reset_n;
+    logic spike_reset_n;
 
-    always_ff @(posedge spike or negedge rst_n) begin
-        if (!rst_n) begin
-            spike_reset_meta <= 1'b0;
-            spike_reset_n <= 1'b0;
-        end else begin
-            spike_reset_meta <= 1'b1;
-            spike_reset_n <= spike_reset_meta;
-        end
-    end
+    reset_synchronizer spike_reset (
+        .clock(spike),
+        .reset_in_n(rst_n),
+        .reset_out_n(spike_reset_n)
+    );
 
     // spike counter, registered in Gray code
     logic [9:0] spike_binary, spike_gray;
@@ -42,17 +38,13 @@ module selftest #(
     end
 
     // clock domain reset, released on clk edges
-    logic reset_meta, reset_n;
+    logic reset_n;
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            reset_meta <= 1'b0;
-            reset_n <= 1'b0;
-        end else begin
-            reset_meta <= 1'b1;
-            reset_n <= reset_meta;
-        end
-    end
+    reset_synchronizer clock_reset (
+        .clock(clk),
+        .reset_in_n(rst_n),
+        .reset_out_n(reset_n)
+    );
 
     // two flip-flops per Gray bit
     logic [9:0] gray_meta, gray_sync;

@@ -1,7 +1,7 @@
 namespace eval selftest_sim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable benches {selftest_tb selftest_reset}
-    variable sources {rtl/selftest.sv rtl/aucspikecell_model.sv}
+    variable sources {rtl/selftest.sv rtl/reset_synchronizer.sv rtl/aucspikecell_model.sv}
 }
 
 proc selftest_sim::read_log {log} {
