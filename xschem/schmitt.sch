@@ -12,8 +12,8 @@ T {near 0.5 V, so vout needs little} 400 355 0 0 0.2 0.2 {layer=8}
 T {headroom above vmem - vth} 400 370 0 0 0.2 0.2 {layer=8}
 T {as MN2} 300 530 0 0 0.2 0.2 {layer=8}
 T {falling-edge feedback} 720 240 0 0 0.2 0.2 {layer=8}
-T {rising-edge feedback,} 450 470 0 0 0.2 0.2 {layer=8}
-T {short so trip stays light} 450 485 0 0 0.2 0.2 {layer=8}
+T {rising-edge feedback,} 720 480 0 0 0.2 0.2 {layer=8}
+T {narrow, so trip stays lightly loaded} 720 495 0 0 0.2 0.2 {layer=8}
 T {long series device keeps the feedback weak} 900 440 0 0 0.2 0.2 {layer=8}
 T {and the rising threshold low} 900 455 0 0 0.2 0.2 {layer=8}
 T {sets the pulse latch} 1640 200 0 0 0.2 0.2 {layer=8}
@@ -96,7 +96,7 @@ N 620 200 620 300 {lab=trip}
 N 620 200 660 200 {lab=trip}
 N 680 300 680 400 {lab=trip}
 N 280 440 650 440 {lab=lower}
-N 680 440 680 470 {lab=vss}
+N 680 440 680 540 {lab=vss}
 N 710 440 880 440 {lab=feedback}
 N 880 350 880 380 {lab=vddv}
 N 800 410 840 410 {lab=vddv}
@@ -446,7 +446,7 @@ C {lab_pin.sym} 700 260 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 760 200 0 1 {name=l5 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 440 300 0 0 {name=l6 sig_type=std_logic lab=trip}
 C {lab_wire.sym} 440 440 0 0 {name=l7 sig_type=std_logic lab=lower}
-C {lab_pin.sym} 680 470 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 680 540 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 840 440 0 0 {name=l9 sig_type=std_logic lab=feedback}
 C {lab_pin.sym} 880 350 0 0 {name=l10 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 800 410 0 0 {name=l11 sig_type=std_logic lab=vddv}
