@@ -87,13 +87,17 @@ proc model::pulse_width {directory name windows} {
     return [waveform::median $widths]
 }
 
-# last time the reference's sense node lies outside 10 percent of its final level
-proc model::wake_delay {directory windows} {
-    lassign [measure::window $windows wake] from to
-    set data [waveform::read [file join $directory wake.data]]
+# last time the reference's sense node lies outside 10 percent of its final level, from the run's start
+proc model::wake_delay {directory name windows} {
+    lassign [measure::window $windows $name] from
+    set data [waveform::read [file join $directory $name]]
     set times [waveform::column $data time]
-    set sense [waveform::column $data v(xwakebias.sense)]
-    set final [waveform::mean $times $sense [expr {$to - 100e-9}] $to]
+    set sense [waveform::column $data v(xbias.sense)]
+    set end [lindex $times end]
+    if {$end - $from < 200e-9} {
+        return 0
+    }
+    set final [waveform::mean $times $sense [expr {$end - 100e-9}] $end]
     if {!($final > 0)} {
         return 0
     }
@@ -112,7 +116,7 @@ proc model::wake_delay {directory windows} {
         }
         set previous [list $t $outside]
     }
-    if {$last eq "" || $last > $to - 100e-9} {
+    if {$last eq "" || $last > $end - 100e-9} {
         return 0
     }
     return [expr {$last - $from}]
@@ -167,13 +171,13 @@ proc model::run {root directory header netlist corner} {
     # block runs behind the table
     compose benches/model_blocks.sp $root $header $netlist [file join $directory blocks.sp]
     set windows [simulate $directory blocks]
-    set wake [wake_delay $directory $windows]
+    set wake [wake_delay $directory fast_1u $windows]
     set pulse [pulse_width $directory fast_1u $windows]
     set periods [dict create]
     set complete [expr {$wake > 0 && $pulse > 0}]
     foreach range {fast slow} {
         foreach current $model::currents {
-            set period [period $directory ${range}_$current $windows 0]
+            set period [period $directory ${range}_$current $windows 1]
             dict set periods ${range}_$current $period
             set complete [expr {$complete && $period > 0}]
         }
@@ -189,7 +193,7 @@ proc model::run {root directory header netlist corner} {
 
     set figures [dict create fast_rate_mhz 0 error_pct 999 wake_us 999]
     if {!$complete} {
-        puts stderr "model: the table has a point with fewer than two spikes, see [file join $directory aucspikecell_table.svh]"
+        puts stderr "model: the table has a point with fewer than three spikes, see [file join $directory aucspikecell_table.svh]"
         return $figures
     }
     lassign [icarus $root $directory fast 1u] period first

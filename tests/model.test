@@ -72,17 +72,17 @@ test period-garbled {a garbled data file fails} -body {
 test wake-known {the wake delay ends where the reference enters its band} -body {
     set directory [makeDirectory wake_known]
     set times {0.0 150e-9 250e-9 600e-9}
-    write_table [file join $directory wake.data] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(xwakebias.sense) {0.0 0.0 0.5 0.5}]
-    format %.3g [model::wake_delay $directory {wake {100e-9 600e-9}}]
+    write_table [file join $directory fast_1u] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(spike) {0 0 0 0} v(xbias.sense) {0.0 0.0 0.5 0.5}]
+    format %.3g [model::wake_delay $directory fast_1u {fast_1u {100e-9 2e-6}}]
 } -cleanup {
     removeDirectory wake_known
 } -result 1.4e-07
 
-test wake-unsettled {a reference still moving at the end gives no wake delay} -body {
+test wake-unsettled {a reference still moving at the end of the run gives no wake delay} -body {
     set directory [makeDirectory wake_unsettled]
     set times {0.0 150e-9 590e-9 600e-9}
-    write_table [file join $directory wake.data] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(xwakebias.sense) {0.0 0.0 0.2 0.5}]
-    model::wake_delay $directory {wake {100e-9 600e-9}}
+    write_table [file join $directory fast_1u] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(spike) {0 0 0 0} v(xbias.sense) {0.0 0.0 0.2 0.5}]
+    model::wake_delay $directory fast_1u {fast_1u {100e-9 2e-6}}
 } -cleanup {
     removeDirectory wake_unsettled
 } -result 0
