@@ -4,6 +4,7 @@ model check of aucspikecell, whole macro from sleep at currents off the table
 .include benches/fixture.spice
 
 .param iin=1u slow=0 t_en=0.1u edge=1n
+.csparam t_en={t_en}
 
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
@@ -37,7 +38,6 @@ set wr_vecnames
 save v(vdd) v(spike)
 
 * each run stops at its third spike, under a limit that holds the slow range at the slow corner
-let t_en = 0.1u
 foreach current 0.3u 1.4u
   alterparam slow = 0
   alterparam iin = $current

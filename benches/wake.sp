@@ -4,6 +4,7 @@ wake of aucspikecell from sleep, fast range, with its self-test, then sleep entr
 .include benches/fixture.spice
 
 .param t_en=0.2u t_armed=2.6u t_empty=3.4u edge=1n
+.csparam t_en={t_en} t_empty={t_empty} edge={edge}
 
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
@@ -61,14 +62,13 @@ wrdata wake.data v(vdd) v(spike) i(vdd) v(done) v(fault)
 + v(count9) v(count8) v(count7) v(count6) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 let half = 0.5 * v(vdd)[0]
-let t_en = 0.2u
 meas tran t_sleep when v(en_source)=$&half fall=1
 meas tran t_rewake when v(en_source)=$&half rise=2
 let t_zero = t_rewake + 2.5u
 echo window wake $&t_en $&t_sleep
 
 * the zero-input window stands only if the input was off before the rewake
-if t_rewake > 3.401u
+if t_rewake > t_empty + edge
   echo window zero $&t_rewake $&t_zero
 end
 .endc
