@@ -270,7 +270,7 @@ proc datasheet::write {root path} {
     lappend lines [format "The drawn core (cell body, membrane, bank and Schmitt trigger) measures %.1f um2 in `signoff run signoff/core.toml`. The header, the bias and the synaptic mirror are not drawn." $area] ""
 
     lappend lines "## Model" ""
-    lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates it linearly in 1/isyn, waits the reference's start-up after `en` and gives pulses of the measured width. The `model` bench writes the table at each corner from block runs of the bias, the synaptic mirror and the extracted core, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`." ""
+    lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates it linearly in 1/isyn, waits the reference's start-up after `en` and gives pulses of the measured width. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`." ""
     lappend lines "| Corner | Range | Input | Transistors | Model |" "|---|---|---|---|---|"
     foreach corner {typical slow fast} {
         foreach point [agreement $root $corner] {

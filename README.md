@@ -63,10 +63,10 @@ The figures below are from one run of `make signoff`, which runs `signoff run` o
 | whole_circuit | the self-test passes, counting 5 to 8 spikes in its 1 us window | typical, slow, fast | extracted, self-test in Icarus | aucspikecell |
 | reference_startup | 0.071 to 0.104 us | typical, slow, fast | schematic | aucspikecell |
 | reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | schematic | aucspikecell |
-| model_agreement | 0.50 to 0.98 percent | typical, slow, fast | model against extracted | aucspikecell |
-| model_fast_rate | 4.48 to 8.23 MHz at 1 uA | typical, slow, fast | model | aucspikecell |
+| model_agreement | 0.51 to 0.97 percent | typical, slow, fast | model against extracted | aucspikecell |
+| model_fast_rate | 4.48 to 8.26 MHz at 1 uA | typical, slow, fast | model | aucspikecell |
 | selftest_bench, selftest_reset | no failed check, no unknown output | one run | RTL in Icarus | aucspikecell |
-| flow_routed, flow_slack | no violation, worst slack 0.181 ns | slow and fast corners of the flow | routed self-test logic | aucspikecell |
+| flow_routed, flow_slack | no violation, worst slack 0.186 ns | slow and fast corners of the flow | routed self-test logic | aucspikecell |
 | fast_rate of the core alone | 4.66 to 8.23 MHz at 1 uA | typical, slow, fast | extracted | core |
 | vmem_wiring | 16.69 fF, unmet | one extraction | extracted | core |
 | trip_margin | 689 mV or more | typical, slow, fast | schematic | loop |
@@ -81,16 +81,16 @@ The schematic and extracted figures side by side are in doc/corners.md (`make co
 
 rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. After `en` rises it waits the reference's start-up, then integrates the membrane's charge as the time over the charging time, which is the table's period less the pulse width, and fires a pulse of the measured width when the charge reaches one. The period is kept at 0.1, 0.2, 0.5, 1 and 2 uA in each range and is interpolated linearly in 1/isyn, as the charge balance on the membrane gives. `range` is taken only between pulses, as in the macro.
 
-The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs block decks of the bias, the synaptic mirror and the core at the corner in use, with the core from its extraction, and takes the period from the first two spikes after `hold` is released and the wake delay from the settling of the reference's sense node behind the header (benches/model_blocks.sp). It then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp), runs the model in Icarus at the same points (benches/model_tb.sv), and prints error_pct, the worst rate error of the four, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. Each transient stops at its last needed spike, so the bench takes about 80 s at a corner. `make model` runs it at `CORNER` (typical by default), prints the table and keeps the typical corner's table in rtl/. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the wake delay is the time the reference's sense node takes to settle within 10 percent in the fast-range run at 1 uA. The bench then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp), runs the model in Icarus at the same points (benches/model_tb.sv), and prints error_pct, the worst rate error of the four, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. Each transient stops at its last needed spike, so the bench takes about 90 s at a corner. `make model` runs it at `CORNER` (typical by default), prints the table and keeps the typical corner's table in rtl/. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
 
 | Point | Typical | Slow | Fast |
 |---|---|---|---|
-| fast range, 0.3 uA, transistors and model | 2.027 and 2.037 MHz | 1.545 and 1.551 MHz | 2.990 and 3.006 MHz |
-| fast range, 1.4 uA | 7.749 and 7.770 MHz | 5.933 and 5.943 MHz | 10.81 and 10.84 MHz |
+| fast range, 0.3 uA, transistors and model | 2.027 and 2.040 MHz | 1.545 and 1.552 MHz | 2.990 and 3.017 MHz |
+| fast range, 1.4 uA | 7.749 and 7.774 MHz | 5.933 and 5.942 MHz | 10.81 and 10.87 MHz |
 | slow range, 0.3 uA | 0.2026 and 0.2039 MHz | 0.1495 and 0.1503 MHz | 0.3279 and 0.3311 MHz |
-| slow range, 1.4 uA | 0.8462 and 0.8489 MHz | 0.6372 and 0.6379 MHz | 1.297 and 1.303 MHz |
+| slow range, 1.4 uA | 0.8462 and 0.8490 MHz | 0.6372 and 0.6379 MHz | 1.297 and 1.304 MHz |
 
-The model is faster than the transistors at every point, by 0.1 to 1.0 percent. The block runs feed the core from the bench supply where the macro feeds it through the header, and that difference was not measured apart. The model's first spike comes 0.249 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md).
+The model is faster than the transistors at every point, by 0.1 to 1.0 percent. At 1 uA in the fast range, a point of the table, its rate equals the macro's within 0.01 percent at every corner, so the error is the interpolation between the table's currents, where the period is not exactly linear in 1/isyn. The model's first spike comes 0.248 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md). The figures in this section are from the `model` bench of the run of `make signoff` behind the results above.
 
 ## Self-test logic
 

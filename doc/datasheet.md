@@ -48,16 +48,16 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | whole_circuit | the whole circuit with its self-test logic co-simulated counts its own spikes and finds the rate in range | at least 1 | 1 | 1 | typical | extracted | aucspikecell |
 | reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.08286 | 0.1041 | slow | schematic | aucspikecell |
 | reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.3984 | 0.4086 | slow | schematic | aucspikecell |
-| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.641 | 0.9762 | fast | model | aucspikecell |
+| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.6524 | 0.968 | fast | model | aucspikecell |
 | selftest_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
-| flow_slack | worst setup or hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.181 | 0.181 | typical | routed layout | aucspikecell |
+| flow_slack | worst setup or hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.186 | 0.186 | typical | routed layout | aucspikecell |
 | zero_input_spikes | spikes in 2.5 us after a wake with no input current | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_sleep | spike pulses short of half the median width or 90 percent of the swing, sleep entry 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_range | spike pulses short of half the median width or 90 percent of the swing, range change 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.2393 | 0.3056 | slow | extracted | aucspikecell |
-| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.838 | 4.48 | slow | model | aucspikecell |
+| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.845 | 4.483 | slow | model | aucspikecell |
 | fast_rate | fast range, 1 uA from a kit PMOS source into vmem, spike rate of the core alone | at least 2, at most 20 MHz | 5.928 | 4.661 | slow | extracted | core |
 | vmem_wiring | capacitance that the extraction adds on vmem, the budget that keeps the period ratio's margin at the fast corner | at most 5 fF | 16.69 | 16.69 | typical | extracted | core |
 | trip_margin | cell body output with the membrane at its ceiling, above the rising threshold of the Schmitt trigger, 0.1 and 2 uA | at least 100 mV | 952.9 | 689.1 | slow | schematic | loop |
@@ -77,22 +77,22 @@ The drawn core (cell body, membrane, bank and Schmitt trigger) measures 1727.8 u
 
 ## Model
 
-rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates it linearly in 1/isyn, waits the reference's start-up after `en` and gives pulses of the measured width. The `model` bench writes the table at each corner from block runs of the bias, the synaptic mirror and the extracted core, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates it linearly in 1/isyn, waits the reference's start-up after `en` and gives pulses of the measured width. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
 
 | Corner | Range | Input | Transistors | Model |
 |---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0271 MHz | 2.0366 MHz |
-| typical | fast | 1.4 uA | 7.7490 MHz | 7.7695 MHz |
+| typical | fast | 0.3 uA | 2.0271 MHz | 2.0398 MHz |
+| typical | fast | 1.4 uA | 7.7490 MHz | 7.7741 MHz |
 | typical | slow | 0.3 uA | 0.2026 MHz | 0.2039 MHz |
-| typical | slow | 1.4 uA | 0.8462 MHz | 0.8489 MHz |
-| slow | fast | 0.3 uA | 1.5449 MHz | 1.5510 MHz |
-| slow | fast | 1.4 uA | 5.9329 MHz | 5.9433 MHz |
+| typical | slow | 1.4 uA | 0.8462 MHz | 0.8490 MHz |
+| slow | fast | 0.3 uA | 1.5449 MHz | 1.5524 MHz |
+| slow | fast | 1.4 uA | 5.9329 MHz | 5.9418 MHz |
 | slow | slow | 0.3 uA | 0.1495 MHz | 0.1503 MHz |
 | slow | slow | 1.4 uA | 0.6372 MHz | 0.6379 MHz |
-| fast | fast | 0.3 uA | 2.9901 MHz | 3.0064 MHz |
-| fast | fast | 1.4 uA | 10.8131 MHz | 10.8422 MHz |
+| fast | fast | 0.3 uA | 2.9901 MHz | 3.0168 MHz |
+| fast | fast | 1.4 uA | 10.8131 MHz | 10.8678 MHz |
 | fast | slow | 0.3 uA | 0.3279 MHz | 0.3311 MHz |
-| fast | slow | 1.4 uA | 1.2967 MHz | 1.3034 MHz |
+| fast | slow | 1.4 uA | 1.2967 MHz | 1.3035 MHz |
 
 ## Curves
 
