@@ -30,9 +30,9 @@ T {drives the switch gates} 1640 470 0 0 0.2 0.2 {layer=8}
 T {and the plate reset} 1640 485 0 0 0.2 0.2 {layer=8}
 T {long channel, low leakage} 1980 430 0 0 0.2 0.2 {layer=8}
 T {in slow range} 1980 445 0 0 0.2 0.2 {layer=8}
-T {empties the bank during each pulse,} 2280 430 0 0 0.2 0.2 {layer=8}
-T {so the slow range starts from 0 V} 2280 445 0 0 0.2 0.2 {layer=8}
-T {like the fast one} 2280 460 0 0 0.2 0.2 {layer=8}
+T {empties the bank during each pulse} 2280 430 0 0 0.2 0.2 {layer=8}
+T {of the slow range, so it starts} 2280 445 0 0 0.2 0.2 {layer=8}
+T {from 0 V like the fast one} 2280 460 0 0 0.2 0.2 {layer=8}
 T {membrane unit, 105 ff each} 2640 470 0 0 0.2 0.2 {layer=8}
 T {stacked, metal4 bottom} 2860 470 0 0 0.2 0.2 {layer=8}
 T {plate is plate} 2860 485 0 0 0.2 0.2 {layer=8}
@@ -40,6 +40,13 @@ T {lvt, conducts vmem} 3260 245 0 0 0.2 0.2 {layer=8}
 T {near trip at ss} 3260 260 0 0 0.2 0.2 {layer=8}
 T {lvt, longer l} 3560 260 0 0 0.2 0.2 {layer=8}
 T {cuts off leakage} 3560 275 0 0 0.2 0.2 {layer=8}
+T {minimum, holds the plate} 2150 470 0 0 0.2 0.2 {layer=8}
+T {at vss while asleep} 2150 485 0 0 0.2 0.2 {layer=8}
+T {flush gate, fire only in the slow range} 1900 700 0 0 0.25 0.25 {}
+T {minimum nor, series pmos doubled} 2040 800 0 0 0.2 0.2 {layer=8}
+T {minimum nor, series pmos doubled} 2040 920 0 0 0.2 0.2 {layer=8}
+T {minimum} 1860 1180 0 0 0.2 0.2 {layer=8}
+T {minimum} 2280 1180 0 0 0.2 0.2 {layer=8}
 N 40 400 110 400 {lab=fire}
 N 110 330 140 330 {lab=fire}
 N 110 330 110 400 {lab=fire}
@@ -133,7 +140,8 @@ N 1880 60 1880 300 {lab=fast}
 N 1880 300 1880 400 {lab=fast}
 N 1880 400 1920 400 {lab=fast}
 N 1960 300 1960 370 {lab=plate}
-N 1960 300 2260 300 {lab=plate}
+N 1960 300 2120 300 {lab=plate}
+N 2120 300 2260 300 {lab=plate}
 N 2260 300 2620 300 {lab=plate}
 N 2620 300 2840 300 {lab=plate}
 N 2840 300 3120 300 {lab=plate}
@@ -180,11 +188,42 @@ N 1880 640 1960 640 {lab=vss}
 N 1960 640 2260 640 {lab=vss}
 N 2260 640 2620 640 {lab=vss}
 N 2620 640 2840 640 {lab=vss}
+N 40 560 100 560 {lab=hold}
+N 2120 300 2120 370 {lab=plate}
+N 2080 400 2100 400 {lab=hold}
+N 2120 400 2140 400 {lab=vss}
+N 2140 400 2140 430 {lab=vss}
+N 2120 430 2140 430 {lab=vss}
+N 2120 430 2120 640 {lab=vss}
+N 1980 760 1980 780 {lab=vddv}
+N 1980 810 2000 810 {lab=vddv}
+N 2000 780 2000 810 {lab=vddv}
+N 1980 780 2000 780 {lab=vddv}
+N 1980 840 1980 900 {lab=flush_pullup}
+N 1980 930 2040 930 {lab=vddv}
+N 1980 960 1980 1030 {lab=flush}
+N 1980 1030 1980 1110 {lab=flush}
+N 1980 1030 2240 1030 {lab=flush}
+N 2240 1030 2240 1110 {lab=flush}
+N 2240 1030 2320 1030 {lab=flush}
+N 1980 1140 2000 1140 {lab=vss}
+N 2000 1140 2000 1170 {lab=vss}
+N 1980 1170 2000 1170 {lab=vss}
+N 1980 1170 1980 1240 {lab=vss}
+N 2240 1140 2260 1140 {lab=vss}
+N 2260 1140 2260 1170 {lab=vss}
+N 2240 1170 2260 1170 {lab=vss}
+N 2240 1170 2240 1240 {lab=vss}
+N 1900 810 1940 810 {lab=fast}
+N 1900 930 1940 930 {lab=fire_bar}
+N 1900 1140 1940 1140 {lab=fast}
+N 2160 1140 2200 1140 {lab=fire_bar}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 40 640 0 1 {name=p2 lab=vss}
 C {iopin.sym} 3640 150 0 0 {name=p3 lab=vmem}
 C {ipin.sym} 40 110 0 0 {name=p4 lab=range}
 C {ipin.sym} 40 400 0 0 {name=p5 lab=fire}
+C {ipin.sym} 40 560 0 0 {name=p6 lab=hold}
 C {sky130_fd_pr/pfet_01v8.sym} 160 330 0 0 {name=M_FIRE_P
 L=0.15
 W=0.42
@@ -429,9 +468,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 420 0 0 {name=C_LOWER[6:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2840 420 2 0 {name=C_UPPER[5:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2840 420 2 0 {name=C_UPPER[6:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_wire.sym} 2140 300 0 0 {name=l22 sig_type=std_logic lab=plate}
-C {lab_pin.sym} 2180 400 0 0 {name=l23 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 2180 400 0 0 {name=l23 sig_type=std_logic lab=flush}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 220 2 1 {name=M_SWITCH_P
 L=0.35
 W=16
@@ -463,3 +502,85 @@ spiceprefix=X
 C {lab_pin.sym} 3290 220 0 1 {name=l24 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 3590 220 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3450 220 0 0 {name=l26 sig_type=std_logic lab=slow}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M_PARK
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 810 0 0 {name=M_FLUSH_PA
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 930 0 0 {name=M_FLUSH_PB
+L=0.15
+W=0.84
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 1960 1140 0 0 {name=M_FLUSH_NA
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 2220 1140 0 0 {name=M_FLUSH_NB
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 100 560 0 1 {name=l27 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 2080 400 0 0 {name=l28 sig_type=std_logic lab=hold}
+C {lab_pin.sym} 1980 760 0 0 {name=l29 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 2040 930 0 1 {name=l30 sig_type=std_logic lab=vddv}
+C {lab_wire.sym} 1980 870 0 0 {name=l31 sig_type=std_logic lab=flush_pullup}
+C {lab_pin.sym} 2320 1030 0 1 {name=l32 sig_type=std_logic lab=flush}
+C {lab_pin.sym} 1980 1240 0 0 {name=l33 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2240 1240 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1900 810 0 0 {name=l35 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 1900 930 0 0 {name=l36 sig_type=std_logic lab=fire_bar}
+C {lab_pin.sym} 1900 1140 0 0 {name=l37 sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2160 1140 0 0 {name=l38 sig_type=std_logic lab=fire_bar}

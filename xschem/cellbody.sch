@@ -6,17 +6,17 @@ S {}
 E {}
 T {cell body} 60 20 0 0 0.4 0.4 {}
 T {hold, minimum size} 220 290 0 0 0.2 0.2 {layer=8}
-T {reset, empties 0.13 pF in under 1 ns} 340 490 0 0 0.2 0.2 {layer=8}
-T {standard vt to keep leakage off vmem} 340 505 0 0 0.2 0.2 {layer=8}
-T {published ratio 0.5} 780 330 0 1 0.2 0.2 {layer=8}
+T {smallest reset that ends every pulse} 340 490 0 0 0.2 0.2 {layer=8}
+T {under 50 mV, long so mc works first} 340 505 0 0 0.2 0.2 {layer=8}
+T {w/l 27, gate held up by vout} 780 330 0 1 0.2 0.2 {layer=8}
 T {minimum switch, MC limits the current} 780 490 0 1 0.2 0.2 {layer=8}
 T {opens MC between firings, so no dc point} 780 505 0 1 0.2 0.2 {layer=8}
 T {published ratio 50, lvt for headroom} 1100 130 0 0 0.2 0.2 {layer=8}
 T {follower into a floating vout} 1100 145 0 0 0.2 0.2 {layer=8}
 T {published ratio 7.5, series clamp} 1100 280 0 0 0.2 0.2 {layer=8}
 T {gate on vddv holds vclamp below vddv - vth} 1100 295 0 0 0.2 0.2 {layer=8}
-T {published ratio 0.67} 1100 490 0 0 0.2 0.2 {layer=8}
-T {weaker than MN, so vout falls only after vmem} 1100 505 0 0 0.2 0.2 {layer=8}
+T {published ratio 0.67, on clear} 1100 490 0 0 0.2 0.2 {layer=8}
+T {pulls vout down late in the pulse} 1100 505 0 0 0.2 0.2 {layer=8}
 T {hold, minimum size} 1500 490 0 0 0.2 0.2 {layer=8}
 N 40 0 1080 0 {lab=vddv}
 N 1080 0 1080 70 {lab=vddv}
@@ -51,7 +51,7 @@ N 780 460 780 490 {lab=vss}
 N 780 490 800 490 {lab=vss}
 N 800 490 800 560 {lab=vss}
 N 840 460 940 460 {lab=fire}
-N 940 460 1040 460 {lab=fire}
+N 980 460 1040 460 {lab=clear}
 N 940 460 940 520 {lab=fire}
 N 1080 130 1080 170 {lab=vout}
 N 1080 170 1080 220 {lab=vout}
@@ -80,6 +80,7 @@ C {iopin.sym} 40 560 0 1 {name=p2 lab=vss}
 C {iopin.sym} 40 100 0 1 {name=p3 lab=vmem}
 C {iopin.sym} 1560 170 0 0 {name=p4 lab=vout}
 C {ipin.sym} 40 460 0 0 {name=p5 lab=fire}
+C {ipin.sym} 980 460 0 0 {name=p7 lab=clear}
 C {ipin.sym} 40 260 0 0 {name=p6 lab=hold}
 C {sky130_fd_pr/nfet_01v8.sym} 180 260 0 0 {name=MHM
 L=0.15
@@ -96,8 +97,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MX
-L=0.15
-W=2
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,8 +111,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 820 300 0 1 {name=MC
-L=0.84
-W=0.42
+L=0.15
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
