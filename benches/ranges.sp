@@ -4,7 +4,7 @@ ranges of aucspikecell, fast then slow at 1 uA, then 2 and 0.1 uA in both ranges
 .include benches/fixture.spice
 
 * the control section sets the phase times
-.param t_en=0.1u t_change=1.5u t_two=9u t_tenth=12u t_back=57u t_last=62u edge=1n
+.param t_en=0.1u t_change=1.5u t_two=13u t_tenth=19u t_back=79u t_last=84u edge=1n
 
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
@@ -23,7 +23,7 @@ xload spike vdd 0 spikeload
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(spike)
+save v(vdd) v(spike) v(xdut.vmem) v(xdut.fire)
 
 * place the range change 1 ns after the fifth spike edge
 tran 1n 2u 0 1n
@@ -31,8 +31,8 @@ let half = 0.5 * v(vdd)[0]
 meas tran fifth when v(spike)=$&half rise=5
 let t_en = 0.1u
 let t_change = fifth + 1n
-let t_two = t_change + 7u
-let t_tenth = t_two + 3.5u
+let t_two = t_change + 11u
+let t_tenth = t_two + 6u
 let t_back = t_tenth + 60u
 let t_last = t_back + 5u
 let t_stop = t_last + 1u
@@ -51,6 +51,6 @@ echo window fast_0.1u $&t_back $&t_last
 echo window fast_2u $&t_last $&t_stop
 
 tran 1n $&t_stop 0 1n
-wrdata ranges.data v(vdd) v(spike)
+wrdata ranges.data v(vdd) v(spike) v(xdut.vmem) v(xdut.fire)
 .endc
 .end

@@ -5,7 +5,7 @@ namespace eval measure {}
 # values printed when a figure cannot be made, each failing its row
 set measure::failing {
     wake {first_spike_us 999 rate_mhz 0 supply_ua 999 zero_input_spikes 999 runt_pulses 999 selftest_pass 0 selftest_count 0}
-    ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999}
+    ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999 vmem_after_pulse_mv 9999 extra_pulses 999}
     tracking {span_min 0 gate_headroom_mv -999}
     rewake {first_spike_us 999}
     typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999}
@@ -123,7 +123,57 @@ proc measure::ranges {data windows} {
     dict set figures slow_oscillates $slow
     dict set figures fast_rate_mhz [expr {1e-6 / $period(fast,1u)}]
     dict set figures runt_pulses [runts $data [lindex $times 0] [lindex $times end]]
+    set figures [dict merge $figures [pulse_checks $data $windows {1u 2u 0.1u} {1u 2u}]]
     return $figures
+}
+
+# vmem at the end of every pulse, and pulses that come without the membrane having charged again.
+# a run of fewer than five firings at a counted current cannot show an extra pulse, so it fails the count
+proc measure::pulse_checks {data windows currents counted} {
+    set half [expr {0.5 * [full_swing $data]}]
+    set times [waveform::column $data time]
+    set fire [waveform::column $data v(xdut.fire)]
+    set vmem [waveform::column $data v(xdut.vmem)]
+
+    set worst -Inf
+    set extra 0
+    foreach current $currents {
+        foreach range {fast slow} {
+            lassign [window $windows ${range}_$current] from to
+            set rises [waveform::crossings $times $fire $half rise $from $to]
+            set falls [waveform::crossings $times $fire $half fall $from $to]
+            foreach fall $falls {
+                set worst [expr {max($worst, [waveform::sample $times $vmem $fall])}]
+            }
+            if {$current ni $counted} {
+                continue
+            }
+            if {[llength $rises] < 5} {
+                puts stderr "measure: [llength $rises] firings in window ${range}_$current, fewer than five"
+                set extra 999
+                continue
+            }
+
+            # the highest vmem between each pulse's end and the next pulse
+            set peaks {}
+            foreach rise [lrange $rises 1 end] {
+                set before [lmap fall $falls {expr {$fall < $rise ? $fall : [continue]}}]
+                if {[llength $before] == 0} {
+                    lappend peaks 0.0
+                } else {
+                    lappend peaks [waveform::maximum $times $vmem [lindex $before end] $rise]
+                }
+            }
+            set charged [expr {0.5 * [tcl::mathfunc::max {*}$peaks]}]
+            foreach peak $peaks {
+                if {$peak < $charged} {
+                    incr extra
+                }
+            }
+        }
+    }
+    set after [expr {$worst == -Inf ? 9999 : $worst * 1e3}]
+    return [dict create vmem_after_pulse_mv $after extra_pulses [expr {min($extra, 999)}]]
 }
 
 proc measure::tracking {data windows} {

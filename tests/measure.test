@@ -40,6 +40,17 @@ proc write_case {directory name columns windows} {
     close $channel
 }
 
+# membrane of a train: charged to 1 V at each rise, at empty mV when each pulse has ended
+proc membrane {count {empty 20} {flat {}}} {
+    set values {0.0}
+    for {set k 0} {$k < $count} {incr k} {
+        set peak [expr {$k in $flat ? 0.0 : 1.0}]
+        lappend values $peak [expr {0.5 * $peak}] [expr {$empty * 1e-3}] 0.0
+    }
+    lappend values 0.0
+    return $values
+}
+
 proc constant {times value} {
     return [lrepeat [llength $times] $value]
 }
@@ -202,25 +213,53 @@ test ranges-ratio {the period ratio takes slow over fast, not the inverse} -body
     lassign [train 1e-6 10e-9 5 1e-6] slow_times slow_spike
     set times [concat $fast_times $slow_times]
     set spike [concat $fast_spike $slow_spike]
-    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    set vmem [concat [membrane 8] [membrane 5]]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) $vmem v(xdut.fire) $spike]
     write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0.95e-6 6e-6 fast_2u 0 0.95e-6 slow_2u 0.95e-6 6e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0.95e-6 6e-6}
     set figures [measure::run ranges $directory]
     list [format %.3g [dict get $figures period_ratio]] [dict get $figures fast_oscillates] \
-        [dict get $figures slow_oscillates] [format %.3g [dict get $figures fast_rate_mhz]]
+        [dict get $figures slow_oscillates] [format %.3g [dict get $figures fast_rate_mhz]] \
+        [format %.3g [dict get $figures vmem_after_pulse_mv]] [dict get $figures extra_pulses]
 } -cleanup {
     removeDirectory ranges_ratio
-} -result {10 1 1 10}
+} -result {10 1 1 10 20 0}
+
+test ranges-extra {a pulse with no charge before it is extra, and the fullest membrane after a pulse is reported} -body {
+    set directory [makeDirectory ranges_extra]
+    lassign [train 100e-9 10e-9 8 100e-9] fast_times fast_spike
+    lassign [train 1e-6 10e-9 5 1e-6] slow_times slow_spike
+    set times [concat $fast_times $slow_times]
+    set spike [concat $fast_spike $slow_spike]
+    set vmem [concat [membrane 8 20 {4}] [membrane 5 80]]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) $vmem v(xdut.fire) $spike]
+    write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0.95e-6 6e-6 fast_2u 0 0.95e-6 slow_2u 0.95e-6 6e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0.95e-6 6e-6}
+    set figures [measure::run ranges $directory]
+    list [format %.3g [dict get $figures vmem_after_pulse_mv]] [dict get $figures extra_pulses]
+} -cleanup {
+    removeDirectory ranges_extra
+} -result {80 2}
 
 test ranges-silent {a silent phase makes its range fail to oscillate} -body {
     set directory [makeDirectory ranges_silent]
     lassign [train 100e-9 10e-9 8 100e-9] times spike
-    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) [membrane 8] v(xdut.fire) $spike]
     write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0 0.95e-6 fast_2u 0 0.95e-6 slow_2u 0 0.95e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0.95e-6 0.99e-6}
     set figures [measure::run ranges $directory]
-    list [dict get $figures fast_oscillates] [dict get $figures slow_oscillates]
+    list [dict get $figures fast_oscillates] [dict get $figures slow_oscillates] [dict get $figures extra_pulses]
 } -cleanup {
     removeDirectory ranges_silent
-} -result {1 0}
+} -result {1 0 0}
+
+test ranges-short {a counted run of fewer than five firings fails the extra-pulse count} -body {
+    set directory [makeDirectory ranges_short]
+    lassign [train 100e-9 10e-9 8 100e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) [membrane 8] v(xdut.fire) $spike]
+    write_case $directory ranges $columns {fast_1u 0 0.95e-6 slow_1u 0 0.35e-6 fast_2u 0 0.95e-6 slow_2u 0 0.95e-6 fast_0.1u 0 0.95e-6 slow_0.1u 0 0.95e-6}
+    set figures [measure::run ranges $directory]
+    dict get $figures extra_pulses
+} -cleanup {
+    removeDirectory ranges_short
+} -result 999
 
 test tracking-span {the smaller span of the two ranges is reported} -body {
     set directory [makeDirectory tracking_span]
