@@ -34,13 +34,22 @@ rramp_vddv ramp_vddv 0 {rload}
 cramp_vddv ramp_vddv 0 300f
 
 * reference core of bias with the loop opened at the gate of Mmirror
-* sizes repeat xschem/blocks/bias.tcl, because the loop cannot be opened inside the cell
+* sizes repeat xschem/bias.sch, because the loop cannot be opened inside the cell
 vopen open_vddv 0 {vdd}
-xopen_diode open_nbias open_nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xopen_degenerate open_pbias open_nbias open_sense 0 sky130_fd_pr__nfet_01v8 L=2 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018125 nrs=0.018125
-xopen_resistor 0 open_sense 0 sky130_fd_pr__res_high_po_0p35 L=110
-xopen_mirror open_nbias open_gate open_vddv open_vddv sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xopen_load open_pbias open_pbias open_vddv open_vddv sky130_fd_pr__pfet_01v8_lvt L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xopen_diode open_nbias open_nbias 0 0 sky130_fd_pr__nfet_01v8 L=2 W=3 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16 nrd=0.096667 nrs=0.096667
+xopen_degenerate open_pbias open_nbias open_sense 0 sky130_fd_pr__nfet_01v8 L=2 W=12 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06 nrd=0.024167 nrs=0.024167
+xopen_resistor1 open_string1 open_sense 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor2 open_string2 open_string1 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor3 open_string3 open_string2 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor4 open_string4 open_string3 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor5 open_string5 open_string4 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor6 open_string6 open_string5 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor7 open_string7 open_string6 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor8 open_string8 open_string7 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor9 open_string9 open_string8 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_resistor10 0 open_string9 0 sky130_fd_pr__res_high_po_0p35 L=36
+xopen_mirror open_nbias open_gate open_vddv open_vddv sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xopen_load open_pbias open_pbias open_vddv open_vddv sky130_fd_pr__pfet_01v8_lvt L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 lopen open_pbias open_gate 1meg
 copen open_gate open_drive 1
 vdrive open_drive 0 dc 0 ac 1

@@ -8,42 +8,46 @@ T {always on,} 230 -320 0 0 0.2 0.2 {}
 T {long for leakage} 230 -305 0 0 0.2 0.2 {}
 T {always on,} 230 -60 0 0 0.2 0.2 {}
 T {long for leakage} 230 -45 0 0 0.2 0.2 {}
-T {weak diode, mirror} 510 -320 0 1 0.2 0.2 {}
-T {vsg plus 0.2 v} 510 -305 0 1 0.2 0.2 {}
-T {copy of mdiode,} 510 -60 0 1 0.2 0.2 {}
-T {0.5 ua} 510 -45 0 1 0.2 0.2 {}
-T {lvt, runs} 730 -320 0 1 0.2 0.2 {}
-T {from 0.9 v} 730 -305 0 1 0.2 0.2 {}
-T {weak inversion} 730 -60 0 1 0.2 0.2 {}
-T {at 0.5 ua} 730 -45 0 1 0.2 0.2 {}
+T {level vsg plus 0.2 v, two} 510 -320 0 1 0.2 0.2 {}
+T {in series act as one 0.42} 510 -305 0 1 0.2 0.2 {}
+T {by 40 um at 0.1 ua, since} 510 -290 0 1 0.2 0.2 {}
+T {the model stops at l 20} 510 -275 0 1 0.2 0.2 {}
+T {two thirds of mdiode, 0.1 ua,} 510 -60 0 1 0.2 0.2 {}
+T {l 3 holds vbpc on corners} 510 -45 0 1 0.2 0.2 {}
+T {lvt, runs from 0.9 v,} 730 -320 0 1 0.2 0.2 {}
+T {long for equal branches} 730 -305 0 1 0.2 0.2 {}
+T {three units, weak} 730 -60 0 1 0.2 0.2 {}
+T {inversion at 0.15 ua} 730 -45 0 1 0.2 0.2 {}
 T {matches mmirror} 990 -320 0 0 0.2 0.2 {}
-T {four units, loop} 990 -60 0 0 0.2 0.2 {}
-T {gain near 0.4} 990 -45 0 0 0.2 0.2 {}
-T {about 110 kohm,} 1000 100 0 0 0.2 0.2 {}
-T {55 mv at 0.5 ua} 1000 115 0 0 0.2 0.2 {}
-T {pulls pbias down} 1250 -40 0 0 0.2 0.2 {}
-T {while kick is high} 1250 -25 0 0 0.2 0.2 {}
-T {charges the timer} 1290 -320 0 0 0.2 0.2 {}
-T {from the reference} 1290 -305 0 0 0.2 0.2 {}
-T {kick lasts} 1435 -45 0 0 0.2 0.2 {}
-T {15 to 30 ns} 1435 -30 0 0 0.2 0.2 {}
-T {empties the timer} 1650 -40 0 1 0.2 0.2 {}
-T {within 10 ns} 1650 -25 0 1 0.2 0.2 {}
-T {kick follows vddv} 1830 -320 0 0 0.2 0.2 {}
-T {at power-up} 1830 -305 0 0 0.2 0.2 {}
-T {long, limits} 1830 -60 0 0 0.2 0.2 {}
-T {crowbar current} 1830 -45 0 0 0.2 0.2 {}
-T {slow, no ready} 2070 -320 0 0 0.2 0.2 {}
-T {glitch at power-up} 2070 -305 0 0 0.2 0.2 {}
-T {holds ready low} 2070 -60 0 0 0.2 0.2 {}
-T {at power-up} 2070 -45 0 0 0.2 0.2 {}
-T {bias reference and start-up} 80 -620 0 0 0.5 0.5 {}
+T {twelve units, common} 990 -60 0 0 0.2 0.2 {}
+T {centroid, loop gain 0.4} 990 -45 0 0 0.2 0.2 {}
+T {pulls pbias down} 1590 -40 0 0 0.2 0.2 {}
+T {while kick is high} 1590 -25 0 0 0.2 0.2 {}
+T {charges the timer} 1630 -320 0 0 0.2 0.2 {}
+T {from the reference} 1630 -305 0 0 0.2 0.2 {}
+T {kick lasts} 1775 -45 0 0 0.2 0.2 {}
+T {15 to 30 ns} 1775 -30 0 0 0.2 0.2 {}
+T {empties the timer} 1990 -40 0 1 0.2 0.2 {}
+T {within 10 ns} 1990 -25 0 1 0.2 0.2 {}
+T {kick follows vddv} 2170 -320 0 0 0.2 0.2 {}
+T {at power-up} 2170 -305 0 0 0.2 0.2 {}
+T {long, limits} 2170 -60 0 0 0.2 0.2 {}
+T {crowbar current} 2170 -45 0 0 0.2 0.2 {}
+T {slow, no ready} 2410 -320 0 0 0.2 0.2 {}
+T {glitch at power-up} 2410 -305 0 0 0.2 0.2 {}
+T {holds ready low} 2410 -60 0 0 0.2 0.2 {}
+T {at power-up} 2410 -45 0 0 0.2 0.2 {}
+T {bias reference and start-up} 80 -780 0 0 0.5 0.5 {}
+T {ten 36 um segments, about} 1000 450 0 0 0.2 0.2 {}
+T {370 kohm, 53 mv at 0.15 ua} 1000 465 0 0 0.2 0.2 {}
+T {layout dummies} 1410 450 0 0 0.2 0.2 {}
+T {at both ends} 1410 465 0 0 0.2 0.2 {}
 N 180 -360 180 -230 {lab=awake}
 N 180 -230 180 -100 {lab=awake}
 N 220 -330 220 -230 {lab=sleep}
 N 220 -230 220 -130 {lab=sleep}
-N 220 -460 220 -390 {lab=vdd}
-N 220 -70 220 160 {lab=vss}
+N 220 -620 220 -390 {lab=vdd}
+N 220 -70 220 560 {lab=vss}
 N 220 -360 300 -360 {lab=vdd}
 N 220 -100 300 -100 {lab=vss}
 N 80 -230 180 -230 {lab=awake}
@@ -52,8 +56,8 @@ N 290 -230 340 -230 {lab=sleep}
 N 290 -170 290 -150 {lab=vss}
 N 440 -360 520 -360 {lab=vddv}
 N 440 -100 520 -100 {lab=vss}
-N 520 -500 520 -390 {lab=vddv}
-N 520 -70 520 160 {lab=vss}
+N 520 -410 520 -390 {lab=level}
+N 520 -70 520 560 {lab=vss}
 N 520 -330 520 -270 {lab=vbpc}
 N 520 -270 520 -230 {lab=vbpc}
 N 520 -230 520 -130 {lab=vbpc}
@@ -71,8 +75,8 @@ N 660 -360 740 -360 {lab=vddv}
 N 660 -100 740 -100 {lab=vss}
 N 980 -360 1060 -360 {lab=vddv}
 N 980 -100 1040 -100 {lab=vss}
-N 740 -500 740 -390 {lab=vddv}
-N 980 -500 980 -390 {lab=vddv}
+N 740 -660 740 -390 {lab=vddv}
+N 980 -660 980 -390 {lab=vddv}
 N 740 -330 740 -190 {lab=nbias}
 N 740 -190 740 -150 {lab=nbias}
 N 740 -150 740 -130 {lab=nbias}
@@ -89,85 +93,111 @@ N 980 -230 980 -130 {lab=pbias}
 N 900 -310 980 -310 {lab=pbias}
 N 900 -360 900 -310 {lab=pbias}
 N 980 -70 980 -60 {lab=sense}
-N 980 -60 980 30 {lab=sense}
-N 740 -70 740 160 {lab=vss}
-N 980 90 980 160 {lab=vss}
-N 900 60 960 60 {lab=vss}
+N 980 -60 980 10 {lab=sense}
+N 740 -70 740 560 {lab=vss}
 N 860 -40 860 -20 {lab=vss}
 N 980 -230 1000 -230 {lab=pbias}
 N 1000 -230 1100 -230 {lab=pbias}
-N 1100 -230 1220 -230 {lab=pbias}
+N 1100 -230 1560 -230 {lab=pbias}
 N 1100 -170 1100 -150 {lab=vss}
-N 1160 -100 1220 -100 {lab=vss}
-N 1280 -360 1360 -360 {lab=vddv}
-N 1220 -360 1240 -360 {lab=pbias}
-N 1220 -360 1220 -230 {lab=pbias}
-N 1220 -230 1220 -130 {lab=pbias}
-N 1220 -70 1220 160 {lab=vss}
-N 1260 -100 1280 -100 {lab=kick}
-N 1280 -500 1280 -390 {lab=vddv}
-N 1280 -330 1280 -230 {lab=timer}
-N 1280 -230 1300 -230 {lab=timer}
-N 1300 -230 1420 -230 {lab=timer}
-N 1420 -230 1500 -230 {lab=timer}
-N 1500 -230 1660 -230 {lab=timer}
-N 1660 -230 1780 -230 {lab=timer}
-N 1500 -310 1500 -290 {lab=vss}
-N 1420 -230 1420 -130 {lab=timer}
-N 1420 -70 1420 160 {lab=vss}
-N 1580 -100 1660 -100 {lab=vss}
-N 1660 -230 1660 -130 {lab=timer}
-N 1660 -70 1660 160 {lab=vss}
-N 1700 -100 1720 -100 {lab=sleep}
-N 1780 -360 1780 -230 {lab=timer}
-N 1780 -230 1780 -100 {lab=timer}
-N 1820 -330 1820 -230 {lab=kick}
-N 1820 -230 1820 -130 {lab=kick}
-N 1820 -500 1820 -390 {lab=vddv}
-N 1820 -70 1820 160 {lab=vss}
-N 1820 -360 1900 -360 {lab=vddv}
-N 1820 -100 1900 -100 {lab=vss}
-N 1820 -230 1840 -230 {lab=kick}
-N 1840 -230 1920 -230 {lab=kick}
-N 1920 -230 2020 -230 {lab=kick}
-N 1920 -170 1920 -150 {lab=vss}
-N 2020 -360 2020 -230 {lab=kick}
-N 2020 -230 2020 -100 {lab=kick}
-N 2060 -330 2060 -230 {lab=ready}
-N 2060 -230 2060 -130 {lab=ready}
-N 2060 -500 2060 -390 {lab=vddv}
-N 2060 -70 2060 160 {lab=vss}
-N 2060 -360 2140 -360 {lab=vddv}
-N 2060 -100 2140 -100 {lab=vss}
-N 2060 -230 2180 -230 {lab=ready}
-N 2180 -230 2300 -230 {lab=ready}
-N 2180 -170 2180 -150 {lab=vss}
-N 80 -500 520 -500 {lab=vddv}
-N 520 -500 740 -500 {lab=vddv}
-N 740 -500 980 -500 {lab=vddv}
-N 980 -500 1280 -500 {lab=vddv}
-N 1280 -500 1820 -500 {lab=vddv}
-N 1820 -500 2060 -500 {lab=vddv}
-N 80 -460 220 -460 {lab=vdd}
-N 80 160 220 160 {lab=vss}
-N 220 160 520 160 {lab=vss}
-N 520 160 740 160 {lab=vss}
-N 740 160 980 160 {lab=vss}
-N 980 160 1220 160 {lab=vss}
-N 1220 160 1420 160 {lab=vss}
-N 1420 160 1660 160 {lab=vss}
-N 1660 160 1820 160 {lab=vss}
-N 1820 160 2060 160 {lab=vss}
-C {iopin.sym} 80 -460 0 1 {name=p1 lab=vdd}
-C {iopin.sym} 80 -500 0 1 {name=p2 lab=vddv}
-C {iopin.sym} 80 160 0 1 {name=p3 lab=vss}
+N 1500 -100 1560 -100 {lab=vss}
+N 1620 -360 1700 -360 {lab=vddv}
+N 1560 -360 1580 -360 {lab=pbias}
+N 1560 -360 1560 -230 {lab=pbias}
+N 1560 -230 1560 -130 {lab=pbias}
+N 1560 -70 1560 560 {lab=vss}
+N 1600 -100 1620 -100 {lab=kick}
+N 1620 -660 1620 -390 {lab=vddv}
+N 1620 -330 1620 -230 {lab=timer}
+N 1620 -230 1640 -230 {lab=timer}
+N 1640 -230 1760 -230 {lab=timer}
+N 1760 -230 1840 -230 {lab=timer}
+N 1840 -230 2000 -230 {lab=timer}
+N 2000 -230 2120 -230 {lab=timer}
+N 1840 -310 1840 -290 {lab=vss}
+N 1760 -230 1760 -130 {lab=timer}
+N 1760 -70 1760 560 {lab=vss}
+N 1920 -100 2000 -100 {lab=vss}
+N 2000 -230 2000 -130 {lab=timer}
+N 2000 -70 2000 560 {lab=vss}
+N 2040 -100 2060 -100 {lab=sleep}
+N 2120 -360 2120 -230 {lab=timer}
+N 2120 -230 2120 -100 {lab=timer}
+N 2160 -330 2160 -230 {lab=kick}
+N 2160 -230 2160 -130 {lab=kick}
+N 2160 -660 2160 -390 {lab=vddv}
+N 2160 -70 2160 560 {lab=vss}
+N 2160 -360 2240 -360 {lab=vddv}
+N 2160 -100 2240 -100 {lab=vss}
+N 2160 -230 2180 -230 {lab=kick}
+N 2180 -230 2260 -230 {lab=kick}
+N 2260 -230 2360 -230 {lab=kick}
+N 2260 -170 2260 -150 {lab=vss}
+N 2360 -360 2360 -230 {lab=kick}
+N 2360 -230 2360 -100 {lab=kick}
+N 2400 -330 2400 -230 {lab=ready}
+N 2400 -230 2400 -130 {lab=ready}
+N 2400 -660 2400 -390 {lab=vddv}
+N 2400 -70 2400 560 {lab=vss}
+N 2400 -360 2480 -360 {lab=vddv}
+N 2400 -100 2480 -100 {lab=vss}
+N 2400 -230 2520 -230 {lab=ready}
+N 2520 -230 2640 -230 {lab=ready}
+N 2520 -170 2520 -150 {lab=vss}
+N 80 -660 520 -660 {lab=vddv}
+N 520 -660 740 -660 {lab=vddv}
+N 740 -660 980 -660 {lab=vddv}
+N 980 -660 1620 -660 {lab=vddv}
+N 1620 -660 2160 -660 {lab=vddv}
+N 2160 -660 2400 -660 {lab=vddv}
+N 80 -620 220 -620 {lab=vdd}
+N 80 560 220 560 {lab=vss}
+N 220 560 520 560 {lab=vss}
+N 520 560 740 560 {lab=vss}
+N 740 560 1360 560 {lab=vss}
+N 1360 560 1560 560 {lab=vss}
+N 1560 560 1760 560 {lab=vss}
+N 1760 560 2000 560 {lab=vss}
+N 2000 560 2160 560 {lab=vss}
+N 2160 560 2400 560 {lab=vss}
+N 520 -660 520 -470 {lab=vddv}
+N 440 -440 520 -440 {lab=vddv}
+N 560 -440 580 -440 {lab=vbpc}
+N 580 -440 580 -360 {lab=vbpc}
+N 980 70 980 90 {lab=string}
+N 1190 70 1190 90 {lab=string}
+N 980 150 980 170 {lab=string}
+N 1190 150 1190 170 {lab=string}
+N 980 230 980 250 {lab=string}
+N 1190 230 1190 250 {lab=string}
+N 980 310 980 330 {lab=string}
+N 1190 310 1190 330 {lab=string}
+N 980 390 980 420 {lab=string}
+N 980 420 1190 420 {lab=string}
+N 1190 420 1190 390 {lab=string}
+N 1190 10 1190 -10 {lab=vss}
+N 1400 10 1360 10 {lab=vss}
+N 1380 40 1360 40 {lab=vss}
+N 1400 70 1360 70 {lab=vss}
+N 1400 330 1360 330 {lab=vss}
+N 1380 360 1360 360 {lab=vss}
+N 1400 390 1360 390 {lab=vss}
+N 1360 10 1360 40 {lab=vss}
+N 1360 40 1360 70 {lab=vss}
+N 1360 70 1360 330 {lab=vss}
+N 1360 330 1360 360 {lab=vss}
+N 1360 360 1360 390 {lab=vss}
+N 1360 390 1360 560 {lab=vss}
+C {iopin.sym} 80 -620 0 1 {name=p1 lab=vdd}
+C {iopin.sym} 80 -660 0 1 {name=p2 lab=vddv}
+C {iopin.sym} 80 560 0 1 {name=p3 lab=vss}
 C {ipin.sym} 80 -230 0 0 {name=p4 lab=awake}
-C {opin.sym} 2300 -300 0 0 {name=p5 lab=vbpc}
-C {opin.sym} 2300 -230 0 0 {name=p6 lab=ready}
+C {opin.sym} 2640 -300 0 0 {name=p5 lab=vbpc}
+C {opin.sym} 2640 -230 0 0 {name=p6 lab=ready}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -100 0 1 {name=Mdiode
-W=4
+W=3
 L=2
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -179,9 +209,9 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 960 -100 0 0 {name=Mdegenerate
-W=16
+W=12
 L=2
-nf=4
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -192,14 +222,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/res_high_po_0p35.sym} 980 60 0 0 {name=Rreference
-L=110
-model=res_high_po_0p35
-spiceprefix=X
-mult=1}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 760 -360 0 1 {name=Mmirror
 W=4
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -213,7 +238,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -360 0 0 {name=Mload
 W=4
-L=2
+L=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -226,8 +251,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 540 -100 0 1 {name=Mcopy
-W=4
-L=2
+W=2.5
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -239,9 +264,9 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 540 -360 0 1 {name=Mcascode
+C {sky130_fd_pr/pfet_01v8.sym} 540 -360 0 1 {name=Mcascode2
 W=0.42
-L=8
+L=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,7 +278,81 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1240 -100 0 1 {name=Mkick
+C {sky130_fd_pr/pfet_01v8.sym} 540 -440 0 1 {name=Mcascode1
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 40 0 0 {name=Rreference1
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 120 0 0 {name=Rreference2
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 200 0 0 {name=Rreference3
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 280 0 0 {name=Rreference4
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 980 360 0 0 {name=Rreference5
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1190 360 0 0 {name=Rreference6
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1190 280 0 0 {name=Rreference7
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1190 200 0 0 {name=Rreference8
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1190 120 0 0 {name=Rreference9
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1190 40 0 0 {name=Rreference10
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 40 0 0 {name=Rdummy1
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 360 0 0 {name=Rdummy2
+L=36
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1580 -100 0 1 {name=Mkick
 W=0.42
 L=1
 nf=1
@@ -267,7 +366,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 -360 0 0 {name=Mtimer
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -360 0 0 {name=Mtimer
 W=0.42
 L=2
 nf=1
@@ -281,8 +380,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1420 -100 0 0 {name=Ctimer model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 -100 0 1 {name=Mreset
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 -100 0 0 {name=Ctimer model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2020 -100 0 1 {name=Mreset
 W=0.42
 L=0.15
 nf=1
@@ -324,7 +423,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -360 0 0 {name=Mkickp
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -360 0 0 {name=Mkickp
 W=0.84
 L=0.15
 nf=1
@@ -338,7 +437,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=Mkickn
+C {sky130_fd_pr/nfet_01v8.sym} 2140 -100 0 0 {name=Mkickn
 W=0.42
 L=1
 nf=1
@@ -352,7 +451,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -360 0 0 {name=Mreadyp
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -360 0 0 {name=Mreadyp
 W=0.42
 L=1
 nf=1
@@ -366,7 +465,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/nfet_01v8.sym} 2040 -100 0 0 {name=Mreadyn
+C {sky130_fd_pr/nfet_01v8.sym} 2380 -100 0 0 {name=Mreadyn
 W=0.84
 L=0.15
 nf=1
@@ -389,13 +488,13 @@ lvs_ignore=open}
 C {capa.sym} 480 -200 0 0 {name=C3
 value=3f
 lvs_ignore=open}
-C {capa.sym} 1500 -260 2 1 {name=C4
+C {capa.sym} 1840 -260 2 1 {name=C4
 value=1f
 lvs_ignore=open}
-C {capa.sym} 1920 -200 0 0 {name=C5
+C {capa.sym} 2260 -200 0 0 {name=C5
 value=1f
 lvs_ignore=open}
-C {capa.sym} 2180 -200 0 0 {name=C6
+C {capa.sym} 2520 -200 0 0 {name=C6
 value=2f
 lvs_ignore=open}
 C {capa.sym} 290 -200 0 0 {name=C7
@@ -413,23 +512,34 @@ C {lab_pin.sym} 660 -360 0 0 {name=l9 lab=vddv}
 C {lab_pin.sym} 660 -100 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1060 -360 0 1 {name=l11 lab=vddv}
 C {lab_pin.sym} 1040 -100 0 1 {name=l12 lab=vss}
-C {lab_pin.sym} 900 60 0 0 {name=l13 lab=vss}
 C {lab_pin.sym} 860 -20 0 1 {name=l14 lab=vss}
 C {lab_wire.sym} 640 -190 0 1 {name=l15 lab=nbias}
 C {lab_wire.sym} 980 -60 3 0 {name=l16 lab=sense}
 C {lab_wire.sym} 1000 -230 0 1 {name=l17 lab=pbias}
 C {lab_pin.sym} 1100 -150 0 1 {name=l18 lab=vss}
-C {lab_pin.sym} 1160 -100 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1360 -360 0 1 {name=l20 lab=vddv}
-C {lab_pin.sym} 1280 -100 0 1 {name=l21 lab=kick}
-C {lab_wire.sym} 1300 -230 0 1 {name=l22 lab=timer}
-C {lab_pin.sym} 1500 -310 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 1580 -100 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 1720 -100 0 1 {name=l25 lab=sleep}
-C {lab_pin.sym} 1900 -360 0 1 {name=l26 lab=vddv}
-C {lab_pin.sym} 1900 -100 0 1 {name=l27 lab=vss}
-C {lab_wire.sym} 1840 -230 0 1 {name=l28 lab=kick}
-C {lab_pin.sym} 1920 -150 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 2140 -360 0 1 {name=l30 lab=vddv}
-C {lab_pin.sym} 2140 -100 0 1 {name=l31 lab=vss}
-C {lab_pin.sym} 2180 -150 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 1500 -100 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 1700 -360 0 1 {name=l20 lab=vddv}
+C {lab_pin.sym} 1620 -100 0 1 {name=l21 lab=kick}
+C {lab_wire.sym} 1640 -230 0 1 {name=l22 lab=timer}
+C {lab_pin.sym} 1840 -310 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1920 -100 0 0 {name=l24 lab=vss}
+C {lab_pin.sym} 2060 -100 0 1 {name=l25 lab=sleep}
+C {lab_pin.sym} 2240 -360 0 1 {name=l26 lab=vddv}
+C {lab_pin.sym} 2240 -100 0 1 {name=l27 lab=vss}
+C {lab_wire.sym} 2180 -230 0 1 {name=l28 lab=kick}
+C {lab_pin.sym} 2260 -150 0 1 {name=l29 lab=vss}
+C {lab_pin.sym} 2480 -360 0 1 {name=l30 lab=vddv}
+C {lab_pin.sym} 2480 -100 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 2520 -150 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 440 -440 0 0 {name=l35 lab=vddv}
+C {lab_pin.sym} 960 40 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 960 120 0 0 {name=l37 lab=vss}
+C {lab_pin.sym} 960 200 0 0 {name=l38 lab=vss}
+C {lab_pin.sym} 960 280 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 960 360 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1170 360 0 0 {name=l41 lab=vss}
+C {lab_pin.sym} 1170 280 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1170 200 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1170 120 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1170 40 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1190 -10 0 1 {name=l46 lab=vss}
