@@ -23,7 +23,7 @@ xload spike vdd 0 spikeload
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(spike) v(xdut.vmem)
+save v(vdd) v(spike) v(xdut.vmem) v(isyn)
 
 let t_en = 0.1u
 let t_low = t_en + 1u
@@ -42,6 +42,6 @@ echo window slow_0.1u $&t_slow $&t_high
 echo window slow_2u $&t_high $&t_stop
 
 tran 1n $&t_stop 0 1n
-wrdata tracking.data v(vdd) v(spike) v(xdut.vmem)
+wrdata tracking.data v(vdd) v(spike) v(xdut.vmem) v(isyn)
 .endc
 .end

@@ -6,7 +6,7 @@ namespace eval measure {}
 set measure::failing {
     wake {first_spike_us 999 rate_mhz 0 supply_ua 999 zero_input_spikes 999 runt_pulses 999 selftest_pass 0 selftest_count 0}
     ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999}
-    tracking {span_min 0 gate_headroom_mv -999}
+    tracking {span_min 0 gate_headroom_mv -999 isyn_pin_v 0}
     rewake {first_spike_us 999}
     typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999}
     core {rate_mhz 0}
@@ -140,9 +140,18 @@ proc measure::tracking {data windows} {
     set full [full_swing $data]
     set peak [waveform::maximum $times [waveform::column $data v(xdut.vmem)] [lindex $times 0] [lindex $times end]]
 
+    # the lowest pin voltage, each 2 uA window after its first 100 ns, which the sink takes to settle
+    set negated [lmap value [waveform::column $data v(isyn)] {expr {-$value}}]
+    set pins {}
+    foreach range {fast slow} {
+        lassign [window $windows ${range}_2u] from to
+        lappend pins [expr {-[waveform::maximum $times $negated [expr {$from + 100e-9}] $to]}]
+    }
+
     set figures [dict create]
     dict set figures span_min [tcl::mathfunc::min {*}$spans]
     dict set figures gate_headroom_mv [expr {($full - $peak) * 1e3}]
+    dict set figures isyn_pin_v [tcl::mathfunc::min {*}$pins]
     return $figures
 }
 

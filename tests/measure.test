@@ -33,6 +33,10 @@ proc write_case {directory name columns windows} {
         puts $channel " [join $row {  }]"
     }
     close $channel
+    write_windows $directory $windows
+}
+
+proc write_windows {directory windows} {
     set channel [open [file join $directory run.log] w]
     foreach {window from to} $windows {
         puts $channel "window $window $from $to"
@@ -232,13 +236,32 @@ test tracking-span {the smaller span of the two ranges is reported} -body {
     set spike [concat $a_spike $b_spike $c_spike $d_spike]
     set vmem [constant $times 1.1]
     lset vmem 5 1.3
-    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) $vmem]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) $vmem v(isyn) [constant $times 0.6]]
     write_case $directory tracking $columns {fast_0.1u 0 5.9e-6 fast_2u 5.9e-6 6.9e-6 slow_0.1u 6.9e-6 59e-6 slow_2u 59e-6 66e-6}
     set figures [measure::run tracking $directory]
     list [format %.3g [dict get $figures span_min]] [format %.3g [dict get $figures gate_headroom_mv]]
 } -cleanup {
     removeDirectory tracking_span
 } -result {12 500}
+
+test tracking-pin {the lowest isyn voltage at 2 uA, each window after its first 100 ns} -body {
+    set directory [makeDirectory tracking_pin]
+    file copy [file join $cases tracking_pin.data] [file join $directory tracking.data]
+    write_windows $directory {fast_2u 0 1e-6 fast_0.1u 1e-6 2e-6 slow_0.1u 2e-6 3e-6 slow_2u 3e-6 4e-6}
+    format %.3g [dict get [measure::run tracking $directory] isyn_pin_v]
+} -cleanup {
+    removeDirectory tracking_pin
+} -result 0.55
+
+test tracking-pin-missing {a run that saved no isyn voltage fails} -body {
+    set directory [makeDirectory tracking_no_pin]
+    lassign [train 200e-9 10e-9 4 100e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) [constant $times 1.0]]
+    write_case $directory tracking $columns {fast_2u 0 1e-6 fast_0.1u 0 1e-6 slow_0.1u 0 1e-6 slow_2u 0 1e-6}
+    measure::run tracking $directory
+} -cleanup {
+    removeDirectory tracking_no_pin
+} -returnCodes error -match glob -result {*no column v(isyn)*}
 
 test rewake-worst {the latest first spike of all wakes is reported} -body {
     set directory [makeDirectory rewake_worst]
@@ -289,5 +312,12 @@ test main-failing-values {a bench that cannot be measured prints failing values 
 } -cleanup {
     removeDirectory main_failing
 } -result 1 -output "first_spike_us = 999\nrate_mhz = 0\nsupply_ua = 999\nzero_input_spikes = 999\nrunt_pulses = 999\nselftest_pass = 0\nselftest_count = 0\n" -errorOutput {*} -match glob
+
+test main-failing-pin {a tracking run that cannot be measured fails the pin's row too} -body {
+    set directory [makeDirectory main_failing_pin]
+    list [measure::main [list tracking $directory]]
+} -cleanup {
+    removeDirectory main_failing_pin
+} -result 1 -output "span_min = 0\ngate_headroom_mv = -999\nisyn_pin_v = 0\n" -errorOutput {*} -match glob
 
 cleanupTests

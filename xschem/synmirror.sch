@@ -4,12 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {long channel, 1.8 percent} 370 -285 0 1 0.2 0.2 {}
-T {mismatch at 1 ua} 370 -270 0 1 0.2 0.2 {}
-T {wide cascode for} 370 -85 0 1 0.2 0.2 {}
-T {output compliance} 370 -70 0 1 0.2 0.2 {}
-T {matches m_i, long channel} 670 -285 0 0 0.2 0.2 {}
-T {matches m_ic} 670 -85 0 0 0.2 0.2 {}
+T {w/l 48 keeps isyn above 0.5 v} 370 -285 0 1 0.2 0.2 {}
+T {at 2 ua at the slow corner, 48 um2} 370 -270 0 1 0.2 0.2 {}
+T {for 2.1 percent mismatch at 1 ua} 370 -255 0 1 0.2 0.2 {}
+T {w/l 12, vdsat 80 mv at 2 ua} 370 -85 0 1 0.2 0.2 {}
+T {for output compliance} 370 -70 0 1 0.2 0.2 {}
+T {matches m_i, four fingers} 670 -285 0 0 0.2 0.2 {}
+T {matches m_ic, two fingers} 670 -85 0 0 0.2 0.2 {}
 T {synapse current mirror} 80 -520 0 0 0.5 0.5 {}
 N 300 -320 380 -320 {lab=vddv}
 N 300 -120 380 -120 {lab=vddv}
@@ -49,9 +50,9 @@ C {iopin.sym} 80 -20 0 1 {name=p2 lab=isyn}
 C {ipin.sym} 80 20 0 0 {name=p3 lab=vbpc}
 C {iopin.sym} 900 -20 0 0 {name=p4 lab=vmem}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 1 {name=M_I
-W=3
-L=5
-nf=1
+W=48
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,9 +64,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 400 -120 0 1 {name=M_IC
-W=6
-L=1.5
-nf=1
+W=12
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -77,9 +78,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -320 0 0 {name=M_D
-W=3
-L=5
-nf=1
+W=48
+L=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -91,9 +92,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -120 0 0 {name=M_DC
-W=6
-L=1.5
-nf=1
+W=12
+L=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -105,13 +106,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {capa.sym} 180 -50 2 0 {name=C_GATE
-value=3f
+value=5f
 lvs_ignore=open}
 C {capa.sym} 180 -250 2 0 {name=C_INPUT_MIDPOINT
-value=2f
+value=3f
 lvs_ignore=open}
 C {capa.sym} 860 -250 2 1 {name=C_OUTPUT_MIDPOINT
-value=2f
+value=3f
 lvs_ignore=open}
 C {lab_pin.sym} 300 -320 0 0 {name=l1 lab=vddv}
 C {lab_pin.sym} 300 -120 0 0 {name=l2 lab=vddv}
