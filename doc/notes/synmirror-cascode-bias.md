@@ -21,7 +21,7 @@ The pin's voltage is the figure isyn_pin_v of `signoff sim signoff/aucspikecell.
 
 The pin's lowest voltage sits about 30 mV under its DC level, because each reset of vmem couples through the output branch onto the gate node. The compliance budget holds at the slow corner with 59 mV to spare, 1.328 V of peak against 1.387 V.
 
-The mismatch of the copy at 1 uA at the typical corner is 2.1 percent sigma over 200 samples of the mirror alone, against 1.8 percent for the first mirror's 3 by 5 um devices, since the wide devices run near weak inversion. The bench's own sink now sits at a higher drain voltage and draws about 3 percent more current at 2 uA than it did on the first mirror (2.023 against 1.964 uA at the typical corner), which moves the rates a little. At the fast corner `signoff sim signoff/aucspikecell.toml ranges --corner fast --samples 0` gives a fast-range rate of 8.39 MHz and a period ratio of 8.52, against 8.26 MHz and 8.59 on the first mirror, because a larger current gives the pulse's dead time a larger share of the fast period.
+The mismatch of the copy at 1 uA at the typical corner is 2.1 percent sigma over 200 samples of the mirror alone, against 1.8 percent for the first mirror's 3 by 5 um devices, since the wide devices run near weak inversion. On the whole macro `signoff sim signoff/aucspikecell.toml ranges --corner typical --samples 30` gives a fast-range rate sigma of 5.36 percent of the mean, against 5.29 percent with the first mirror, inside the row rate_sigma's 10 percent. The bench's own sink now sits at a higher drain voltage and draws about 3 percent more current at 2 uA than it did on the first mirror (2.023 against 1.964 uA at the typical corner), which moves the rates a little. At the fast corner `signoff sim signoff/aucspikecell.toml ranges --corner fast --samples 0` gives a fast-range rate of 8.39 MHz and a period ratio of 8.52, against 8.26 MHz and 8.59 on the first mirror, because a larger current gives the pulse's dead time a larger share of the fast period.
 
 ## Cascode bias
 
