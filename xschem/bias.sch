@@ -8,10 +8,10 @@ T {always on,} 230 -320 0 0 0.2 0.2 {}
 T {long for leakage} 230 -305 0 0 0.2 0.2 {}
 T {always on,} 230 -60 0 0 0.2 0.2 {}
 T {long for leakage} 230 -45 0 0 0.2 0.2 {}
-T {level vsg plus 0.2 v, two} 510 -320 0 1 0.2 0.2 {}
-T {in series act as one 0.42} 510 -305 0 1 0.2 0.2 {}
-T {by 40 um at 0.1 ua, since} 510 -290 0 1 0.2 0.2 {}
-T {the model stops at l 20} 510 -275 0 1 0.2 0.2 {}
+T {diode, the longest l the} 510 -320 0 1 0.2 0.2 {}
+T {kit models, puts vbpc near} 510 -305 0 1 0.2 0.2 {}
+T {the mirror cascode vsg} 510 -290 0 1 0.2 0.2 {}
+T {plus 0.1 v at 0.1 ua} 510 -275 0 1 0.2 0.2 {}
 T {two thirds of mdiode, 0.1 ua,} 510 -60 0 1 0.2 0.2 {}
 T {l 3 holds vbpc on corners} 510 -45 0 1 0.2 0.2 {}
 T {lvt, runs from 0.9 v,} 730 -320 0 1 0.2 0.2 {}
@@ -54,16 +54,13 @@ N 80 -230 180 -230 {lab=awake}
 N 220 -230 290 -230 {lab=sleep}
 N 290 -230 340 -230 {lab=sleep}
 N 290 -170 290 -150 {lab=vss}
-N 440 -360 520 -360 {lab=vddv}
 N 440 -100 520 -100 {lab=vss}
-N 520 -410 520 -390 {lab=level}
 N 520 -70 520 560 {lab=vss}
-N 520 -330 520 -270 {lab=vbpc}
+N 520 -410 520 -270 {lab=vbpc}
+N 580 -440 580 -270 {lab=vbpc}
 N 520 -270 520 -230 {lab=vbpc}
 N 520 -230 520 -130 {lab=vbpc}
 N 520 -270 580 -270 {lab=vbpc}
-N 580 -360 580 -270 {lab=vbpc}
-N 560 -360 580 -360 {lab=vbpc}
 N 480 -230 520 -230 {lab=vbpc}
 N 460 -230 480 -230 {lab=vbpc}
 N 480 -170 480 -150 {lab=vss}
@@ -163,7 +160,6 @@ N 2160 560 2400 560 {lab=vss}
 N 520 -660 520 -470 {lab=vddv}
 N 440 -440 520 -440 {lab=vddv}
 N 560 -440 580 -440 {lab=vbpc}
-N 580 -440 580 -360 {lab=vbpc}
 N 980 70 980 90 {lab=string}
 N 1190 70 1190 90 {lab=string}
 N 980 150 980 170 {lab=string}
@@ -264,21 +260,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/pfet_01v8.sym} 540 -360 0 1 {name=Mcascode2
-W=0.42
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {sky130_fd_pr/pfet_01v8.sym} 540 -440 0 1 {name=Mcascode1
+C {sky130_fd_pr/pfet_01v8.sym} 540 -440 0 1 {name=Mcascode
 W=0.42
 L=20
 nf=1
@@ -504,7 +486,6 @@ C {lab_pin.sym} 300 -360 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 300 -100 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 340 -230 0 1 {name=l3 lab=sleep}
 C {lab_pin.sym} 290 -150 0 1 {name=l4 lab=vss}
-C {lab_pin.sym} 440 -360 0 0 {name=l5 lab=vddv}
 C {lab_pin.sym} 440 -100 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 460 -230 0 0 {name=l7 lab=vbpc}
 C {lab_pin.sym} 480 -150 0 1 {name=l8 lab=vss}

@@ -1,17 +1,15 @@
 # Cascode gate level
 
-The cascode gate `vbpc` sits one PMOS source-gate voltage plus about 0.2 V below vddv. It comes from a diode-connected pfet_01v8 of 0.42 by 40 um, drawn as two devices of 0.42 by 20 um in series with a common gate (Mcascode1 and Mcascode2), because the kit's pfet_01v8 model has no bin beyond L = 20 um. Mcopy (2.5 by 3 um) feeds it a copy of the reference current, 0.1 uA at the typical corner.
+The cascode gate `vbpc` comes from one diode-connected pfet_01v8 of 0.42 by 20 um (Mcascode), the longest the kit's model bins, fed by Mcopy (2.5 by 3 um) with a copy of the reference current, 0.1 uA at the typical corner. It sits near vddv minus 1.32 V at every corner, which is the synaptic mirror's cascode source-gate voltage at 2 uA plus about 0.1 V and lies inside the window where all four mirror devices stay saturated (doc/notes/synmirror-cascode-bias.md).
 
-A pfet_01v8 of 3 by 3 um needs 1.17 V of source-gate voltage at 1 uA and 1.25 V at 2 uA at the typical corner, so `vbpc` lands near vddv minus 1.45 V rather than the vddv minus 0.75 V first planned. That figure fits pfet_01v8_lvt, which needs 0.65 V at 1 uA and 0.74 V at 2 uA.
+| Corner | vddv minus vbpc | mirror window, all four saturated |
+|---|---|---|
+| typical | 1.317 V | 1.11 to 1.67 V |
+| slow | 1.318 V | 1.17 to 1.35 V |
+| fast | 1.300 V | 1.01 to 1.49 V |
 
-| Corner | vddv | vbpc | vddv minus vbpc | first design | pfet_01v8 3 by 3 um at 2 uA |
-|---|---|---|---|---|---|
-| typical | 1.798 V | 0.351 V | 1.447 V | 1.446 V | 1.25 V |
-| slow | 1.618 V | 0.178 V | 1.440 V | 1.426 V | 1.30 V |
-| fast | 1.978 V | 0.532 V | 1.446 V | 1.475 V | 1.17 V |
+The levels were read at the end of a 0.6 us run of the whole macro at 2 uA in the fast range, from an ad hoc deck of the schematic netlists at each corner, which is not kept in the project.
 
-The first design drew 0.5 uA through one 0.42 by 8 um device. The level is set by the diode's W/L against the copy current. At 0.1 uA and the typical corner one 0.42 by 20 um device gives 1.28 V, two in series 1.44 V and three 1.57 V, so a level between these steps is reached with the copy's width. Mcopy is 3 um long because at L = 2 um its current follows its drain, which is `vbpc`, and the level spread from minus 43 to plus 47 mV about the typical over the corners, against minus 26 to plus 18 mV with L = 3 um (50 nA copies, the first design spread from minus 20 to plus 29 mV).
+Mcopy is 3 um long because at L = 2 um its current follows its drain, which is `vbpc`, and the level spread from minus 43 to plus 47 mV about the typical over the corners, against minus 26 to plus 18 mV with L = 3 um.
 
-If the mirror is built from pfet_01v8_lvt, the diode should become pfet_01v8_lvt too, sized for about 0.9 V at 0.1 uA.
-
-The figures in this note come from block-level decks of the header and the bias, with 180 kohm and 300 fF on vddv and 150 fF on `vbpc`, read 5 us after the enable edge. They are not kept in the project.
+Two devices of 0.42 by 20 um in series with a common gate were tried first, for a level near vddv minus 1.45 V as in the first design. The node between them has only junction capacitance and is coupled to the falling gate through 70 fF of channel, so at wake at the fast corner it was driven to minus 30 V in the save-all stress run. One device has no such node, and its level suits the redesigned mirror better at the slow corner.

@@ -11,4 +11,4 @@ A diode-connected pfet_01v8 that must drop 1.45 V runs at about 0.45 V of overdr
 
 The rows come from `signoff sim signoff/aucspikecell.toml model --corner typical --out /tmp/bias/new_model_tt` with the four devices and `--out /tmp/bias/two_model_tt` with the two.
 
-The cascode branch now carries 0.1 uA through two devices of 0.42 by 20 um, which halves the diode's gate and doubles its transconductance. The wake bench at the slow corner gives a first spike at 0.30 us and a rate of 4.48 MHz, as with the first design (`signoff sim signoff/aucspikecell.toml wake --corner slow --out /tmp/bias/two_wake_slow`). The bias then draws 0.395 uA at the typical corner, 0.150 and 0.144 uA in the reference branches and 0.101 uA in the cascode branch, within the 0.4 uA budget but 50 nA over the planned cascode branch. A smaller cascode current needs a diode that can drop 1.45 V at lower overdrive, or a level that the mirror's redesign lowers.
+The cascode branch now carries 0.1 uA, which doubles the diode's transconductance, first through two devices of 0.42 by 20 um in series and then through one (doc/notes/bias-cascode-level.md), which halves its gate again. The wake bench at the slow corner gives a first spike at 0.30 us and a rate of 4.48 MHz, as with the first design (`signoff sim signoff/aucspikecell.toml wake --corner slow --out /tmp/bias/two_wake_slow`). The bias then draws 0.395 uA at the typical corner, 0.150 and 0.144 uA in the reference branches and 0.101 uA in the cascode branch, within the 0.4 uA budget but 50 nA over the planned cascode branch. A smaller cascode current needs a diode with less gate for its overdrive.
