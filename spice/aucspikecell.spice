@@ -3,6 +3,6 @@
 .subckt aucspikecell vdd vss en range isyn spike
 xheader vdd vss en fire ready vddv awake hold header
 xbias vdd vddv vss awake vbpc ready bias
-xsynmirror vddv isyn vbpc vmem synmirror
+xsynmirror vdd vddv isyn vbpc vmem synmirror
 xcore vdd vddv vss vmem range hold fire spike core
 .ends aucspikecell

@@ -68,9 +68,9 @@ N 560 -100 600 -100 {lab=nbias}
 N 600 -190 600 -100 {lab=nbias}
 N 600 -190 640 -190 {lab=nbias}
 N 640 -190 740 -190 {lab=nbias}
-N 660 -360 740 -360 {lab=vddv}
+N 660 -360 740 -360 {lab=vdd}
 N 660 -100 740 -100 {lab=vss}
-N 980 -360 1060 -360 {lab=vddv}
+N 980 -360 1060 -360 {lab=vdd}
 N 980 -100 1040 -100 {lab=vss}
 N 740 -660 740 -390 {lab=vddv}
 N 980 -660 980 -390 {lab=vddv}
@@ -98,7 +98,7 @@ N 1000 -230 1100 -230 {lab=pbias}
 N 1100 -230 1560 -230 {lab=pbias}
 N 1100 -170 1100 -150 {lab=vss}
 N 1500 -100 1560 -100 {lab=vss}
-N 1620 -360 1700 -360 {lab=vddv}
+N 1620 -360 1700 -360 {lab=vdd}
 N 1560 -360 1580 -360 {lab=pbias}
 N 1560 -360 1560 -230 {lab=pbias}
 N 1560 -230 1560 -130 {lab=pbias}
@@ -124,7 +124,7 @@ N 2160 -330 2160 -230 {lab=kick}
 N 2160 -230 2160 -130 {lab=kick}
 N 2160 -660 2160 -390 {lab=vddv}
 N 2160 -70 2160 560 {lab=vss}
-N 2160 -360 2240 -360 {lab=vddv}
+N 2160 -360 2240 -360 {lab=vdd}
 N 2160 -100 2240 -100 {lab=vss}
 N 2160 -230 2180 -230 {lab=kick}
 N 2180 -230 2260 -230 {lab=kick}
@@ -136,7 +136,7 @@ N 2400 -330 2400 -230 {lab=ready}
 N 2400 -230 2400 -130 {lab=ready}
 N 2400 -660 2400 -390 {lab=vddv}
 N 2400 -70 2400 560 {lab=vss}
-N 2400 -360 2480 -360 {lab=vddv}
+N 2400 -360 2480 -360 {lab=vdd}
 N 2400 -100 2480 -100 {lab=vss}
 N 2400 -230 2520 -230 {lab=ready}
 N 2520 -230 2640 -230 {lab=ready}
@@ -158,7 +158,7 @@ N 1760 560 2000 560 {lab=vss}
 N 2000 560 2160 560 {lab=vss}
 N 2160 560 2400 560 {lab=vss}
 N 520 -660 520 -470 {lab=vddv}
-N 440 -440 520 -440 {lab=vddv}
+N 440 -440 520 -440 {lab=vdd}
 N 560 -440 580 -440 {lab=vbpc}
 N 980 70 980 90 {lab=string}
 N 1190 70 1190 90 {lab=string}
@@ -489,9 +489,9 @@ C {lab_pin.sym} 290 -150 0 1 {name=l4 lab=vss}
 C {lab_pin.sym} 440 -100 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} 460 -230 0 0 {name=l7 lab=vbpc}
 C {lab_pin.sym} 480 -150 0 1 {name=l8 lab=vss}
-C {lab_pin.sym} 660 -360 0 0 {name=l9 lab=vddv}
+C {lab_pin.sym} 660 -360 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 660 -100 0 0 {name=l10 lab=vss}
-C {lab_pin.sym} 1060 -360 0 1 {name=l11 lab=vddv}
+C {lab_pin.sym} 1060 -360 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1040 -100 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 860 -20 0 1 {name=l14 lab=vss}
 C {lab_wire.sym} 640 -190 0 1 {name=l15 lab=nbias}
@@ -499,20 +499,20 @@ C {lab_wire.sym} 980 -60 3 0 {name=l16 lab=sense}
 C {lab_wire.sym} 1000 -230 0 1 {name=l17 lab=pbias}
 C {lab_pin.sym} 1100 -150 0 1 {name=l18 lab=vss}
 C {lab_pin.sym} 1500 -100 0 0 {name=l19 lab=vss}
-C {lab_pin.sym} 1700 -360 0 1 {name=l20 lab=vddv}
+C {lab_pin.sym} 1700 -360 0 1 {name=l20 lab=vdd}
 C {lab_pin.sym} 1620 -100 0 1 {name=l21 lab=kick}
 C {lab_wire.sym} 1640 -230 0 1 {name=l22 lab=timer}
 C {lab_pin.sym} 1840 -310 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1920 -100 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} 2060 -100 0 1 {name=l25 lab=sleep}
-C {lab_pin.sym} 2240 -360 0 1 {name=l26 lab=vddv}
+C {lab_pin.sym} 2240 -360 0 1 {name=l26 lab=vdd}
 C {lab_pin.sym} 2240 -100 0 1 {name=l27 lab=vss}
 C {lab_wire.sym} 2180 -230 0 1 {name=l28 lab=kick}
 C {lab_pin.sym} 2260 -150 0 1 {name=l29 lab=vss}
-C {lab_pin.sym} 2480 -360 0 1 {name=l30 lab=vddv}
+C {lab_pin.sym} 2480 -360 0 1 {name=l30 lab=vdd}
 C {lab_pin.sym} 2480 -100 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 2520 -150 0 1 {name=l32 lab=vss}
-C {lab_pin.sym} 440 -440 0 0 {name=l35 lab=vddv}
+C {lab_pin.sym} 440 -440 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 960 40 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 960 120 0 0 {name=l37 lab=vss}
 C {lab_pin.sym} 960 200 0 0 {name=l38 lab=vss}

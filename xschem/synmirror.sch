@@ -12,10 +12,10 @@ T {for output compliance} 370 -70 0 1 0.2 0.2 {}
 T {matches m_i, four fingers} 670 -285 0 0 0.2 0.2 {}
 T {matches m_ic, two fingers} 670 -85 0 0 0.2 0.2 {}
 T {synapse current mirror} 80 -520 0 0 0.5 0.5 {}
-N 300 -320 380 -320 {lab=vddv}
-N 300 -120 380 -120 {lab=vddv}
-N 660 -320 740 -320 {lab=vddv}
-N 660 -120 740 -120 {lab=vddv}
+N 300 -320 380 -320 {lab=vdd}
+N 300 -120 380 -120 {lab=vdd}
+N 660 -320 740 -320 {lab=vdd}
+N 660 -120 740 -120 {lab=vdd}
 N 80 -420 380 -420 {lab=vddv}
 N 380 -420 660 -420 {lab=vddv}
 N 380 -420 380 -350 {lab=vddv}
@@ -45,6 +45,7 @@ N 180 -300 180 -280 {lab=vddv}
 N 660 -220 680 -220 {lab=output_midpoint}
 N 680 -220 860 -220 {lab=output_midpoint}
 N 860 -300 860 -280 {lab=vddv}
+C {iopin.sym} 80 -480 0 1 {name=p0 lab=vdd}
 C {iopin.sym} 80 -420 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 80 -20 0 1 {name=p2 lab=isyn}
 C {ipin.sym} 80 20 0 0 {name=p3 lab=vbpc}
@@ -114,10 +115,10 @@ lvs_ignore=open}
 C {capa.sym} 860 -250 2 1 {name=C_OUTPUT_MIDPOINT
 value=3f
 lvs_ignore=open}
-C {lab_pin.sym} 300 -320 0 0 {name=l1 lab=vddv}
-C {lab_pin.sym} 300 -120 0 0 {name=l2 lab=vddv}
-C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=vddv}
-C {lab_pin.sym} 740 -120 0 1 {name=l4 lab=vddv}
+C {lab_pin.sym} 300 -320 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 300 -120 0 0 {name=l2 lab=vdd}
+C {lab_pin.sym} 740 -320 0 1 {name=l3 lab=vdd}
+C {lab_pin.sym} 740 -120 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 lab=vddv}
 C {lab_pin.sym} 180 -300 0 0 {name=l6 lab=vddv}
 C {lab_pin.sym} 860 -300 0 1 {name=l7 lab=vddv}
