@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {w/l 48 keeps isyn above 0.5 v} 370 -285 0 1 0.2 0.2 {}
-T {at 2 ua at the slow corner, 48 um2} 370 -270 0 1 0.2 0.2 {}
-T {for 2.1 percent mismatch at 1 ua} 370 -255 0 1 0.2 0.2 {}
+T {at 2 ua at the slow corner, 12 um2} 370 -270 0 1 0.2 0.2 {}
+T {small gate, so the wake dumps no charge} 370 -255 0 1 0.2 0.2 {}
 T {w/l 12, vdsat 80 mv at 2 ua} 370 -85 0 1 0.2 0.2 {}
 T {for output compliance} 370 -70 0 1 0.2 0.2 {}
 T {matches m_i, four fingers} 670 -285 0 0 0.2 0.2 {}
@@ -51,8 +51,8 @@ C {iopin.sym} 80 -20 0 1 {name=p2 lab=isyn}
 C {ipin.sym} 80 20 0 0 {name=p3 lab=vbpc}
 C {iopin.sym} 900 -20 0 0 {name=p4 lab=vmem}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -320 0 1 {name=M_I
-W=48
-L=1
+W=24
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -79,8 +79,8 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -320 0 0 {name=M_D
-W=48
-L=1
+W=24
+L=0.5
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -4,10 +4,10 @@ The mirror is a 1:1 cascoded PMOS mirror on vddv. All four devices are pfet_01v8
 
 | Device | W by L (um) | Fingers | Gate area (um2) | Reason |
 |---|---|---|---|---|
-| M_I, M_D | 48 by 1 | 4 | 48 each | W/L 48 keeps `isyn` above 0.5 V at 2 uA at the slow corner |
+| M_I, M_D | 24 by 0.5 | 4 | 12 each | W/L 48 keeps `isyn` above 0.5 V at 2 uA at the slow corner, with a gate small enough for a clean wake |
 | M_IC, M_DC | 12 by 1 | 2 | 12 each | saturation voltage near 80 mV at 2 uA, for output compliance |
 
-The mirror takes 120 um2 of gate, inside its 150 um2. Standard-threshold devices were kept over pfet_01v8_lvt for matching, and the short length for the pin's voltage, as doc/notes/synmirror-pin-voltage.md records. The drain of M_DC on vmem has the same junction area and perimeter as the first mirror's (two fingers share one drain), so vmem gains only M_DC's wider overlap.
+The mirror takes 48 um2 of gate, inside its 150 um2. A first sizing of 48 by 1 um for M_I and M_D (120 um2 in all) woke with a spike at zero input, as doc/notes/synmirror-wake-charge.md records, and the tables below are from that sizing unless they say otherwise. Standard-threshold devices were kept over pfet_01v8_lvt for matching, and the short length for the pin's voltage, as doc/notes/synmirror-pin-voltage.md records. The drain of M_DC on vmem has the same junction area and perimeter as the first mirror's (two fingers share one drain), so vmem gains only M_DC's wider overlap.
 
 ## Figures
 
