@@ -7,7 +7,7 @@ E {}
 T {cell body} 60 20 0 0 0.4 0.4 {}
 T {hold, minimum size} 220 290 0 0 0.2 0.2 {layer=8}
 T {smallest reset that ends every pulse} 340 490 0 0 0.2 0.2 {layer=8}
-T {under 50 mV, long so mc works first} 340 505 0 0 0.2 0.2 {layer=8}
+T {under 50 mV at every corner} 340 505 0 0 0.2 0.2 {layer=8}
 T {w/l 27, gate held up by vout} 780 330 0 1 0.2 0.2 {layer=8}
 T {minimum switch, MC limits the current} 780 490 0 1 0.2 0.2 {layer=8}
 T {opens MC between firings, so no dc point} 780 505 0 1 0.2 0.2 {layer=8}
@@ -97,7 +97,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 300 460 0 0 {name=MX
-L=1
+L=0.5
 W=0.42
 nf=1
 mult=1
