@@ -8,8 +8,11 @@ IIN ?= 1u
 CORNER ?= typical
 
 .PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet plots
-typical: netlist build/layout/core.gds build/model/typical/aucspikecell_table.svh
-	@for range in $(RANGE); do tclsh scripts/typical.tcl $$range $(IIN) || exit 1; done
+# arguments are checked before the corner's model table is made, which takes a model run when it is missing
+typical: netlist build/layout/core.gds
+	@tclsh scripts/typical.tcl --check $(CORNER) $(IIN) $(RANGE)
+	@$(MAKE) --no-print-directory build/model/$(CORNER)/aucspikecell_table.svh
+	@tclsh scripts/typical.tcl $(CORNER) $(IIN) $(RANGE)
 
 test: netlist
 	tclsh tests/all.tcl
@@ -46,16 +49,19 @@ layout-png: doc/core_layout.png
 doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
-# the model's table from this corner's block runs, kept in rtl/ from the typical corner
+# the model bench at one corner, with its table kept in build/model/CORNER
+model_run = signoff sim signoff/aucspikecell.toml model --corner $(1) --out build/model/$(1)/run && \
+	cp build/model/$(1)/run/spec/model/$(1)/aucspikecell_table.svh build/model/$(1)/aucspikecell_table.svh
+
+# only this target writes the committed table, from the typical corner
 model: netlist build/layout/core.gds
-	signoff sim signoff/aucspikecell.toml model --corner $(CORNER) --out build/model/$(CORNER)/run
-	@cp build/model/$(CORNER)/run/spec/model/$(CORNER)/aucspikecell_table.svh build/model/$(CORNER)/aucspikecell_table.svh
+	$(call model_run,$(CORNER))
 	@if [ "$(CORNER)" = typical ]; then cp build/model/typical/aucspikecell_table.svh rtl/aucspikecell_table.svh; fi
 	@cat build/model/$(CORNER)/aucspikecell_table.svh
 
 model_inputs := benches/model_blocks.sp benches/model_macro.sp benches/model_tb.sv rtl/aucspikecell_model.sv scripts/model.tcl
-build/model/typical/aucspikecell_table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
-	$(MAKE) model CORNER=typical
+build/model/%/aucspikecell_table.svh: $(model_inputs) $(leaves:%=build/netlist/%.spice) build/layout/core.gds
+	$(call model_run,$*)
 
 flow:
 	@tclsh scripts/flow.tcl

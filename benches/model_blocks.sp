@@ -38,7 +38,7 @@ areport [third_d] [third] to_analog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(spike) v(xbias.sense)
+save v(vdd) v(spike)
 
 * each run stops at its third spike, under a limit that holds the slow range at the slow corner
 foreach current 0.1u 0.2u 0.5u 1u 2u
@@ -50,7 +50,7 @@ foreach current 0.1u 0.2u 0.5u 1u 2u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata fast_$current v(vdd) v(spike) v(xbias.sense)
+  wrdata fast_$current v(vdd) v(spike)
 end
 
 foreach current 0.1u 0.2u 0.5u 1u 2u
@@ -62,7 +62,7 @@ foreach current 0.1u 0.2u 0.5u 1u 2u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata slow_$current v(vdd) v(spike) v(xbias.sense)
+  wrdata slow_$current v(vdd) v(spike)
 end
 .endc
 .end

@@ -5,6 +5,7 @@ module model_tb;
     localparam int EDGES = 4;
 
     real current;
+    real window_ns;
     int slow;
     logic en = 1'b0;
     logic spike;
@@ -30,13 +31,21 @@ module model_tb;
 
     initial begin
         if (!$value$plusargs("current=%f", current) || !$value$plusargs("slow=%d", slow)) begin
-            $display("model_tb: give +current=AMPERES and +slow=0|1");
+            $display("model_tb: give +current=AMPERES and +slow=0|1, and +window=NS to count spikes");
+            $finish;
+        end
+
+        #100 en = 1'b1;
+        enabled_at = $realtime;
+
+        // spikes in a fixed window, as the transistor bench counts them with no input
+        if ($value$plusargs("window=%f", window_ns)) begin
+            #(window_ns);
+            $display("spikes = %0d", count);
             $finish;
         end
 
         // periods after the first edge, as the transistor benches take them
-        #100 en = 1'b1;
-        enabled_at = $realtime;
         wait (count == EDGES);
         $display("first_ns = %.6f", edges[0] - enabled_at);
         $display("period_ns = %.6f", (edges[EDGES-1] - edges[1]) / (EDGES - 2));

@@ -25,11 +25,16 @@ set wr_singlescale
 set wr_vecnames
 save v(vdd) v(spike) i(vdd) v(xdut.vmem)
 
-* about six periods from the charge balance, with 0.15 pF or 1.5 pF swung by 1 V
+* about six periods from the charge balance, with 0.15 pF or 1.5 pF swung by 1 V, and 3 us with no input
 let t_en = 0.1u
-let charge = 0.15p + slow * 1.35p
-let t_stop = t_en + 1u + 6 * charge / current
-echo window wake $&t_en $&t_stop
+if current > 0
+  let charge = 0.15p + slow * 1.35p
+  let t_stop = t_en + 1u + 6 * charge / current
+  echo window wake $&t_en $&t_stop
+else
+  let t_stop = t_en + 3u
+  echo window zero $&t_en $&t_stop
+end
 
 tran 1n $&t_stop 0 1n
 wrdata typical.data v(vdd) v(spike) i(vdd) v(xdut.vmem)

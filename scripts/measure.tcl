@@ -8,7 +8,7 @@ set measure::failing {
     ranges {period_ratio 0 fast_oscillates 0 slow_oscillates 0 fast_rate_mhz 0 runt_pulses 999 vmem_after_pulse_mv 9999 extra_pulses 999}
     tracking {span_min 0 gate_headroom_mv -999 isyn_pin_v 0}
     rewake {first_spike_us 999}
-    typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999}
+    typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999 energy_pj 999}
     core {rate_mhz 0}
 }
 
@@ -206,6 +206,9 @@ proc measure::tracking {data windows} {
 }
 
 proc measure::typical {data windows} {
+    if {[dict exists $windows zero]} {
+        return [zero_input $data $windows]
+    }
     lassign [window $windows wake] on off
     set times [waveform::column $data time]
 
@@ -214,12 +217,31 @@ proc measure::typical {data windows} {
         error "measure: [llength $edges] spikes after wake"
     }
     set current [waveform::mean $times [waveform::column $data i(vdd)] [lindex $edges 1] [lindex $edges end]]
+    set rate [expr {1e-6 / [waveform::period $edges 1]}]
+    set supply [expr {-$current * 1e6}]
 
     set figures [dict create]
-    dict set figures rate_mhz [expr {1e-6 / [waveform::period $edges 1]}]
+    dict set figures rate_mhz $rate
+    dict set figures gate_peak_v [waveform::maximum $times [waveform::column $data v(xdut.vmem)] $on $off]
+    dict set figures supply_ua $supply
+    dict set figures first_spike_us [expr {([lindex $edges 0] - $on) * 1e6}]
+    dict set figures energy_pj [expr {$supply * [full_swing $data] / $rate}]
+    return $figures
+}
+
+# with no input, the spikes in the window and the supply current over its last microsecond, after the wake
+proc measure::zero_input {data windows} {
+    lassign [window $windows zero] on off
+    if {$off - $on < 2e-6} {
+        error "measure: the zero-input window of [expr {($off - $on) * 1e6}] us is shorter than 2 us"
+    }
+    set times [waveform::column $data time]
+    set current [waveform::mean $times [waveform::column $data i(vdd)] [expr {$off - 1e-6}] $off]
+
+    set figures [dict create]
+    dict set figures spikes [llength [edges $data $on $off]]
     dict set figures gate_peak_v [waveform::maximum $times [waveform::column $data v(xdut.vmem)] $on $off]
     dict set figures supply_ua [expr {-$current * 1e6}]
-    dict set figures first_spike_us [expr {([lindex $edges 0] - $on) * 1e6}]
     return $figures
 }
 

@@ -87,45 +87,20 @@ proc model::pulse_width {directory name windows} {
     return [waveform::median $widths]
 }
 
-# last time the reference's sense node lies outside 10 percent of its final level, from the run's start
-proc model::wake_delay {directory name windows} {
-    lassign [measure::window $windows $name] from
+# time from the window's start to the first spike edge, or 0 where no edge falls in the window
+proc model::first_spike {directory name windows} {
+    lassign [measure::window $windows $name] from to
     set data [waveform::read [file join $directory $name]]
-    set times [waveform::column $data time]
-    set sense [waveform::column $data v(xbias.sense)]
-    set end [lindex $times end]
-    if {$end - $from < 200e-9} {
+    set edges [measure::edges $data $from $to]
+    if {[llength $edges] == 0} {
         return 0
     }
-    set final [waveform::mean $times $sense [expr {$end - 100e-9}] $end]
-    if {!($final > 0)} {
-        return 0
-    }
-    set band [expr {0.1 * $final}]
-    set last ""
-    set previous {}
-    foreach t $times v $sense {
-        set outside [expr {abs($v - $final) - $band}]
-        if {$t > $from && $outside > 0} {
-            set last ""
-        } elseif {$t > $from && $last eq "" && [llength $previous] == 2} {
-            lassign $previous t0 outside0
-            if {$outside0 > 0} {
-                set last [expr {$t0 + ($t - $t0) * $outside0 / ($outside0 - $outside)}]
-            }
-        }
-        set previous [list $t $outside]
-    }
-    if {$last eq "" || $last > $end - 100e-9} {
-        return 0
-    }
-    return [expr {$last - $from}]
+    return [expr {[lindex $edges 0] - $from}]
 }
 
-proc model::table_text {corner wake pulse periods} {
+proc model::table_text {corner pulse periods firsts} {
     set lines [list \
         "// written by scripts/model.tcl (make model) from block runs at the $corner corner" \
-        [format "localparam real WAKE_NS = %.4f;" [expr {$wake * 1e9}]] \
         [format "localparam real PULSE_NS = %.4f;" [expr {$pulse * 1e9}]]]
     set k 0
     foreach current $model::currents {
@@ -140,23 +115,38 @@ proc model::table_text {corner wake pulse periods} {
             incr k
         }
     }
+
+    # first spikes in microseconds, so that their names stay out of the periods' *_NS_* that scripts/plot.tcl reads
+    foreach range {fast slow} {
+        set k 0
+        foreach current $model::currents {
+            set name [string toupper $range]_FIRST_US_$k
+            lappend lines [format "localparam real %s = %.7f;" $name [expr {[dict get $firsts ${range}_$current] * 1e6}]]
+            incr k
+        }
+    }
     return "[join $lines "\n"]\n"
 }
 
-# the model's period in Icarus, from the table in directory
+# the model's period and first spike in Icarus, from the table in directory
 proc model::icarus {root directory range current} {
     set binary [file join $directory model_tb.vvp]
     if {![file exists $binary]} {
-        exec iverilog -g2012 -I $directory -o $binary \
-            [file join $root rtl aucspikecell_model.sv] [file join $root benches model_tb.sv] \
-            >[file join $directory iverilog.log] 2>@1
+        set log [file join $directory iverilog.log]
+        if {[catch {exec iverilog -g2012 -I $directory -o $binary \
+                [file join $root rtl aucspikecell_model.sv] [file join $root benches model_tb.sv] >$log 2>@1}]} {
+            set channel [open $log r]
+            set first [lindex [split [string trim [read $channel]] "\n"] 0]
+            close $channel
+            error "model: the model does not compile with the table in $directory: $first"
+        }
     }
     set slow [expr {$range eq "slow"}]
     set output [exec vvp -n $binary +current=[amperes $current] +slow=$slow]
-    if {![regexp -line {^period_ns = ([-+0-9.eE]+)$} $output -> period]} {
-        error "model: no period from the model at $range $current"
+    if {![regexp -line {^period_ns = ([-+0-9.eE]+)$} $output -> period]
+            || ![regexp -line {^first_ns = ([-+0-9.eE]+)$} $output -> first]} {
+        error "model: no period or first spike from the model at $range $current"
     }
-    regexp -line {^first_ns = ([-+0-9.eE]+)$} $output -> first
     return [list [expr {$period * 1e-9}] [expr {$first * 1e-9}]]
 }
 
@@ -171,18 +161,20 @@ proc model::run {root directory header netlist corner} {
     # block runs behind the table
     compose benches/model_blocks.sp $root $header $netlist [file join $directory blocks.sp]
     set windows [simulate $directory blocks]
-    set wake [wake_delay $directory fast_1u $windows]
     set pulse [pulse_width $directory fast_1u $windows]
     set periods [dict create]
-    set complete [expr {$wake > 0 && $pulse > 0}]
+    set firsts [dict create]
+    set complete [expr {$pulse > 0}]
     foreach range {fast slow} {
         foreach current $model::currents {
             set period [period $directory ${range}_$current $windows 1]
+            set first [first_spike $directory ${range}_$current $windows]
             dict set periods ${range}_$current $period
-            set complete [expr {$complete && $period > 0}]
+            dict set firsts ${range}_$current $first
+            set complete [expr {$complete && $period > 0 && $first > 0}]
         }
     }
-    set table [table_text $corner $wake $pulse $periods]
+    set table [table_text $corner $pulse $periods $firsts]
     set channel [open [file join $directory aucspikecell_table.svh] w]
     puts -nonewline $channel $table
     close $channel
@@ -191,30 +183,34 @@ proc model::run {root directory header netlist corner} {
     compose benches/model_macro.sp $root $header $netlist [file join $directory macro.sp]
     set windows [simulate $directory macro]
 
-    set figures [dict create fast_rate_mhz 0 error_pct 999 wake_us 999]
+    set figures [dict create fast_rate_mhz 0 error_pct 999 first_spike_error_pct 999]
     if {!$complete} {
         puts stderr "model: the table has a point with fewer than three spikes, see [file join $directory aucspikecell_table.svh]"
         return $figures
     }
-    lassign [icarus $root $directory fast 1u] period first
-    dict set figures fast_rate_mhz [expr {1e-6 / $period}]
-    dict set figures wake_us [expr {($first) * 1e6}]
+    dict set figures fast_rate_mhz [expr {1e-6 / [lindex [icarus $root $directory fast 1u] 0]}]
 
     set pairs {}
+    set delays {}
     foreach range {fast slow} {
         foreach current $model::checks {
             set measured [period $directory ${range}_$current $windows 1]
-            if {!($measured > 0)} {
+            set measured_first [first_spike $directory ${range}_$current $windows]
+            if {!($measured > 0 && $measured_first > 0)} {
                 puts stderr "model: the macro gave fewer than three spikes at $range $current"
                 return $figures
             }
-            set modelled [lindex [icarus $root $directory $range $current] 0]
+            lassign [icarus $root $directory $range $current] modelled modelled_first
             puts stderr [format "model: %s %s macro %.4f MHz, model %.4f MHz" \
                 $range $current [expr {1e-6 / $measured}] [expr {1e-6 / $modelled}]]
+            puts stderr [format "model: %s %s first spike macro %.4f us, model %.4f us" \
+                $range $current [expr {$measured_first * 1e6}] [expr {$modelled_first * 1e6}]]
             lappend pairs $measured $modelled
+            lappend delays $measured_first $modelled_first
         }
     }
     dict set figures error_pct [worst_error $pairs]
+    dict set figures first_spike_error_pct [worst_delay_error $delays]
     return $figures
 }
 
@@ -226,6 +222,18 @@ proc model::worst_error {pairs} {
             error "model: a period of $measured or $modelled s gives no rate"
         }
         set worst [expr {max($worst, 100.0 * abs($measured / $modelled - 1.0))}]
+    }
+    return $worst
+}
+
+# worst error in percent of the model's first spikes against the transistors
+proc model::worst_delay_error {pairs} {
+    set worst 0.0
+    foreach {measured modelled} $pairs {
+        if {!($measured > 0 && $modelled > 0)} {
+            error "model: a first spike at $measured or $modelled s is no delay"
+        }
+        set worst [expr {max($worst, 100.0 * abs($modelled / $measured - 1.0))}]
     }
     return $worst
 }

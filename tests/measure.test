@@ -345,6 +345,75 @@ test core-too-few {three spikes after release give no rate} -body {
     removeDirectory core_few
 } -returnCodes error -match glob -result {*3 spikes after release*}
 
+test typical-energy {supply power over the rate, at the run's own supply} -body {
+    set result {}
+    foreach full {1.8 1.98} {
+        set directory [makeDirectory typical_energy]
+        lassign [train 125e-9 10e-9 12 500e-9 $full] times spike
+        set columns [dict create time $times v(vdd) [constant $times $full] v(spike) $spike \
+            i(vdd) [constant $times -12e-6] v(xdut.vmem) [constant $times 1.2]]
+        write_case $directory typical $columns {wake 200e-9 2e-6}
+        set figures [measure::run typical $directory]
+        lappend result [format %.3g [dict get $figures rate_mhz]] [format %.3g [dict get $figures energy_pj]]
+        removeDirectory typical_energy
+    }
+    set result
+} -result {8 2.7 8 2.97}
+
+test typical-few {three spikes after wake give no rate} -body {
+    set directory [makeDirectory typical_few]
+    lassign [train 125e-9 10e-9 3 500e-9] times spike
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike \
+        i(vdd) [constant $times -12e-6] v(xdut.vmem) [constant $times 1.2]]
+    write_case $directory typical $columns {wake 200e-9 2e-6}
+    measure::run typical $directory
+} -cleanup {
+    removeDirectory typical_few
+} -returnCodes error -match glob -result {*3 spikes after wake*}
+
+test typical-zero {with no input the spikes in the window are counted, and the supply taken over its last microsecond} -body {
+    set directory [makeDirectory typical_zero]
+    set times {0.0 100e-9 2.0e-6 2.1e-6 3.1e-6}
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) [constant $times 0.0] \
+        i(vdd) {0.0 -20e-6 -20e-6 -5e-6 -5e-6} v(xdut.vmem) [constant $times 0.1]]
+    write_case $directory typical $columns {zero 100e-9 3.1e-6}
+    set figures [measure::run typical $directory]
+    list [dict get $figures spikes] [format %.3g [dict get $figures supply_ua]] [dict exists $figures rate_mhz]
+} -cleanup {
+    removeDirectory typical_zero
+} -result {0 5 0}
+
+test typical-zero-spike {a spike in the zero-input window is counted} -body {
+    set directory [makeDirectory typical_zero_spike]
+    lassign [train 1e-6 10e-9 1 1.5e-6] times spike
+    lappend times 3.1e-6
+    lappend spike 0.0
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike \
+        i(vdd) [constant $times -5e-6] v(xdut.vmem) [constant $times 0.1]]
+    write_case $directory typical $columns {zero 100e-9 3.1e-6}
+    dict get [measure::run typical $directory] spikes
+} -cleanup {
+    removeDirectory typical_zero_spike
+} -result 1
+
+test typical-zero-short {a zero-input window shorter than 2 us fails} -body {
+    set directory [makeDirectory typical_zero_short]
+    set times {0.0 100e-9 1.1e-6}
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) [constant $times 0.0] \
+        i(vdd) [constant $times -5e-6] v(xdut.vmem) [constant $times 0.1]]
+    write_case $directory typical $columns {zero 100e-9 1.1e-6}
+    measure::run typical $directory
+} -cleanup {
+    removeDirectory typical_zero_short
+} -returnCodes error -match glob -result {*shorter than 2 us*}
+
+test main-failing-typical {a typical run that cannot be measured fails the energy too} -body {
+    set directory [makeDirectory main_failing_typical]
+    list [measure::main [list typical $directory]]
+} -cleanup {
+    removeDirectory main_failing_typical
+} -result 1 -output "rate_mhz = 0\ngate_peak_v = 999\nsupply_ua = 999\nfirst_spike_us = 999\nenergy_pj = 999\n" -errorOutput {*} -match glob
+
 test main-failing-values {a bench that cannot be measured prints failing values and exits 1} -body {
     set directory [makeDirectory main_failing]
     list [measure::main [list wake $directory]]

@@ -68,24 +68,33 @@ test period-garbled {a garbled data file fails} -body {
     removeDirectory period_garbled
 } -returnCodes error -match glob -result {*waveform*}
 
-# sense node ramps from 0 at 150 ns to 0.5 V at 250 ns, so it enters the band at 240 ns
-test wake-known {the wake delay ends where the reference enters its band} -body {
-    set directory [makeDirectory wake_known]
-    set times {0.0 150e-9 250e-9 600e-9}
-    write_table [file join $directory fast_1u] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(spike) {0 0 0 0} v(xbias.sense) {0.0 0.0 0.5 0.5}]
-    format %.3g [model::wake_delay $directory fast_1u {fast_1u {100e-9 2e-6}}]
+test first-known {the first spike is timed from the window's start to the middle of its edge} -body {
+    set directory [makeDirectory first_known]
+    write_table [file join $directory fast_1u] [spikes 200e-9 4 700e-9 2e-6]
+    format %.4g [model::first_spike $directory fast_1u {fast_1u {100e-9 2e-6}}]
 } -cleanup {
-    removeDirectory wake_known
-} -result 1.4e-07
+    removeDirectory first_known
+} -result 6.005e-07
 
-test wake-unsettled {a reference still moving at the end of the run gives no wake delay} -body {
-    set directory [makeDirectory wake_unsettled]
-    set times {0.0 150e-9 590e-9 600e-9}
-    write_table [file join $directory fast_1u] [dict create time $times v(vdd) {1.8 1.8 1.8 1.8} v(spike) {0 0 0 0} v(xbias.sense) {0.0 0.0 0.2 0.5}]
-    model::wake_delay $directory fast_1u {fast_1u {100e-9 2e-6}}
+test first-missing {a window with no spike gives no first spike} -body {
+    set directory [makeDirectory first_missing]
+    write_table [file join $directory slow_1u] [spikes 2e-6 1 3e-6 4e-6]
+    model::first_spike $directory slow_1u {slow_1u {100e-9 2e-6}}
 } -cleanup {
-    removeDirectory wake_unsettled
+    removeDirectory first_missing
 } -result 0
+
+test first-garbled {a garbled data file fails} -body {
+    set directory [makeDirectory first_garbled]
+    file copy [file join $cases garbled.data] [file join $directory fast_1u]
+    model::first_spike $directory fast_1u {fast_1u {0 1e-6}}
+} -cleanup {
+    removeDirectory first_garbled
+} -returnCodes error -match glob -result {*waveform*}
+
+test first-no-window {a run the log does not name fails} -body {
+    model::first_spike [temporaryDirectory] fast_2u {fast_1u {0 1e-6}}
+} -returnCodes error -match glob -result {*no window fast_2u*}
 
 test worst-both-orders {the worst error is found whichever pair comes first} -body {
     set a [model::worst_error {1.0e-6 1.02e-6 1.05e-6 1.0e-6}]
@@ -100,6 +109,15 @@ test worst-sign {a model slower or faster than the transistors counts alike} -bo
 test worst-empty-period {a zero period fails} -body {
     model::worst_error {1.0e-6 0}
 } -returnCodes error -match glob -result {*gives no rate*}
+
+test delay-known {a model first spike 3 percent late or early counts alike} -body {
+    list [format %.3g [model::worst_delay_error {1.0e-6 1.03e-6 2.0e-7 2.0e-7}]] \
+        [format %.3g [model::worst_delay_error {2.0e-7 2.0e-7 1.0e-6 0.97e-6}]]
+} -result {3 3}
+
+test delay-missing {a missing first spike fails} -body {
+    model::worst_delay_error {1.0e-6 0}
+} -returnCodes error -match glob -result {*is no delay*}
 
 test compose-includes {a run deck roots relative includes and keeps the title first} -body {
     set directory [makeDirectory compose]
@@ -124,9 +142,44 @@ test table-order {the table puts each period under its range and current} -body 
             incr k
         }
     }
-    set text [model::table_text typical 70e-9 10e-9 $periods]
+    set firsts [dict map {name period} $periods {expr {10.0 * $period}}]
+    set text [model::table_text typical 10e-9 $periods $firsts]
     list [regexp -line {^localparam real FAST_NS_3 = 4.0000;$} $text] [regexp -line {^localparam real SLOW_NS_0 = 6.0000;$} $text] \
-        [regexp -line {^localparam real CURRENT_4 = 2e-06;$} $text] [regexp -line {^localparam real WAKE_NS = 70.0000;$} $text]
-} -result {1 1 1 1}
+        [regexp -line {^localparam real CURRENT_4 = 2e-06;$} $text] [regexp -line {^localparam real PULSE_NS = 10.0000;$} $text] \
+        [regexp -line {^localparam real FAST_FIRST_US_3 = 0.0400000;$} $text] [regexp -line {^localparam real SLOW_FIRST_US_0 = 0.0600000;$} $text]
+} -result {1 1 1 1 1 1}
+
+# first spikes of 100 ns plus 100 ns uA over isyn, so the start-up is 100 ns and 0.4 uA gives 350 ns
+test model-first-spike {the model's first spike follows the table in 1/isyn from a start-up} -body {
+    set directory [makeDirectory model_first]
+    set periods [dict create]
+    set firsts [dict create]
+    foreach range {fast slow} scale {1.0 10.0} {
+        foreach current $model::currents {
+            set amperes [model::amperes $current]
+            dict set periods ${range}_$current [expr {$scale * 20e-15 / $amperes}]
+            dict set firsts ${range}_$current [expr {$scale * (100e-9 + 1e-13 / $amperes)}]
+        }
+    }
+    set channel [open [file join $directory aucspikecell_table.svh] w]
+    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
+    close $channel
+    set result {}
+    foreach {range current} {fast 1u fast 0.4u slow 0.4u} {
+        lassign [model::icarus $root $directory $range $current] period first
+        lappend result [format %.4g $first]
+    }
+    set result
+} -cleanup {
+    removeDirectory model_first
+} -result {2e-07 3.5e-07 3.5e-06}
+
+test model-no-table {a table without first spikes does not compile} -body {
+    set directory [makeDirectory model_old]
+    file copy [file join $cases rate_table.svh] [file join $directory aucspikecell_table.svh]
+    model::icarus $root $directory fast 1u
+} -cleanup {
+    removeDirectory model_old
+} -returnCodes error -match glob -result {*FIRST_US*}
 
 cleanupTests
