@@ -8,10 +8,10 @@ T {always on,} 230 -320 0 0 0.2 0.2 {}
 T {long for leakage} 230 -305 0 0 0.2 0.2 {}
 T {always on,} 230 -60 0 0 0.2 0.2 {}
 T {long for leakage} 230 -45 0 0 0.2 0.2 {}
-T {diode, the longest l the} 510 -320 0 1 0.2 0.2 {}
-T {kit models, puts vbpc near} 510 -305 0 1 0.2 0.2 {}
-T {the mirror cascode vsg} 510 -290 0 1 0.2 0.2 {}
-T {plus 0.1 v at 0.1 ua} 510 -275 0 1 0.2 0.2 {}
+T {diode, l 19, since the kit} 510 -320 0 1 0.2 0.2 {}
+T {model's l 20 bin fails at ss,} 510 -305 0 1 0.2 0.2 {}
+T {puts vbpc near the mirror} 510 -290 0 1 0.2 0.2 {}
+T {cascode vsg plus 0.1 v} 510 -275 0 1 0.2 0.2 {}
 T {two thirds of mdiode, 0.1 ua,} 510 -60 0 1 0.2 0.2 {}
 T {l 3 holds vbpc on corners} 510 -45 0 1 0.2 0.2 {}
 T {lvt, runs from 0.9 v,} 730 -320 0 1 0.2 0.2 {}
@@ -262,7 +262,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 540 -440 0 1 {name=Mcascode
 W=0.42
-L=20
+L=19
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
