@@ -311,10 +311,12 @@ foreach col {0 1 2 3} {
     }
 }
 set upper 0
-foreach col {0 1 2} {
+foreach col {0 1 2 3} {
     set x [expr {[lindex $column_x $col] + [lindex $upper_shift $col]}]
-    place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
-    incr upper
+    if {$col < 3} {
+        place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
+        incr upper
+    }
     place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345}] 270 origin {*}$unit
     incr upper
 }
@@ -330,6 +332,7 @@ paint via3
 at -7.3 4.0 -6.1 7.0
 sky130::via4_draw
 rect m5 -7.6 -3.47 20.77 [expr {$pitch_y + 3.47}]
+rect m5 20.77 [expr {$pitch_y - 1.0}] 24.5 [expr {$pitch_y + 3.47}]
 
 # mim plate
 foreach col {0 1 2} {
@@ -346,62 +349,72 @@ rect m4 21.1 [expr {$pitch_y + 5.2}] 25.6 [expr {$pitch_y + 6.64}]
 # channels under the array
 set cell_bottom -6.75
 set pitch 0.56
-channel L0 -5.6 $pitch {vss {spike idle late1 late2 late3 expired held pulse pulse_bar fire} set}
+channel L0 -5.6 $pitch {vss {spike idle sink_a late sink_b late_bar clear held set set_bar pulse pulse_bar fire} ended}
 set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
-channel L1 -1.77 $pitch {hold {set pulse pulse_bar} {trip fire} {late1 late3 held} {late2 expired} idle}
-set base_latch_p [expr {-1.77 + 5 * $pitch + 0.45}]
-channel L2 5.27 $pitch {{idle late1 late2 late3 expired between pulse_bar trip} {series held} vddv {vdd pulse}
-    {spike across set fire} vss feedback}
-set base_feedback [expr {5.27 + 6 * $pitch + 0.45}]
+channel L1 -1.77 $pitch {{idle late late_bar held pulse pulse_bar} {vddv trip} fire {vss set} hold set_bar clear}
+set base_latch_p [expr {-1.77 + 6 * $pitch + 0.45}]
+channel L2 [expr {$base_latch_p + 3.79}] $pitch {{series idle source_a late source_b late_bar clear held set_bar between
+    pulse pulse_bar fire} {vdd across set beyond} vddv spike}
 # channels beside the array
 # m_n sits 2.3 um below the membrane's centre, so the rows beside the array end level with its top
 set body_y -2.3
-# the track below vmem stays free as far as m_n, and a free track parts fire from hold
+# the track below vmem stays free as far as m_n
 channel C0 [mn -2.45] -$pitch {{vmem vclamp} plate vss discharge}
-channel C1 [mn 3.79] $pitch {fire {} hold vddv {vclamp slow} fast vss {pass_pulldown hold_pulldown lower}
-    {fire_bar store trip} feedback}
-set base_bank_n [mn [expr {4.35 + 8 * $pitch + 0.5}]]
-channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow vout} fire_bar {store trip} range}
+channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold fire {trip slow flush} vddv {lower store}
+    {pass_pulldown hold_pulldown} clear vss}
+set base_bank_n [mn [expr {3.79 + 8 * $pitch + 0.5}]]
+channel C2 [expr {$base_bank_n + 2.21}] $pitch {{trip fire slow} {set vout store fast} range fire_bar}
 set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
-channel C3 [expr {$base_bank_p + 2.76}] $pitch {vddv {fire_bar store slow trip} {pass_pullup fast upper} {hold_pullup vss}}
+channel C3 [expr {$base_bank_p + 2.76}] $pitch {{trip vss fire_bar store fast flush_pullup} {upper pass_pullup slow flush}
+    vddv hold_pullup}
 
 # pulse latch and delay rows, under the mim array
+# the rows keep their columns in step, so that each link crosses both rows at a joint
 row $base_latch_n -7.6
 device XMN5 nfet_01v8 {w 0.84 l 0.15}
 device XMN6 nfet_01v8 {w 0.42 l 0.15}
 skip 1.55
 device XMN17 nfet_01v8 {w 0.42 l 0.15}
 skip 0.45
-foreach name {XMN13 XMN14 XMN15 XMN16} {device $name nfet_01v8 {w 0.42 l 2}}
+device XMN13 nfet_01v8 {w 0.42 l 0.15}
+device XMN26 nfet_01v8 {w 0.42 l 2}
+device XMN14 nfet_01v8 {w 0.42 l 0.15}
+device XMN27 nfet_01v8 {w 0.42 l 2}
 skip 0.45
-foreach {name params} {
-    XMN11 {w 0.42 l 0.15} XMN12 {w 0.42 l 0.15} XMN4 {w 0.42 l 0.15}
-    XMN9 {w 0.84 l 0.15} XMN10 {w 0.84 l 0.15} XMN18 {w 0.42 l 0.15} XMN19 {w 0.84 l 0.15}
-} {
-    device $name nfet_01v8 $params
-}
+foreach name {XMN15 XMN11 XMN12 XMN4} {device $name nfet_01v8 {w 0.42 l 0.15}}
+skip 0.45
+device XMN25 nfet_01v8 {w 0.42 l 0.15}
+device XMN9 nfet_01v8 {w 0.84 l 0.15}
+device XMN21 nfet_01v8 {w 0.42 l 0.15}
+skip 0.45
+device XMN22 nfet_01v8 {w 0.42 l 0.15}
+skip 0.8
+device XMN10 nfet_01v8 {w 0.42 l 0.15}
+device XMN18 nfet_01v8 {w 0.42 l 0.15}
+device XMN19 nfet_01v8 {w 0.84 l 0.15}
 row $base_latch_p -7.6 180
 device XMP6 pfet_01v8 {w 1.68 l 0.15}
 device XMP5 pfet_01v8 {w 1.68 l 0.15}
 skip 2.0
-foreach {name params} {
-    XMP17 {w 0.84 l 0.15} XMP13 {w 0.42 l 2} XMP14 {w 0.42 l 2} XMP15 {w 0.42 l 2}
-    XMP16 {w 0.42 l 2} XMP11 {w 0.84 l 0.15} XMP12 {w 0.84 l 0.15} XMP4 {w 0.84 l 0.15}
-    XMP9 {w 1.68 l 0.15} XMP10 {w 1.68 l 0.15} XMP18 {w 0.84 l 0.15} XMP20 {w 0.42 l 0.15}
-    XMP19 {w 1.68 l 0.15}
-} {
-    device $name pfet_01v8 $params
-}
-# the wake follower is an nmos, so it stands clear of the pmos row's n-well
-skip 0.9
-device XMN20 nfet_01v8_lvt {w 0.42 l 0.5}
-row $base_feedback -7.6
-device XMN8 nfet_01v8 {w 0.42 l 14}
+device XMP17 pfet_01v8 {w 0.84 l 0.15}
+device XMP13 pfet_01v8 {w 0.42 l 0.15}
+device XMP26 pfet_01v8 {w 0.42 l 2}
+device XMP14 pfet_01v8 {w 0.42 l 0.15}
+device XMP27 pfet_01v8 {w 0.42 l 2}
+foreach name {XMP15 XMP11 XMP12 XMP4} {device $name pfet_01v8 {w 0.84 l 0.15}}
+device XMP25 pfet_01v8 {w 0.42 l 0.15}
+device XMP9 pfet_01v8 {w 0.84 l 0.15}
+skip 0.45
+device XMP21 pfet_01v8 {w 0.84 l 0.15}
+device XMP22 pfet_01v8 {w 0.42 l 0.5}
+device XMP10 pfet_01v8 {w 0.84 l 0.15}
+device XMP18 pfet_01v8 {w 0.84 l 0.15}
+device XMP19 pfet_01v8 {w 1.68 l 0.15}
 
 # cell body row
 row [mn -1.725] 36.5
-device XMC nfet_01v8_lvt {w 0.42 l 0.84}
-device XMX nfet_01v8 {w 2 l 0.15}
+device XMC nfet_01v8_lvt {w 4 l 0.15}
+device XMX nfet_01v8 {w 0.42 l 1}
 device XMHM nfet_01v8 {w 0.42 l 0.15}
 device XMN nfet_01v8_lvt {w 1.875 l 0.15 nf 4}
 device XM_SWITCH_N nfet_01v8_lvt {w 4 l 0.25 nf 2}
@@ -410,6 +423,7 @@ device XM_SWITCH_P pfet_01v8_lvt {w 4 l 0.35 nf 4}
 skip 1.3
 device XMF nfet_01v8 {w 0.42 l 0.15}
 device XMR nfet_01v8_lvt {w 0.42 l 0.63}
+device XM_PARK nfet_01v8 {w 0.42 l 0.15}
 device XMT nfet_01v8 {w 3 l 0.4}
 device XMHO nfet_01v8 {w 0.42 l 0.15}
 device XM_RESET nfet_01v8 {w 1 l 0.5}
@@ -417,24 +431,26 @@ device XM_FLUSH nfet_01v8 {w 2 l 0.15}
 
 # bank latch and schmitt trigger rows
 row $base_bank_n 36.5
-device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 4}
-device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 4}
-device XMN3 nfet_01v8 {w 0.42 l 2}
+device XMN23 nfet_01v8 {w 0.42 l 0.15}
+device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 2}
+device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 2}
+# the gates of the two rows line up, so that no gate stub crosses another
+skip 1.82
 foreach {name params} {
     XM_FIRE_N {w 0.42 l 0.15} XM_PASS_N1 {w 0.42 l 0.15} XM_PASS_N2 {w 0.42 l 0.15}
     XM_HOLD_N2 {w 0.42 l 0.15} XM_HOLD_N1 {w 0.42 l 0.15} XM_SLOW_N {w 0.5 l 0.15}
-    XM_FAST_N {w 0.5 l 0.15}
+    XM_FAST_N {w 0.5 l 0.15} XM_FLUSH_NA {w 0.42 l 0.15} XM_FLUSH_NB {w 0.42 l 0.15}
 } {
     device $name nfet_01v8 $params
 }
 row $base_bank_p 36.5 180
-device XMP2 pfet_01v8 {w 0.42 l 4}
-device XMP1 pfet_01v8 {w 0.42 l 4}
+device XMP2 pfet_01v8 {w 0.42 l 2}
+device XMP1 pfet_01v8 {w 0.42 l 2}
 device XMP3 pfet_01v8 {w 0.42 l 1}
 foreach {name params} {
     XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 0.42 l 0.15}
     XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
-    XM_FAST_P {w 1 l 0.15}
+    XM_FAST_P {w 1 l 0.15} XM_FLUSH_PA {w 0.84 l 0.15} XM_FLUSH_PB {w 0.84 l 0.15}
 } {
     device $name pfet_01v8 $params
 }
@@ -445,15 +461,19 @@ wire XMN6 L0 L1 {spike vss} hold
 tie XMN5 vss L0
 rings XMN5 XMN6
 wire XMN17 L0 L1 {vss idle} fire
-wire XMN13 L0 L1 {vss late1} fire
-wire XMN14 L0 L1 {vss late2} late1
-wire XMN15 L0 L1 {vss late3} late2
-wire XMN16 L0 L1 {vss expired} late3
+wire XMN13 L0 L1 {vss sink_a} idle
+wire XMN26 L0 L1 {sink_a late} vddv
+wire XMN14 L0 L1 {vss sink_b} late
+wire XMN27 L0 L1 {sink_b late_bar} vddv
+wire XMN15 L0 L1 {vss clear} late_bar
 wire XMN11 L0 L1 {vss held} fire
 wire XMN12 L0 L1 {held vss} set
 wire XMN4 L0 L1 {vss set} trip
+wire XMN25 L0 L1 {vss set_bar} set
 wire XMN9 L0 L1 {vss pulse} held
-wire XMN10 L0 L1 {pulse vss} expired
+wire XMN21 L0 L1 {pulse vss} hold
+wire XMN22 L0 L1 {pulse ended} set_bar
+wire XMN10 L0 L1 {ended vss} clear
 wire XMN18 L0 L1 {vss pulse_bar} pulse
 wire XMN19 L0 L1 {vss fire} pulse_bar
 tie XMN17 vss L0
@@ -463,84 +483,66 @@ wire XMP5 L2 L1 {series vdd} hold
 tie XMP6 vdd L2
 rings XMP6 XMP5
 wire XMP17 L2 L1 {vddv idle} fire
-wire XMP13 L2 L1 {vddv late1} fire
-wire XMP14 L2 L1 {vddv late2} late1
-wire XMP15 L2 L1 {vddv late3} late2
-wire XMP16 L2 L1 {vddv expired} late3
+wire XMP13 L2 L1 {vddv source_a} idle
+wire XMP26 L2 L1 {source_a late} vss
+wire XMP14 L2 L1 {vddv source_b} late
+wire XMP27 L2 L1 {source_b late_bar} vss
+wire XMP15 L2 L1 {vddv clear} late_bar
 wire XMP11 L2 L1 {vddv across} fire
 wire XMP12 L2 L1 {across held} set
 wire XMP4 L2 L1 {set vddv} trip
+wire XMP25 L2 L1 {vddv set_bar} set
 wire XMP9 L2 L1 {vddv between} held
-wire XMP10 L2 L1 {between pulse} expired
+wire XMP21 L2 L1 {between beyond} hold
+wire XMP22 L2 L1 {pulse beyond} set_bar
+wire XMP10 L2 L1 {beyond pulse} clear
 wire XMP18 L2 L1 {vddv pulse_bar} pulse
-wire XMP20 L2 L1 {vddv trip} idle
 wire XMP19 L2 L1 {vddv fire} pulse_bar
 tie XMP17 vddv L2
 rings XMP17 XMP19
-wire XMN20 L2 L1 {trip vddv} hold
-tie XMN20 vss L2
 
-# schmitt feedback device, its gate strapped to its drain
-foreach {index net} {0 feedback 1 vddv} {land L2 $net [column XMN8 $index] [lindex $origin(XMN8) 1]}
-lassign $origin(XMN8) x y
-rect m1 [expr {$x + 6.9}] $y [expr {$x + 7.26}] [expr {[pad XMN8] + 0.115}]
-tie XMN8 vss L2
+# gates of the starved stages' long devices
+link vddv [between XMP14 XMP27] {L1 L2}
+reach L1 vss [lindex $origin(XMP14) 0]
+via2 [lindex $origin(XMP14) 0] $track(L1,vss)
 
 # latch links across the rows on met1, over the joints between guard rings
 set x [between XMN6 XMN17]
 link spike [expr {$x - 0.9}] {L0 L2} L1
 link idle $x {L0 L1 L2}
-link late1 [between XMN13 XMN14] {L0 L1 L2}
-link late2 [between XMN14 XMN15] {L0 L1 L2}
-link late3 [between XMN15 XMN16] {L0 L1 L2}
-link expired [between XMN16 XMN11] {L0 L1 L2}
-link held [between XMN11 XMN12] {L0 L1 L2}
-link set [between XMN12 XMN4] {L0 L1 L2}
-link pulse [between XMN4 XMN9] {L0 L1 L2}
+link late [between XMN26 XMN14] {L0 L1 L2}
+link late_bar [between XMN27 XMN15] {L0 L1 L2}
+link clear [between XMN15 XMN11] {L0 L1 L2}
+link held [between XMN12 XMN4] {L0 L1 L2}
+link set [between XMN4 XMN25] {L0 L1 L2}
+link set_bar [between XMP25 XMP9] {L0 L1 L2}
+link pulse [between XMP10 XMP18] {L0 L1 L2}
 link pulse_bar [between XMN18 XMN19] {L0 L1 L2}
-link trip [between XMP20 XMP19] {L1 L2}
-
-# fire from the buffer to the delay line along the bottom edge, clear of held, set and trip
-# vias on the edge track turn their met1 sideways so that nothing crosses the cell's bottom
-set x_buffer [expr {[lindex $origin(XMN20) 0] + [lindex $fixed(XMN20) 2] + 0.45}]
-set x_delay [between XMN17 XMN13]
-set y_fire [expr {$cell_bottom + 0.15}]
-foreach x [list $x_delay $x_buffer] {
-    rect m1 [expr {$x - 0.18}] [expr {$y_fire - 0.13}] [expr {$x + 0.18}] [expr {$y_fire + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y_fire - 0.13}] [expr {$x + 0.13}] [expr {$y_fire + 0.13}]
-}
-strap m2 0.26 [expr {$x_delay - 0.18}] $y_fire [expr {$x_buffer + 0.18}] $y_fire
-link fire $x_buffer {L0 L2} L1
-stub $x_buffer $y_fire $track(L0,fire)
-reach L1 fire $x_delay
-via1 $x_delay $track(L1,fire)
-stub $x_delay $y_fire $track(L1,fire)
-foreach {channel x top} [list L0 $x_buffer $track(L0,fire) L0 $x_delay $track(L1,fire) L1 $x_delay $track(L1,fire)] {
-    lappend stubs($channel) [list fire $x $y_fire $top]
-}
+link fire [expr {[lindex $origin(XMP19) 0] + [lindex $fixed(XMP19) 2] + 0.3}] {L0 L1 L2}
 
 # cell body wiring
-wire XMC C0 C1 {vmem discharge} vclamp
+wire XMC C0 C1 {discharge vmem} vclamp
 wire XMX C0 C1 {vss vmem} fire
 wire XMHM C0 C1 {vmem vss} hold
 tie XM_SWITCH_N vss C0
 rings XMC XM_SWITCH_N
 wire XMF C0 C1 {discharge vss} fire
-wire XMR C0 C1 {vss vclamp} fire
+wire XMR C0 C1 {vss vclamp} clear
+wire XM_PARK C0 C1 {plate vss} hold
 land C0 vclamp [column XMT 0] [lindex $origin(XMT) 1]
 gate XMT C1 vddv
 land C0 vss [column XMHO 1] [lindex $origin(XMHO) 1]
 gate XMHO C1 hold
 wire XM_RESET C0 C1 {vss plate} fast
-wire XM_FLUSH C0 C1 {plate vss} fire
+wire XM_FLUSH C0 C1 {plate vss} flush
 tie XMF vss C0
 rings XMF XM_FLUSH
 
 # bank latch and schmitt trigger wiring
-wire XMN2 C1 C2 {lower trip lower trip lower} vout
-wire XMN1 C1 C2 {vss lower vss lower vss} vout
-wire XMN3 C1 C2 {lower feedback} trip
-tie XMN2 vss C1
+wire XMN23 C1 C2 {lower trip} set
+tie XMN23 vss C1
+wire XMN2 C1 C2 {lower trip lower} vout
+wire XMN1 C1 C2 {vss lower vss} vout
 wire XM_FIRE_N C1 C2 {vss fire_bar} fire
 wire XM_PASS_N1 C1 C2 {vss pass_pulldown} range
 wire XM_PASS_N2 C1 C2 {pass_pulldown store} fire_bar
@@ -548,7 +550,9 @@ wire XM_HOLD_N2 C1 C2 {store hold_pulldown} fire
 wire XM_HOLD_N1 C1 C2 {hold_pulldown vss} slow
 wire XM_SLOW_N C1 C2 {vss slow} store
 wire XM_FAST_N C1 C2 {vss fast} slow
-rings XMN2 XM_FAST_N
+wire XM_FLUSH_NA C1 C2 {vss flush} fast
+wire XM_FLUSH_NB C1 C2 {flush vss} fire_bar
+rings XMN23 XM_FLUSH_NB
 wire XMP2 C3 C2 {trip upper} vout
 wire XMP1 C3 C2 {upper vddv} vout
 wire XMP3 C3 C2 {upper vss} trip
@@ -560,22 +564,28 @@ wire XM_PASS_P2 C3 C2 {store pass_pullup} fire
 wire XM_HOLD_P1 C3 C2 {hold_pullup vddv} slow
 wire XM_SLOW_P C3 C2 {vddv slow} store
 wire XM_FAST_P C3 C2 {vddv fast} slow
-rings XMP2 XM_FAST_P
+wire XM_FLUSH_PA C3 C2 {vddv flush_pullup} fast
+wire XM_FLUSH_PB C3 C2 {flush_pullup flush} fire_bar
+rings XMP2 XM_FLUSH_PB
 
 # links from under the array up to the rows beside it
-trunk feedback 33.9 {L2 C1}
-trunk vddv 33.2 {L2 C1}
-trunk trip 34.6 {L1 C1 C2 C3}
-trunk hold 35.3 {L1 C1}
-trunk fire 36.0 {L2 C1}
+# hold keeps its trunk and tracks away from vddv's, which kicked it above vdd through their coupling
+trunk vddv 32.3 {L2 C1}
+trunk trip 33.0 {L1 C1 C2 C3}
+trunk set 33.7 {L1 C2}
+trunk fire 34.4 {L1 C1}
+trunk clear 35.1 {L1 C1}
+trunk hold 35.8 {L1 C1}
 
 # bank links across the rows
-trunk fire [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2}
-trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
-trunk store [between XM_PASS_N2 XM_HOLD_N2] {C1 C2 C3}
-trunk slow [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
-trunk fast [expr {[lindex $origin(XM_FAST_N) 0] + 1.3}] {C1 C3}
-trunk vss [between XMN3 XM_FIRE_N] {C0 C1 C3}
+trunk fire [between XM_FIRE_N XM_PASS_N1] {C1 C2}
+trunk fire_bar [between XM_PASS_N1 XM_PASS_N2] {C1 C2 C3}
+trunk store [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2 C3}
+trunk slow [between XM_HOLD_N1 XM_SLOW_N] {C1 C2 C3}
+trunk fast [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
+trunk flush [between XM_FAST_N XM_FLUSH_NA] {C1 C3}
+trunk vss [between XMT XMHO] {C0 C1}
+trunk vss [between XMP1 XMP3] {C1 C3}
 trunk vclamp [expr {[lindex $origin(XMN) 0] - 0.7}] {C0 C1}
 
 # m_n: fingers joined on met2, gate looped round on met1
@@ -657,8 +667,6 @@ reach C1 vss 31.35
 via2 31.35 $track(C1,vss)
 rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
 via2 -7.1 $track(L0,vss)
-reach L2 vss 4.22
-via2 4.22 $track(L2,vss)
 
 # supplies and spike out to the left edge, vss down to the bottom edge
 set left_edge -8.1
