@@ -300,6 +300,9 @@ set pitch_y 8.0
 set column_x {0 8.44 18.22 26.66}
 set column_orient {0 h 0 h}
 set upper_shift {-0.92 0.92 -0.92 0.92}
+# the unit over the membrane's column stands 0.25 um higher, so its capm2 keeps 1.34 um from the
+# membrane's met4, which is vmem
+set upper_lift {0 0 0 0.25}
 
 place XC1 cap_mim_m3_1 26.66 0 h origin {*}$unit
 set lower 0
@@ -317,7 +320,7 @@ foreach col {0 1 2 3} {
         place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
         incr upper
     }
-    place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345}] 270 origin {*}$unit
+    place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345 + [lindex $upper_lift $col]}] 270 origin {*}$unit
     incr upper
 }
 
@@ -503,8 +506,8 @@ rings XMP17 XMP19
 
 # gates of the starved stages' long devices
 link vddv [between XMP14 XMP27] {L1 L2}
-reach L1 vss [lindex $origin(XMP14) 0]
-via2 [lindex $origin(XMP14) 0] $track(L1,vss)
+reach L1 vss 4.22
+via2 4.22 $track(L1,vss)
 
 # latch links across the rows on met1, over the joints between guard rings
 set x [between XMN6 XMN17]
@@ -570,16 +573,16 @@ rings XMP2 XM_FLUSH_PB
 
 # links from under the array up to the rows beside it
 # hold keeps its trunk and tracks away from vddv's, which kicked it above vdd through their coupling
-trunk vddv 32.3 {L2 C1}
-trunk trip 33.0 {L1 C1 C2 C3}
-trunk set 33.7 {L1 C2}
-trunk fire 34.4 {L1 C1}
-trunk clear 35.1 {L1 C1}
-trunk hold 35.8 {L1 C1}
+trunk vddv 33.0 {L2 C1}
+trunk trip 33.7 {L1 C1 C2 C3}
+trunk set 34.4 {L1 C2}
+trunk fire 35.1 {L1 C1}
+trunk clear 35.8 {L1 C1}
+trunk hold 36.5 {L1 C1}
 
 # bank links across the rows
-trunk fire [between XM_FIRE_N XM_PASS_N1] {C1 C2}
-trunk fire_bar [between XM_PASS_N1 XM_PASS_N2] {C1 C2 C3}
+trunk fire [between XM_PASS_N2 XM_HOLD_N2] {C1 C2}
+trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
 trunk store [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2 C3}
 trunk slow [between XM_HOLD_N1 XM_SLOW_N] {C1 C2 C3}
 trunk fast [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
