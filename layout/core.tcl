@@ -363,7 +363,7 @@ channel L2 [expr {$base_latch_p + 3.79}] $pitch {{series idle source_a late sour
 set body_y -2.3
 # the track below vmem stays free as far as m_n
 channel C0 [mn -2.45] -$pitch {{vmem vclamp} plate vss discharge}
-channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold fire {trip slow flush} vddv {lower store}
+channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold {lower slow flush} fire vddv {trip store}
     {pass_pulldown hold_pulldown} clear vss}
 set base_bank_n [mn [expr {3.79 + 8 * $pitch + 0.5}]]
 channel C2 [expr {$base_bank_n + 2.21}] $pitch {{trip fire slow} {set vout store fast} range fire_bar}
@@ -573,7 +573,7 @@ wire XM_FLUSH_PB C3 C2 {flush_pullup flush} fire_bar
 rings XMP2 XM_FLUSH_PB
 
 # links from under the array up to the rows beside it
-# hold keeps its trunk and tracks away from vddv's, which kicked it above vdd through their coupling
+# hold keeps its trunk and tracks away from vddv's and fire's, which kicked it above vdd through their coupling
 trunk vddv 33.0 {L2 C1}
 trunk trip 33.7 {L1 C1 C2 C3}
 trunk set 34.4 {L1 C2}
