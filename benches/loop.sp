@@ -21,7 +21,7 @@ xsynapse_low isyn_low 0 reference_low synapse
 xsynmirror_low vdd vddv isyn_low vbpc vmem_low synmirror
 xcellbody_low vddv 0 vmem_low vout_low held held hold cellbody
 xmembrane_low vmem_low 0 membrane
-xbank_low vdd vddv 0 vmem_low held held hold bank
+xbank_low vddv 0 vmem_low held held hold bank
 xschmitt_low vdd vddv 0 vout_low hold fire_low clear_low spike_low schmitt
 
 iref_high bench reference_high 2u
@@ -29,7 +29,7 @@ xsynapse_high isyn_high 0 reference_high synapse
 xsynmirror_high vdd vddv isyn_high vbpc vmem_high synmirror
 xcellbody_high vddv 0 vmem_high vout_high held held hold cellbody
 xmembrane_high vmem_high 0 membrane
-xbank_high vdd vddv 0 vmem_high held held hold bank
+xbank_high vddv 0 vmem_high held held hold bank
 xschmitt_high vdd vddv 0 vout_high hold fire_high clear_high spike_high schmitt
 
 * the core on a slow membrane ramp gives the rising threshold as seen at vout

@@ -418,7 +418,9 @@ device XMP19 pfet_01v8 {w 1.68 l 0.15}
 row [mn -1.725] 36.5
 # m_c's metal1 covers a fifth of its width, which takes about 0.2 fF of coupling off vmem
 device XMC nfet_01v8_lvt {w 4 l 0.15 viasrc 20 viadrn 20}
-device XMX nfet_01v8 {w 0.42 l 1}
+# the reset stands apart from m_c, so its gate stub and the row beyond it clear the stubs of the bank row
+skip 0.75
+device XMX nfet_01v8 {w 0.42 l 0.5}
 device XMHM nfet_01v8 {w 0.42 l 0.15}
 device XMN nfet_01v8_lvt {w 1.875 l 0.15 nf 4}
 device XM_SWITCH_N nfet_01v8_lvt {w 4 l 0.25 nf 2}

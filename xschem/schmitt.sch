@@ -73,10 +73,12 @@ N 180 500 240 500 {lab=vout}
 N 180 230 240 230 {lab=vout}
 N 180 380 240 380 {lab=vout}
 N 280 0 280 80 {lab=vddv}
-N 280 110 300 110 {lab=vdd}
+N 280 110 300 110 {lab=vddv}
+N 300 80 300 110 {lab=vddv}
+N 280 80 300 80 {lab=vddv}
 N 280 140 280 170 {lab=upper}
 N 280 170 280 200 {lab=upper}
-N 280 230 340 230 {lab=vdd}
+N 280 230 340 230 {lab=vddv}
 N 280 260 280 300 {lab=trip}
 N 280 300 280 350 {lab=trip}
 N 280 380 340 380 {lab=vss}
@@ -88,7 +90,7 @@ N 280 530 300 530 {lab=vss}
 N 280 530 280 640 {lab=vss}
 N 280 170 700 170 {lab=upper}
 N 700 230 700 260 {lab=vss}
-N 700 200 760 200 {lab=vdd}
+N 700 200 760 200 {lab=vddv}
 N 280 300 620 300 {lab=trip}
 N 620 300 680 300 {lab=trip}
 N 620 200 620 300 {lab=trip}
@@ -98,7 +100,9 @@ N 1540 170 1540 300 {lab=trip}
 N 1540 300 1540 440 {lab=trip}
 N 1540 440 1580 440 {lab=trip}
 N 1620 0 1620 140 {lab=vddv}
-N 1620 170 1640 170 {lab=vdd}
+N 1620 170 1640 170 {lab=vddv}
+N 1640 140 1640 170 {lab=vddv}
+N 1620 140 1640 140 {lab=vddv}
 N 1620 200 1620 300 {lab=set}
 N 1620 300 1620 410 {lab=set}
 N 1620 440 1640 440 {lab=vss}
@@ -114,9 +118,11 @@ N 1900 440 1940 440 {lab=set}
 N 1900 110 1940 110 {lab=fire}
 N 2160 440 2200 440 {lab=fire}
 N 1980 0 1980 80 {lab=vddv}
-N 1980 110 2000 110 {lab=vdd}
+N 1980 110 2000 110 {lab=vddv}
+N 2000 80 2000 110 {lab=vddv}
+N 1980 80 2000 80 {lab=vddv}
 N 1980 140 1980 200 {lab=across}
-N 1980 230 2040 230 {lab=vdd}
+N 1980 230 2040 230 {lab=vddv}
 N 1980 260 1980 300 {lab=held}
 N 1980 300 1980 340 {lab=held}
 N 1980 340 1980 410 {lab=held}
@@ -163,8 +169,8 @@ N 2660 0 3320 0 {lab=vddv}
 N 3320 0 3580 0 {lab=vddv}
 N 3320 0 3320 170 {lab=vddv}
 N 3580 0 3580 170 {lab=vddv}
-N 3320 200 3380 200 {lab=vdd}
-N 3580 200 3640 200 {lab=vdd}
+N 3320 200 3380 200 {lab=vddv}
+N 3580 200 3640 200 {lab=vddv}
 N 3320 640 3580 640 {lab=vss}
 N 3320 430 3320 640 {lab=vss}
 N 3580 430 3580 640 {lab=vss}
@@ -185,7 +191,9 @@ N 1840 1160 1840 1300 {lab=fire}
 N 1840 1300 1880 1300 {lab=fire}
 N 1800 1160 1840 1160 {lab=fire}
 N 1920 920 1920 1000 {lab=vddv}
-N 1920 1030 1940 1030 {lab=vdd}
+N 1920 1030 1940 1030 {lab=vddv}
+N 1940 1000 1940 1030 {lab=vddv}
+N 1920 1000 1940 1000 {lab=vddv}
 N 1920 1060 1920 1160 {lab=idle}
 N 1920 1160 1920 1270 {lab=idle}
 N 1920 1300 1940 1300 {lab=vss}
@@ -204,6 +212,8 @@ N 2120 1160 2120 1300 {lab=idle}
 N 2120 1300 2180 1300 {lab=idle}
 N 2400 1300 2440 1300 {lab=hold}
 N 2220 960 2240 960 {lab=vdd}
+N 2240 930 2240 960 {lab=vdd}
+N 2220 930 2240 930 {lab=vdd}
 N 2220 990 2220 1050 {lab=series}
 N 2220 1050 2220 1070 {lab=series}
 N 2220 1100 2280 1100 {lab=vdd}
@@ -235,15 +245,17 @@ N 280 440 680 440 {lab=lower}
 N 680 400 740 400 {lab=vss}
 N 600 400 640 400 {lab=set}
 N 2660 0 2660 80 {lab=vddv}
-N 2660 110 2680 110 {lab=vdd}
+N 2660 110 2680 110 {lab=vddv}
+N 2680 80 2680 110 {lab=vddv}
+N 2660 80 2680 80 {lab=vddv}
 N 2660 140 2660 155 {lab=between}
-N 2660 185 2720 185 {lab=vdd}
+N 2660 185 2720 185 {lab=vddv}
 N 2660 215 2660 225 {lab=beyond}
 N 2660 225 2660 235 {lab=beyond}
 N 2660 225 2820 225 {lab=beyond}
-N 2660 265 2720 265 {lab=vdd}
+N 2660 265 2720 265 {lab=vddv}
 N 2660 295 2660 300 {lab=pulse}
-N 2820 255 2860 255 {lab=vdd}
+N 2820 255 2860 255 {lab=vddv}
 N 2820 285 2820 300 {lab=pulse}
 N 2600 185 2620 185 {lab=hold}
 N 2600 265 2620 265 {lab=clear}
@@ -263,9 +275,11 @@ N 3180 640 3320 640 {lab=vss}
 N 100 920 1920 920 {lab=vddv}
 N 100 1440 1920 1440 {lab=vss}
 N 320 920 320 1000 {lab=vddv}
-N 320 1030 340 1030 {lab=vdd}
+N 320 1030 340 1030 {lab=vddv}
+N 340 1000 340 1030 {lab=vddv}
+N 320 1000 340 1000 {lab=vddv}
 N 320 1060 320 1080 {lab=source_a}
-N 320 1110 380 1110 {lab=vdd}
+N 320 1110 380 1110 {lab=vddv}
 N 320 1140 320 1160 {lab=late}
 N 320 1160 320 1190 {lab=late}
 N 320 1220 380 1220 {lab=vss}
@@ -282,9 +296,11 @@ N 240 1110 280 1110 {lab=vss}
 N 240 1220 280 1220 {lab=vddv}
 N 220 1160 160 1160 {lab=idle}
 N 660 920 660 1000 {lab=vddv}
-N 660 1030 680 1030 {lab=vdd}
+N 660 1030 680 1030 {lab=vddv}
+N 680 1000 680 1030 {lab=vddv}
+N 660 1000 680 1000 {lab=vddv}
 N 660 1060 660 1080 {lab=source_b}
-N 660 1110 720 1110 {lab=vdd}
+N 660 1110 720 1110 {lab=vddv}
 N 660 1140 660 1160 {lab=late_bar}
 N 660 1160 660 1190 {lab=late_bar}
 N 660 1220 720 1220 {lab=vss}
@@ -301,7 +317,9 @@ N 580 1110 620 1110 {lab=vss}
 N 580 1220 620 1220 {lab=vddv}
 N 320 1160 560 1160 {lab=late}
 N 980 920 980 1000 {lab=vddv}
-N 980 1030 1000 1030 {lab=vdd}
+N 980 1030 1000 1030 {lab=vddv}
+N 1000 1000 1000 1030 {lab=vddv}
+N 980 1000 1000 1000 {lab=vddv}
 N 980 1060 980 1160 {lab=clear}
 N 980 1160 980 1270 {lab=clear}
 N 980 1300 1000 1300 {lab=vss}
@@ -315,7 +333,9 @@ N 900 1300 940 1300 {lab=late_bar}
 N 660 1160 900 1160 {lab=late_bar}
 N 980 1160 1120 1160 {lab=clear}
 N 1380 920 1380 1000 {lab=vddv}
-N 1380 1030 1400 1030 {lab=vdd}
+N 1380 1030 1400 1030 {lab=vddv}
+N 1400 1000 1400 1030 {lab=vddv}
+N 1380 1000 1400 1000 {lab=vddv}
 N 1380 1060 1380 1160 {lab=set_bar}
 N 1380 1160 1380 1270 {lab=set_bar}
 N 1380 1300 1400 1300 {lab=vss}
@@ -392,7 +412,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 340 230 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 230 0 1 {name=l1 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 340 380 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 680 200 0 0 {name=MP3
 L=1
@@ -410,7 +430,7 @@ spiceprefix=X
 }
 C {lab_wire.sym} 440 170 0 0 {name=l3 sig_type=std_logic lab=upper}
 C {lab_pin.sym} 700 260 0 0 {name=l4 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 760 200 0 1 {name=l5 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 760 200 0 1 {name=l5 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 440 300 0 0 {name=l6 sig_type=std_logic lab=trip}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 170 0 0 {name=MP4
 L=0.15
@@ -500,7 +520,7 @@ spiceprefix=X
 C {lab_pin.sym} 1900 110 0 0 {name=l16 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 2160 440 0 0 {name=l17 sig_type=std_logic lab=fire}
 C {lab_wire.sym} 1980 170 0 0 {name=l18 sig_type=std_logic lab=across}
-C {lab_pin.sym} 2040 230 0 1 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2040 230 0 1 {name=l19 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 2100 300 0 0 {name=l20 sig_type=std_logic lab=held}
 C {sky130_fd_pr/nfet_01v8.sym} 2640 440 0 0 {name=MN9
 L=0.15
@@ -680,8 +700,8 @@ spiceprefix=X
 }
 C {lab_wire.sym} 3440 300 0 0 {name=l60 sig_type=std_logic lab=pulse_bar}
 C {lab_wire.sym} 2820 300 0 0 {name=l61 sig_type=std_logic lab=pulse}
-C {lab_pin.sym} 3380 200 0 1 {name=l62 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 3640 200 0 1 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3380 200 0 1 {name=l62 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 3640 200 0 1 {name=l63 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 3380 400 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3640 400 0 1 {name=l65 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 660 400 0 0 {name=MN23
@@ -758,9 +778,9 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} 2660 150 0 0 {name=l104 sig_type=std_logic lab=between}
-C {lab_pin.sym} 2720 185 0 1 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2720 265 0 1 {name=l106 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2860 255 0 1 {name=l107 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2720 185 0 1 {name=l105 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 2720 265 0 1 {name=l106 sig_type=std_logic lab=vddv}
+C {lab_pin.sym} 2860 255 0 1 {name=l107 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 2600 185 0 0 {name=l108 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2600 265 0 0 {name=l109 sig_type=std_logic lab=clear}
 C {lab_pin.sym} 2760 255 0 0 {name=l110 sig_type=std_logic lab=set_bar}
@@ -854,7 +874,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 380 1110 0 1 {name=l117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 1110 0 1 {name=l117 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 380 1220 0 1 {name=l118 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1110 0 0 {name=l119 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 1220 0 0 {name=l120 sig_type=std_logic lab=vddv}
@@ -917,7 +937,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 1110 0 1 {name=l124 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1110 0 1 {name=l124 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 720 1220 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1110 0 0 {name=l126 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 1220 0 0 {name=l127 sig_type=std_logic lab=vddv}
@@ -983,13 +1003,3 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1260 1160 0 0 {name=l132 sig_type=std_logic lab=set}
 C {lab_pin.sym} 1460 1160 0 1 {name=l133 sig_type=std_logic lab=set_bar}
-C {lab_pin.sym} 300 110 0 1 {name=l501 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1640 170 0 1 {name=l502 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2000 110 0 1 {name=l503 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1940 1030 0 1 {name=l504 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2240 960 0 1 {name=l505 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2680 110 0 1 {name=l506 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 1030 0 1 {name=l507 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 680 1030 0 1 {name=l508 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1000 1030 0 1 {name=l509 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1400 1030 0 1 {name=l510 sig_type=std_logic lab=vdd}
