@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
+The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,98 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - minor
      - The membrane sits at the corner of the MIM array next to M_N, the bank switch beside M_N, and vmem runs on short met2 straps. The Schmitt trigger and the latches sit in rows on the far side. The 5 fF budget is still missed at 16.69 fF on vmem, most of it the membrane unit's edge and the switch's fingers, which alone exceed the budget. Three drawing attempts are recorded in doc/notes/vmem-wiring.md. The row vmem_wiring of ``signoff/core.toml`` holds the budget and stays on the pending list as core:spec:vmem_wiring. The period ratio at the fast corner on the extracted core is 8.59.
      - row vmem_wiring of ``signoff/core.toml``, row range_ratio at the fast corner on the extracted core
+   * - N1
+     - M_C moved 0.17 fC in a pulse against the reset NMOS's 510 fC, because M_R held its gate low while ``fire`` was high.
+     - serious
+     - M_R moved to a cell body port ``clear``, which the pulse latch raises about 3 ns into the pulse through two current-starved stages, so vclamp stays up from vout while the reset and M_C empty vmem. M_C is W 4 L 0.15 um and the reset W 0.42 L 0.5 um. With vmem's gate at vout's level of about 0.55 V, M_C moves 4.3 fC of the 135 fC in a pulse at the typical corner, 2.5 of 176 fC at the slow and 9.1 of 95 fC at the fast (3, 1 and 10 percent, fast range, 1 uA, ad hoc runs of the schematic netlists saving the devices' currents).
+     - rows vmem_after_pulse and one_pulse_a_firing
+   * - N2
+     - ``hold`` peaked 325 mV above vdd at wake and the delay line's first node swung 340 mV below vss on every pulse, at the fast corner.
+     - serious
+     - The delay line is driven from the minimum inverter ``idle`` through current-starved stages, and the bias and mirror wells are on vdd. The row is not met (946 to 979 mV at the typical and fast corners on the extracted core), with three attempts in doc/notes/node-excursion.md. The stronger pull-up on ``hold`` is not yet in the landed header.
+     - row node_excursion, on the pending list
+   * - N3
+     - ``isyn`` sat at 0.21 V at 2 uA at the slow corner.
+     - serious
+     - M_I and M_D are pfet_01v8 24 by 0.5 um (W/L 48). The pin reads 0.616 V at the slow corner, and the rate sigma 6.0 percent.
+     - row isyn_pin, row rate_sigma
+   * - N4
+     - The period ratio was 8.59 at the fast corner on the extracted core.
+     - minor
+     - A fourteenth bank unit. The ratio is 9.41, 9.05 and 8.74 at the typical, slow and fast corners and 9.23 to 9.65 over 30 samples, inside the specification's 8 to 12 but short of 9 at the fast corner, where the pulse's dead time and the extracted wiring weigh most.
+     - rows range_ratio, range_ratio_centred (pending at the fast corner), range_ratio_centred_mismatch
+   * - N5
+     - 2.24 pJ a spike at 1 uA in the fast range at the typical corner.
+     - minor
+     - The reference at 0.15 uA a branch and 0.1 uA of cascode bias (0.4 uA in all), the Schmitt trigger's rising-edge feedback replaced by regeneration from ``set``, the bank's flush only in the slow range, and two starved delay stages. The schematic core gives 0.99 pJ, the extracted core 1.72 pJ, so the row (1.4 pJ) and the goal (1.0 pJ) are on the pending list.
+     - row energy_per_spike, goal energy_goal_pj
+   * - N6
+     - The bank's plate floated in sleep, the header's enable latch could be split by an ``en`` edge at ``fire``'s edge, and the pulse latch woke with no reset.
+     - minor
+     - The plate has a minimum NMOS on ``hold`` and the pulse gate is held reset by ``hold``. The header's new enable latch and its sweep are not yet in the landed header.
+     - row zero_input_spikes
+   * - N7
+     - ``make typical IIN=0`` ended in an ngspice error, out-of-range inputs were not labelled, ``CORNER`` was ignored and the main job rewrote a tracked file.
+     - minor
+     - A fixed window for zero input with a count of spikes, figures marked outside 0.1 to 2 uA, the corner run or refused with the list, and the model's table kept in build/ (``make typical`` leaves a fresh clone clean).
+     - tests/typical.test, the commands themselves
+   * - N8
+     - The model's first spike was a fixed delay, 16 percent early at 0.1 uA and 29 percent late at 2 uA.
+     - minor
+     - The model takes the time from ``en`` to the first spike at every table current in both ranges from the block runs and interpolates it in 1/isyn. It agrees within 1.3, 1.1 and 2.6 percent at the typical, slow and fast corners.
+     - row model_first_spike
+   * - N9
+     - The datasheet lacks what an integrator reads first.
+     - minor
+     - Not built yet. It goes with the drawn macro.
+     - none yet
+   * - N10
+     - Only the core is drawn, so the macro cannot be placed.
+     - serious
+     - Not built yet.
+     - none yet
+   * - P1
+     - With the reset gone, M_C alone leaves 0.47 V on vmem at the slow corner.
+     - serious
+     - The reset stays, sized so that vmem ends every pulse at 11 to 13 mV over the corners.
+     - row vmem_after_pulse
+   * - P2
+     - A vout still high when the pulse expires fires it again every 14 to 35 ns.
+     - serious
+     - The pulse latch resets only when ``clear`` is high and the trigger has fallen (``set_bar`` high), and ``clear`` pulls vout down.
+     - row one_pulse_a_firing
+   * - P3
+     - The reference's branch budget and the energy's rate did not add up.
+     - minor
+     - 0.15 uA a branch, 0.1 uA for the cascode bias, and the energy at the measured rate.
+     - row energy_per_spike
+   * - P4
+     - A W/L above about 10 is needed for 0.5 V on the pin, which raises the mirror's mismatch.
+     - minor
+     - W/L 48 at 12 um2 a device. The rate sigma is 6.0 percent.
+     - rows isyn_pin, rate_sigma
+   * - P5
+     - The macro's own configuration held only the fast-range rate.
+     - minor
+     - Not built yet. It goes with the drawn macro.
+     - none yet
+   * - Q1
+     - The pulse may end before the membrane is empty, because the trigger falls as soon as ``clear`` pulls vout down.
+     - serious
+     - The reset was shortened to L 0.5 um, which halves the residue. vmem reads 11 to 13 mV at the end of every pulse over the corners and at most 30 mV at the typical corner with the schematic core.
+     - row vmem_after_pulse
+   * - Q2
+     - The cascode diode's pfet at L 20 um falls in a model bin whose parameter check fails at ss.
+     - serious
+     - L 19 um, in a bin valid at every process corner (doc/notes/bias-cascode-level.md).
+     - rows at the slow corner
+   * - Q3
+     - ``ready`` comes from the kick's timer, so a start-up slip could pass a check that reads ``ready``.
+     - none
+     - Not a fault. The reference bench times the branch current through the sense node, and the start-up fault stops it.
+     - row reference_startup, fault startup_kick
+   * - Q4
+     - The bank's plate would float in the fast range without the flush.
+     - none
+     - Not a fault. M_RESET, gated by ``fast``, holds the plate at vss in the fast range.
+     - row range_ratio
