@@ -2,7 +2,7 @@
 
 aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about nine times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable. A self-test block in SystemVerilog counts its spikes over a window of the tile clock, and a real-number SystemVerilog model stands in for the macro in logic simulation. The datasheet is doc/datasheet.md.
 
-The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is thirteen units against the membrane's one.
+The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is fourteen units against the membrane's one.
 
 ```
             vdd (always on)
@@ -35,7 +35,7 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 
 ## Layout
 
-The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 75.98 by 22.74 um (1,727.8 um2). The eight first-MIM units form one array with the membrane at its corner next to M_N, and the six second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap. The pulse latch, the delay line, the wake follower and the Schmitt trigger's feedback device sit under the MIM array, whose bottom plates are vss on met3, and the other Schmitt devices and the bank's range latch sit in rows away from vmem. The ports are labelled on metal at the cell's edge.
+The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 77.27 by 22.18 um (1,713.8 um2). The eight first-MIM units form one array with the membrane at its corner next to M_N, and the six second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap. The pulse latch, the delay line, the wake follower and the Schmitt trigger's feedback device sit under the MIM array, whose bottom plates are vss on met3, and the other Schmitt devices and the bank's range latch sit in rows away from vmem. The ports are labelled on metal at the cell's edge.
 
 ![core layout](doc/core_layout.png)
 
@@ -43,39 +43,28 @@ The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with 
 
 ## Results
 
-The figures below are from one run of `make signoff`, which runs `signoff run` on each configuration in signoff/. The configuration `signoff/aucspikecell.toml` simulates the whole macro with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner, and it gave SIGNOFF PASS. The header, the bias, the synaptic mirror and the output flip-flop are simulated from their schematics, because only the core is drawn, so the source extracted below means the macro with the extracted core. Each figure is the range over the corners or samples that its row names. The limits are those of the specification in signoff/aucspikecell.limits.toml, and the sign-off run judges them. The sign-off table marks the macro's rows as met on the schematic, because the header, the bias and the synaptic mirror are schematics, while each run's cells.spice holds the core as extracted by Magic. doc/datasheet.md (`make datasheet`) gives each row with its limit, its typical and worst figure and where the worst was found.
+The figures below are from one run of `signoff run signoff/aucspikecell.toml` (through `make signoff`) on the repaired macro, with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias and the synaptic mirror are simulated from their schematics. The run ends in SIGNOFF OPEN: every row of the specification is met, and the rows of the project's own that are not met stand on signoff/pending with their figures.
 
-| Row | Figure | Where | Source | Run |
-|---|---|---|---|---|
-| fast_rate | 4.48 to 8.26 MHz at 1 uA | typical, slow, fast | extracted | aucspikecell |
-| range_ratio | 8.59 to 9.65 | typical, slow, fast | extracted | aucspikecell |
-| range_ratio_mismatch | 9.34 to 9.54 | 30 samples | extracted | aucspikecell |
-| rate_sigma | 5.3 percent | 30 samples | extracted | aucspikecell |
-| oscillation_fast, oscillation_slow | every sample oscillates | 30 samples | extracted | aucspikecell |
-| gate_peak | 288 to 992 mV of headroom | typical, slow, fast | extracted | aucspikecell |
-| function_typical | span 13.95 | typical | extracted | aucspikecell |
-| function_corners | span 12.5 to 14.1 | typical, slow, fast | extracted | aucspikecell |
-| wake_time | 0.167 to 0.302 us | typical, slow, fast | extracted | aucspikecell |
-| rewake_time | 0.168 to 0.306 us | typical, slow, fast | extracted | aucspikecell |
-| active_current | 7.18 uA | typical | extracted | aucspikecell |
-| sleep_current | 35.4 nA, after a burst in the slow range | fast | extracted | aucspikecell |
-| zero_input_spikes, runt_pulses_sleep, runt_pulses_range | none | typical, slow, fast | extracted | aucspikecell |
-| whole_circuit | the self-test passes, counting 5 to 8 spikes in its 1 us window | typical, slow, fast | extracted, self-test in Icarus | aucspikecell |
-| reference_startup | 0.071 to 0.104 us | typical, slow, fast | schematic | aucspikecell |
-| reference_loop_gain | 0.39 to 0.41 | typical, slow, fast | schematic | aucspikecell |
-| model_agreement | 0.51 to 0.97 percent | typical, slow, fast | model against extracted | aucspikecell |
-| model_fast_rate | 4.48 to 8.26 MHz at 1 uA | typical, slow, fast | model | aucspikecell |
-| selftest_bench, selftest_reset | no failed check, no unknown output | one run | RTL in Icarus | aucspikecell |
-| flow_routed, flow_slack | no violation, worst slack 0.186 ns | slow and fast corners of the flow | routed self-test logic | aucspikecell |
-| fast_rate of the core alone | 4.66 to 8.23 MHz at 1 uA | typical, slow, fast | extracted | core |
-| vmem_wiring | 16.69 fF, unmet | one extraction | extracted | core |
-| trip_margin | 689 mV or more | typical, slow, fast | schematic | loop |
+| Row | Figure | Where |
+|---|---|---|
+| fast_rate | 4.35 to 8.50 MHz at 1 uA | typical, slow, fast |
+| range_ratio | 8.74 to 9.41 | typical, slow, fast |
+| range_ratio_mismatch | 9.23 to 9.65 | 30 samples |
+| rate_sigma | 6.0 percent | 30 samples |
+| gate_peak | 293 to 1013 mV of headroom | typical, slow, fast |
+| function_typical, function_corners | span 12.18, and 11.42 to 12.18 | typical, and every corner |
+| wake_time | 0.109 to 0.222 us | typical, slow, fast |
+| active_current | 5.78 uA | typical |
+| sleep_current | 35.8 nA | fast |
+| reference_startup, reference_loop_gain | 0.229 to 0.269 us, 0.391 to 0.412 | typical, slow, fast |
+| model_agreement, model_first_spike | 0.62 to 1.01 percent, 1.1 to 2.6 percent | typical, slow, fast |
+| isyn_pin | 0.616 V or more at 2 uA | typical, slow, fast |
+| vmem_after_pulse, one_pulse_a_firing | 11 to 13 mV, no extra pulse | typical, slow, fast |
+| energy_per_spike | 1.72 pJ, unmet (1.4 pJ) | typical |
+| node_excursion | 692 to 979 mV, unmet (100 mV) | typical, slow, fast |
+| range_ratio_centred | 8.74 at the fast corner, unmet (9 to 11) | typical, slow, fast |
 
-The same run caught the four planted faults of `signoff/aucspikecell.toml`. The Gray-bit fault gave 157 failed checks, the start-up slip no reference current, the macro's range pin tied to vss a model error of 88.9 to 90.3 percent, and the bank switch's gates swapped no spike in the fast range, so the model's own rate at 1 uA was 0 MHz. The stretch target on the spread of the fast-range rate over the corners, at most 2, is met at 1.84.
-
-`signoff run signoff/core.toml` (`make layout`) gives SIGNOFF OPEN for the drawn core. DRC and LVS are clean, the missing-contact fault in tests/faults/ is caught, and the core's own bench meets its row. Two figures stay on the pending list as unmet. The extraction adds 16.69 fF of capacitance on vmem against a budget of 5 fF, which is why the extracted core runs slower than the schematic and its period ratio at the fast corner is 8.59 against 9.36 on the schematic in doc/corners.md (doc/notes/vmem-wiring.md). The core measures 1,727.8 um2 against the architecture's goal of 1,200 um2. `signoff run signoff/loop.toml` judges the Schmitt trigger's trip margin on the core's leaf schematics and gives SIGNOFF PASS.
-
-The schematic and extracted figures side by side are in doc/corners.md (`make corners`). The same run took the `ranges` bench through 200 mismatch samples at the typical corner with the extracted core. Every sample oscillated in both ranges, the period ratio spread over 9.34 to 9.54, and the fast-range rate's sigma over mean was 4.3 percent. The figures at five crossings of the supply, temperature and passive ranges, run outside CI, are in doc/crossings.md (`make crossings`).
+The four planted faults of the configuration are caught in the same run. The drawn core measures 1,713.8 um2 and carries 17.09 fF of wiring on vmem (doc/notes/vmem-wiring.md). doc/corners.md and doc/crossings.md hold the records of the design before its repair and have not been rerun. doc/design_review.rst keeps the findings and their fixes.
 
 ## Model
 
