@@ -2,7 +2,7 @@
 
 aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about nine times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable. A self-test block in SystemVerilog counts its spikes over a window of the tile clock, and a real-number SystemVerilog model stands in for the macro in logic simulation. The datasheet is doc/datasheet.md.
 
-The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, empties vmem and the slow-range bank, pulls vout down through the series clamp M_T and M_R, and closes the switch in series with the discharge NMOS M_C. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is fourteen units against the membrane's one.
+The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, closes the switch in series with the discharge NMOS M_C and drives a reset NMOS, which together empty vmem, and flushes the slow-range bank. About 3 ns later the latch raises `clear`, which pulls vout down through the series clamp M_T and M_R, and the pulse ends once the Schmitt trigger has fallen. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is fourteen units against the membrane's one.
 
 ```
             vdd (always on)
