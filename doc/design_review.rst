@@ -125,7 +125,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - N1
      - M_C moved 0.17 fC in a pulse against the reset NMOS's 510 fC, because M_R held its gate low while ``fire`` was high.
      - serious
-     - M_R moved to a cell body port ``clear``, which the pulse latch raises about 3 ns into the pulse through two current-starved stages, so vclamp stays up from vout while the reset and M_C empty vmem. M_C is W 4 L 0.15 um and the reset W 0.42 L 0.5 um. With vmem's gate at vout's level of about 0.55 V, M_C moves 4.3 fC of the 135 fC in a pulse at the typical corner, 2.5 of 176 fC at the slow and 9.1 of 95 fC at the fast (3, 1 and 10 percent, fast range, 1 uA, ad hoc runs of the schematic netlists saving the devices' currents).
+     - M_R moved to a cell body port ``clear``, which the pulse latch raises about 3 ns into the pulse through two current-starved stages, so vclamp stays up from vout while the reset and M_C empty vmem. M_C is W 4 L 0.15 um and the reset W 0.42 L 0.5 um. With its gate at vout's level of about 0.55 V, M_C moves 3.1 fC of the 134 fC in a pulse at the typical corner, 1.8 of 175 fC at the slow and 6.9 of 94 fC at the fast (2, 1 and 7 percent, fast range, 1 uA, ad hoc runs of the landed schematic netlists saving the two devices' currents, not kept in the project).
      - rows vmem_after_pulse and one_pulse_a_firing
    * - N2
      - ``hold`` peaked 325 mV above vdd at wake and the delay line's first node swung 340 mV below vss on every pulse, at the fast corner.

@@ -9,7 +9,7 @@ T {hold, minimum size} 220 290 0 0 0.2 0.2 {layer=8}
 T {smallest reset that ends every pulse} 340 490 0 0 0.2 0.2 {layer=8}
 T {under 50 mV at every corner} 340 505 0 0 0.2 0.2 {layer=8}
 T {w/l 27, gate held up by vout,} 780 330 0 1 0.2 0.2 {layer=8}
-T {3 percent of the charge at tt} 780 345 0 1 0.2 0.2 {layer=8}
+T {2 percent of the charge at tt} 780 345 0 1 0.2 0.2 {layer=8}
 T {minimum switch, MC limits the current} 780 490 0 1 0.2 0.2 {layer=8}
 T {opens MC between firings, so no dc point} 780 505 0 1 0.2 0.2 {layer=8}
 T {published ratio 50, lvt for headroom} 1100 130 0 0 0.2 0.2 {layer=8}
