@@ -13,7 +13,8 @@ xhold hold_source hold 0 pindrive
 vrange range_source 0 0
 xrange range_source range 0 pindrive
 
-xdut vdd vdd 0 vmem range hold fire spike core
+xleakbias vleak 0 leakbias
+xdut vdd vdd 0 vmem vleak range hold fire spike core
 xload spike vdd 0 spikeload
 
 .control

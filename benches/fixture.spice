@@ -24,3 +24,9 @@ cwire pin vss 5f
 xdiode reference reference vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsource output reference vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends source
+
+* leak bias for the core alone, the reference's nmos diode at its branch current
+.subckt leakbias vleak vss
+ireference vss vleak 0.15u
+xdiode vleak vleak vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=3 ad=0.58 as=0.87 pd=5.16 ps=7.74
+.ends leakbias

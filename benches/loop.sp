@@ -13,29 +13,29 @@ xen en_source en 0 pindrive
 vheld held 0 0
 
 xheader vdd 0 en held ready vddv awake hold header
-xbias vdd vddv 0 awake vbpc ready bias
+xbias vdd vddv 0 awake vbpc vleak ready bias
 
 * the reset and clear inputs of each cell body are held low, so the membrane climbs to its ceiling
 iref_low bench reference_low 0.1u
 xsynapse_low isyn_low 0 reference_low synapse
 xsynmirror_low vdd vddv isyn_low vbpc vmem_low synmirror
-xcellbody_low vddv 0 vmem_low vout_low held held hold cellbody
+xcellbody_low vddv 0 vmem_low vout_low vleak held held hold cellbody
 xmembrane_low vmem_low 0 membrane
-xbank_low vddv 0 vmem_low held held hold bank
+xbank_low vdd vddv 0 vmem_low held held hold bank
 xschmitt_low vdd vddv 0 vout_low hold fire_low clear_low spike_low schmitt
 
 iref_high bench reference_high 2u
 xsynapse_high isyn_high 0 reference_high synapse
 xsynmirror_high vdd vddv isyn_high vbpc vmem_high synmirror
-xcellbody_high vddv 0 vmem_high vout_high held held hold cellbody
+xcellbody_high vddv 0 vmem_high vout_high vleak held held hold cellbody
 xmembrane_high vmem_high 0 membrane
-xbank_high vddv 0 vmem_high held held hold bank
+xbank_high vdd vddv 0 vmem_high held held hold bank
 xschmitt_high vdd vddv 0 vout_high hold fire_high clear_high spike_high schmitt
 
 * the core on a slow membrane ramp gives the rising threshold as seen at vout
 vramp ramp_source 0 pwl(0 0 6u 1.5)
 rramp ramp_source vmem_probe 10k
-xcore vdd vddv 0 vmem_probe held hold fire_probe spike_probe core
+xcore vdd vddv 0 vmem_probe vleak held hold fire_probe spike_probe core
 
 .control
 set num_threads=1

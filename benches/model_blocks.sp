@@ -17,9 +17,9 @@ xrange range_source range 0 pindrive
 
 * the blocks wired here as in the macro, so that a slip in the macro's own netlist stays out of the table
 xheader vdd 0 en fire ready vddv awake hold header
-xbias vdd vddv 0 awake vbpc ready bias
+xbias vdd vddv 0 awake vbpc vleak ready bias
 xsynmirror vdd vddv isyn vbpc vmem synmirror
-xcore vdd vddv 0 vmem range hold fire spike core
+xcore vdd vddv 0 vmem vleak range hold fire spike core
 xload spike vdd 0 spikeload
 
 * edge counter that ends each run at the third spike

@@ -9,7 +9,8 @@ ren enable_edge en 1k
 cen en 0 5f
 rfire fire 0 10k
 xheader vdd 0 en fire ready vddv awake hold header
-xbias vdd vddv 0 awake vbpc ready bias
+xbias vdd vddv 0 awake vbpc vleak ready bias
+xleak_load vdd vleak 0 0 sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rvddv vddv 0 {rload}
 cvddv vddv 0 300f
 
@@ -19,7 +20,8 @@ rrewake rewake_edge rewake_en 1k
 crewake rewake_en 0 5f
 rrewake_fire rewake_fire 0 10k
 xheader_rewake vdd 0 rewake_en rewake_fire rewake_ready rewake_vddv rewake_awake rewake_hold header
-xbias_rewake vdd rewake_vddv 0 rewake_awake rewake_vbpc rewake_ready bias
+xbias_rewake vdd rewake_vddv 0 rewake_awake rewake_vbpc rewake_vleak rewake_ready bias
+xrewake_leak_load vdd rewake_vleak 0 0 sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rrewake_vddv rewake_vddv 0 {rload}
 crewake_vddv rewake_vddv 0 300f
 
@@ -29,7 +31,8 @@ rramp ramp_vdd ramp_en 1k
 cramp ramp_en 0 5f
 rramp_fire ramp_fire 0 10k
 xheader_ramp ramp_vdd 0 ramp_en ramp_fire ramp_ready ramp_vddv ramp_awake ramp_hold header
-xbias_ramp ramp_vdd ramp_vddv 0 ramp_awake ramp_vbpc ramp_ready bias
+xbias_ramp ramp_vdd ramp_vddv 0 ramp_awake ramp_vbpc ramp_vleak ramp_ready bias
+xramp_leak_load ramp_vdd ramp_vleak 0 0 sky130_fd_pr__nfet_01v8 L=16 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 rramp_vddv ramp_vddv 0 {rload}
 cramp_vddv ramp_vddv 0 300f
 

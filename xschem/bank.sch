@@ -53,9 +53,6 @@ N 110 330 110 400 {lab=fire}
 N 110 400 110 470 {lab=fire}
 N 110 470 140 470 {lab=fire}
 N 180 270 180 300 {lab=vddv}
-N 180 330 200 330 {lab=vddv}
-N 200 300 200 330 {lab=vddv}
-N 180 300 200 300 {lab=vddv}
 N 180 360 180 400 {lab=fire_bar}
 N 180 400 180 440 {lab=fire_bar}
 N 180 400 300 400 {lab=fire_bar}
@@ -70,11 +67,7 @@ N 400 500 500 500 {lab=range}
 N 480 230 500 230 {lab=fire}
 N 480 380 500 380 {lab=fire_bar}
 N 540 0 540 80 {lab=vddv}
-N 540 110 560 110 {lab=vddv}
-N 560 80 560 110 {lab=vddv}
-N 540 80 560 80 {lab=vddv}
 N 540 140 540 200 {lab=pass_pullup}
-N 540 230 600 230 {lab=vddv}
 N 540 260 540 300 {lab=store}
 N 540 300 540 350 {lab=store}
 N 540 380 600 380 {lab=vss}
@@ -84,11 +77,7 @@ N 560 500 560 530 {lab=vss}
 N 540 530 560 530 {lab=vss}
 N 540 530 540 640 {lab=vss}
 N 1020 0 1020 80 {lab=vddv}
-N 1000 110 1020 110 {lab=vddv}
-N 1000 80 1000 110 {lab=vddv}
-N 1000 80 1020 80 {lab=vddv}
 N 1020 140 1020 200 {lab=hold_pullup}
-N 900 230 1020 230 {lab=vddv}
 N 1020 260 1020 300 {lab=store}
 N 1020 300 1020 320 {lab=store}
 N 1020 320 1020 350 {lab=store}
@@ -110,9 +99,6 @@ N 1240 170 1240 320 {lab=store}
 N 1240 320 1240 440 {lab=store}
 N 1240 440 1280 440 {lab=store}
 N 1320 0 1320 140 {lab=vddv}
-N 1320 170 1340 170 {lab=vddv}
-N 1340 140 1340 170 {lab=vddv}
-N 1320 140 1340 140 {lab=vddv}
 N 1320 200 1320 300 {lab=slow}
 N 1320 300 1320 410 {lab=slow}
 N 1320 440 1340 440 {lab=vss}
@@ -124,9 +110,6 @@ N 1540 170 1540 300 {lab=slow}
 N 1540 300 1540 440 {lab=slow}
 N 1540 440 1580 440 {lab=slow}
 N 1620 0 1620 140 {lab=vddv}
-N 1620 170 1640 170 {lab=vddv}
-N 1640 140 1640 170 {lab=vddv}
-N 1620 140 1640 140 {lab=vddv}
 N 1620 200 1620 300 {lab=fast}
 N 1620 300 1620 410 {lab=fast}
 N 1620 440 1640 440 {lab=vss}
@@ -170,7 +153,6 @@ N 3240 150 3240 190 {lab=vmem}
 N 3240 150 3540 150 {lab=vmem}
 N 3540 150 3540 190 {lab=vmem}
 N 3540 150 3640 150 {lab=vmem}
-N 3240 220 3290 220 {lab=vddv}
 N 3540 220 3590 220 {lab=vss}
 N 3450 220 3500 220 {lab=slow}
 N 40 0 540 0 {lab=vddv}
@@ -196,11 +178,7 @@ N 2140 400 2140 430 {lab=vss}
 N 2120 430 2140 430 {lab=vss}
 N 2120 430 2120 640 {lab=vss}
 N 1980 760 1980 780 {lab=vddv}
-N 1980 810 2000 810 {lab=vddv}
-N 2000 780 2000 810 {lab=vddv}
-N 1980 780 2000 780 {lab=vddv}
 N 1980 840 1980 900 {lab=flush_pullup}
-N 1980 930 2040 930 {lab=vddv}
 N 1980 960 1980 1030 {lab=flush}
 N 1980 1030 1980 1110 {lab=flush}
 N 1980 1030 2240 1030 {lab=flush}
@@ -218,6 +196,7 @@ N 1900 810 1940 810 {lab=fast}
 N 1900 930 1940 930 {lab=fire_bar}
 N 1900 1140 1940 1140 {lab=fast}
 N 2160 1140 2200 1140 {lab=fire_bar}
+C {iopin.sym} 40 -60 0 1 {name=p7 lab=vdd}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 40 640 0 1 {name=p2 lab=vss}
 C {iopin.sym} 3640 150 0 0 {name=p3 lab=vmem}
@@ -313,7 +292,6 @@ spiceprefix=X
 C {lab_pin.sym} 480 230 0 0 {name=l3 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 480 380 0 0 {name=l4 sig_type=std_logic lab=fire_bar}
 C {lab_wire.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=pass_pullup}
-C {lab_pin.sym} 600 230 0 1 {name=l6 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 600 380 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 540 440 0 0 {name=l8 sig_type=std_logic lab=pass_pulldown}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 110 0 1 {name=M_HOLD_P1
@@ -373,7 +351,6 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_wire.sym} 1020 170 0 1 {name=l9 sig_type=std_logic lab=hold_pullup}
-C {lab_pin.sym} 900 230 0 0 {name=l10 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 900 380 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_wire.sym} 1020 440 0 1 {name=l12 sig_type=std_logic lab=hold_pulldown}
 C {lab_pin.sym} 1100 110 0 1 {name=l13 sig_type=std_logic lab=slow}
@@ -467,8 +444,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 420 0 0 {name=C_LOWER[6:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 2840 420 2 0 {name=C_UPPER[6:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2620 420 0 0 {name=C_LOWER[7:0] model=cap_mim_m3_1 W=7.1 L=7.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 2840 420 2 0 {name=C_UPPER[7:0] model=cap_mim_m3_2 W=7.1 L=7.1 MF=1 spiceprefix=X}
 C {lab_wire.sym} 2140 300 0 0 {name=l22 sig_type=std_logic lab=plate}
 C {lab_pin.sym} 2180 400 0 0 {name=l23 sig_type=std_logic lab=flush}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3220 220 2 1 {name=M_SWITCH_P
@@ -499,7 +476,6 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3290 220 0 1 {name=l24 sig_type=std_logic lab=vddv}
 C {lab_pin.sym} 3590 220 0 1 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3450 220 0 0 {name=l26 sig_type=std_logic lab=slow}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 400 0 0 {name=M_PARK
@@ -575,7 +551,6 @@ spiceprefix=X
 C {lab_pin.sym} 100 560 0 1 {name=l27 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 2080 400 0 0 {name=l28 sig_type=std_logic lab=hold}
 C {lab_pin.sym} 1980 760 0 0 {name=l29 sig_type=std_logic lab=vddv}
-C {lab_pin.sym} 2040 930 0 1 {name=l30 sig_type=std_logic lab=vddv}
 C {lab_wire.sym} 1980 870 0 0 {name=l31 sig_type=std_logic lab=flush_pullup}
 C {lab_pin.sym} 2320 1030 0 1 {name=l32 sig_type=std_logic lab=flush}
 C {lab_pin.sym} 1980 1240 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -584,3 +559,23 @@ C {lab_pin.sym} 1900 810 0 0 {name=l35 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 1900 930 0 0 {name=l36 sig_type=std_logic lab=fire_bar}
 C {lab_pin.sym} 1900 1140 0 0 {name=l37 sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2160 1140 0 0 {name=l38 sig_type=std_logic lab=fire_bar}
+N 180 330 200 330 {lab=vdd}
+C {lab_pin.sym} 200 330 0 1 {name=lwell0 sig_type=std_logic lab=vdd}
+N 540 110 560 110 {lab=vdd}
+C {lab_pin.sym} 560 110 0 1 {name=lwell1 sig_type=std_logic lab=vdd}
+N 540 230 560 230 {lab=vdd}
+C {lab_pin.sym} 560 230 0 1 {name=lwell2 sig_type=std_logic lab=vdd}
+N 1020 110 1000 110 {lab=vdd}
+C {lab_pin.sym} 1000 110 0 0 {name=lwell3 sig_type=std_logic lab=vdd}
+N 1020 230 1000 230 {lab=vdd}
+C {lab_pin.sym} 1000 230 0 0 {name=lwell4 sig_type=std_logic lab=vdd}
+N 1320 170 1340 170 {lab=vdd}
+C {lab_pin.sym} 1340 170 0 1 {name=lwell5 sig_type=std_logic lab=vdd}
+N 1620 170 1640 170 {lab=vdd}
+C {lab_pin.sym} 1640 170 0 1 {name=lwell6 sig_type=std_logic lab=vdd}
+N 3240 220 3260 220 {lab=vdd}
+C {lab_pin.sym} 3260 220 0 1 {name=lwell7 sig_type=std_logic lab=vdd}
+N 1980 810 2000 810 {lab=vdd}
+C {lab_pin.sym} 2000 810 0 1 {name=lwell8 sig_type=std_logic lab=vdd}
+N 1980 930 2000 930 {lab=vdd}
+C {lab_pin.sym} 2000 930 0 1 {name=lwell9 sig_type=std_logic lab=vdd}

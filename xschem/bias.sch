@@ -64,24 +64,24 @@ N 520 -270 580 -270 {lab=vbpc}
 N 480 -230 520 -230 {lab=vbpc}
 N 460 -230 480 -230 {lab=vbpc}
 N 480 -170 480 -150 {lab=vss}
-N 560 -100 600 -100 {lab=nbias}
-N 600 -190 600 -100 {lab=nbias}
-N 600 -190 640 -190 {lab=nbias}
-N 640 -190 740 -190 {lab=nbias}
+N 560 -100 600 -100 {lab=vleak}
+N 600 -190 600 -100 {lab=vleak}
+N 600 -190 640 -190 {lab=vleak}
+N 640 -190 740 -190 {lab=vleak}
 N 660 -360 740 -360 {lab=vdd}
 N 660 -100 740 -100 {lab=vss}
 N 980 -360 1060 -360 {lab=vdd}
 N 980 -100 1040 -100 {lab=vss}
 N 740 -660 740 -390 {lab=vddv}
 N 980 -660 980 -390 {lab=vddv}
-N 740 -330 740 -190 {lab=nbias}
-N 740 -190 740 -150 {lab=nbias}
-N 740 -150 740 -130 {lab=nbias}
-N 740 -150 820 -150 {lab=nbias}
-N 820 -150 820 -100 {lab=nbias}
-N 780 -100 820 -100 {lab=nbias}
-N 820 -100 860 -100 {lab=nbias}
-N 860 -100 940 -100 {lab=nbias}
+N 740 -330 740 -190 {lab=vleak}
+N 740 -190 740 -150 {lab=vleak}
+N 740 -150 740 -130 {lab=vleak}
+N 740 -150 820 -150 {lab=vleak}
+N 820 -150 820 -100 {lab=vleak}
+N 780 -100 820 -100 {lab=vleak}
+N 820 -100 860 -100 {lab=vleak}
+N 860 -100 940 -100 {lab=vleak}
 N 780 -360 900 -360 {lab=pbias}
 N 900 -360 940 -360 {lab=pbias}
 N 980 -330 980 -310 {lab=pbias}
@@ -189,6 +189,7 @@ C {iopin.sym} 80 -660 0 1 {name=p2 lab=vddv}
 C {iopin.sym} 80 560 0 1 {name=p3 lab=vss}
 C {ipin.sym} 80 -230 0 0 {name=p4 lab=awake}
 C {opin.sym} 2640 -300 0 0 {name=p5 lab=vbpc}
+C {opin.sym} 2640 -160 0 0 {name=p7 lab=vleak}
 C {opin.sym} 2640 -230 0 0 {name=p6 lab=ready}
 C {sky130_fd_pr/nfet_01v8.sym} 760 -100 0 1 {name=Mdiode
 W=3
@@ -494,7 +495,7 @@ C {lab_pin.sym} 660 -100 0 0 {name=l10 lab=vss}
 C {lab_pin.sym} 1060 -360 0 1 {name=l11 lab=vdd}
 C {lab_pin.sym} 1040 -100 0 1 {name=l12 lab=vss}
 C {lab_pin.sym} 860 -20 0 1 {name=l14 lab=vss}
-C {lab_wire.sym} 640 -190 0 1 {name=l15 lab=nbias}
+C {lab_wire.sym} 640 -190 0 1 {name=l15 lab=vleak}
 C {lab_wire.sym} 980 -60 3 0 {name=l16 lab=sense}
 C {lab_wire.sym} 1000 -230 0 1 {name=l17 lab=pbias}
 C {lab_pin.sym} 1100 -150 0 1 {name=l18 lab=vss}

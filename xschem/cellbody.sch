@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {cell body} 60 20 0 0 0.4 0.4 {}
+T {leak, copy of the reference nmos} 600 490 0 0 0.2 0.2 {layer=8}
+T {3 to 8 nA at every corner} 600 505 0 0 0.2 0.2 {layer=8}
 T {hold, minimum size} 220 290 0 0 0.2 0.2 {layer=8}
 T {smallest reset that ends every pulse} 340 490 0 0 0.2 0.2 {layer=8}
 T {under 50 mV at every corner} 340 505 0 0 0.2 0.2 {layer=8}
@@ -22,7 +24,8 @@ T {hold, minimum size} 1500 490 0 0 0.2 0.2 {layer=8}
 N 40 0 1080 0 {lab=vddv}
 N 1080 0 1080 70 {lab=vddv}
 N 40 560 320 560 {lab=vss}
-N 320 560 800 560 {lab=vss}
+N 320 560 580 560 {lab=vss}
+N 580 560 800 560 {lab=vss}
 N 800 560 1080 560 {lab=vss}
 N 1080 560 1240 560 {lab=vss}
 N 1240 560 1360 560 {lab=vss}
@@ -30,7 +33,8 @@ N 1360 560 1480 560 {lab=vss}
 N 40 100 120 100 {lab=vmem}
 N 120 100 200 100 {lab=vmem}
 N 200 100 320 100 {lab=vmem}
-N 320 100 800 100 {lab=vmem}
+N 320 100 580 100 {lab=vmem}
+N 580 100 800 100 {lab=vmem}
 N 800 100 1040 100 {lab=vmem}
 N 40 260 160 260 {lab=hold}
 N 40 460 280 460 {lab=fire}
@@ -76,10 +80,19 @@ N 1480 460 1500 460 {lab=vss}
 N 1500 460 1500 490 {lab=vss}
 N 1480 490 1500 490 {lab=vss}
 N 1480 490 1480 560 {lab=vss}
+N 580 100 580 430 {lab=vmem}
+N 580 460 600 460 {lab=vss}
+N 600 460 600 490 {lab=vss}
+N 580 490 600 490 {lab=vss}
+N 580 490 580 560 {lab=vss}
+N 40 380 500 380 {lab=vleak}
+N 500 380 500 460 {lab=vleak}
+N 500 460 540 460 {lab=vleak}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 40 560 0 1 {name=p2 lab=vss}
 C {iopin.sym} 40 100 0 1 {name=p3 lab=vmem}
 C {iopin.sym} 1560 170 0 0 {name=p4 lab=vout}
+C {ipin.sym} 40 380 0 0 {name=p8 lab=vleak}
 C {ipin.sym} 40 460 0 0 {name=p5 lab=fire}
 C {ipin.sym} 980 460 0 0 {name=p7 lab=clear}
 C {ipin.sym} 40 260 0 0 {name=p6 lab=hold}
@@ -123,6 +136,20 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 560 460 0 0 {name=ML
+L=16
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 820 460 0 1 {name=MF
