@@ -10,7 +10,12 @@ set measure::failing {
     rewake {first_spike_us 999}
     typical {rate_mhz 0 gate_peak_v 999 supply_ua 999 first_spike_us 999 energy_pj 999}
     core {rate_mhz 0}
+    silence {spikes_after_stop 999 last_spike_after_stop_us 999 runt_pulses 999 leak_na 0}
+    race {runt_pulses 999}
 }
+
+# steps of each sweep in the race bench
+set measure::race_steps 41
 
 # the deck echoes "window NAME FROM TO" lines into its log
 proc measure::windows {log} {
@@ -275,11 +280,76 @@ proc measure::rewake {data windows} {
     return [dict create first_spike_us $worst]
 }
 
+# spikes once the input has stopped, and the leak that the held membrane draws over the last 5 us
+proc measure::silence {data windows} {
+    lassign [window $windows input] on stop
+    lassign [window $windows silence] stop end
+    set times [waveform::column $data time]
+    if {[llength [edges $data $on $stop]] < 4} {
+        error "measure: fewer than four spikes before the input stopped"
+    }
+
+    set after [edges $data $stop $end]
+    set last 0.0
+    if {[llength $after] > 0} {
+        set last [expr {([lindex $after end] - $stop) * 1e6}]
+    }
+    set leak [waveform::mean $times [waveform::column $data i(vmid)] [expr {$end - 5e-6}] $end]
+
+    set figures [dict create]
+    dict set figures spikes_after_stop [llength $after]
+    dict set figures last_spike_after_stop_us $last
+    dict set figures runt_pulses [runts $data [lindex $times 0] [lindex $times end]]
+    dict set figures leak_na [expr {-$leak * 1e9}]
+    return $figures
+}
+
+# every step's spike pulses against the median width of the reference run, which fires steadily
+proc measure::race {data directory} {
+    set channel [open [file join $directory run.log] r]
+    set text [read $channel]
+    close $channel
+    set steps {}
+    foreach line [split $text "\n"] {
+        if {[regexp {^step\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> kind index offset]} {
+            if {$kind ni {sleep range} || ![string is integer -strict $index] || ![string is double -strict $offset]} {
+                error "measure: bad step line '$line'"
+            }
+            lappend steps $kind $index
+        }
+    }
+    foreach kind {sleep range} {
+        set count [llength [lsearch -all -exact $steps $kind]]
+        if {$count != $measure::race_steps} {
+            error "measure: $count $kind steps in the log, $measure::race_steps expected"
+        }
+    }
+
+    set full [full_swing $data]
+    set pulses [waveform::pulses [waveform::column $data time] [waveform::column $data v(spike)] $full]
+    if {[llength $pulses] < 2} {
+        error "measure: [llength $pulses] spike pulses in the reference run"
+    }
+    set typical [waveform::median [lmap pulse $pulses {lindex $pulse 3}]]
+
+    set runts 0
+    foreach {kind index} $steps {
+        set step [waveform::read [file join $directory race_${kind}_$index.data]]
+        set times [waveform::column $step time]
+        set found [waveform::pulses $times [waveform::column $step v(spike)] $full]
+        incr runts [waveform::runts $found $full $typical]
+    }
+    return [dict create runt_pulses $runts]
+}
+
 proc measure::run {bench directory} {
     if {![dict exists $measure::failing $bench]} {
         error "measure: unknown bench $bench"
     }
     set data [waveform::read [file join $directory $bench.data]]
+    if {$bench eq "race"} {
+        return [race $data $directory]
+    }
     set windows [windows [file join $directory run.log]]
     return [$bench $data $windows]
 }

@@ -50,14 +50,33 @@ proc wiring::total {path cell net} {
     return $total
 }
 
+# the nets that switch in every pulse, as the core's extraction names them
+set wiring::switched {
+    fire clear vout xcellbody_vclamp xbank_fire_bar
+}
+
+# wiring on each net summed, so a capacitor between two of them counts once for each
+proc wiring::switched_total {path cell nets} {
+    set total 0.0
+    foreach net $nets {
+        set total [expr {$total + [total $path $cell $net]}]
+    }
+    return $total
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     if {![info exists ::env(SIGNOFF_NETLIST)]} {
         puts stderr "wiring: SIGNOFF_NETLIST is unset, so run this under signoff"
         exit 2
     }
-    if {[catch {wiring::total $::env(SIGNOFF_NETLIST) core vmem} total]} {
-        puts stderr $total
+    if {[catch {wiring::total $::env(SIGNOFF_NETLIST) core vmem} vmem]} {
+        puts stderr $vmem
         exit 1
     }
-    puts [format "vmem_ff = %.4g" [expr {$total * 1e15}]]
+    if {[catch {wiring::switched_total $::env(SIGNOFF_NETLIST) core $wiring::switched} switched]} {
+        puts stderr $switched
+        exit 1
+    }
+    puts [format "vmem_ff = %.4g" [expr {$vmem * 1e15}]]
+    puts [format "switched_ff = %.4g" [expr {$switched * 1e15}]]
 }

@@ -121,16 +121,18 @@ proc waveform::median {numbers} {
 }
 
 # a pulse is a runt when it misses 90 percent of the swing
-# or is narrower than half the median width
-proc waveform::runts {pulses full} {
+# or is narrower than half the median width, or than half the typical width where one is given
+proc waveform::runts {pulses full {typical {}}} {
     if {[llength $pulses] == 0} {
         return 0
     }
-    set widths {}
-    foreach pulse $pulses {
-        lappend widths [lindex $pulse 3]
+    if {$typical eq ""} {
+        set widths {}
+        foreach pulse $pulses {
+            lappend widths [lindex $pulse 3]
+        }
+        set typical [median $widths]
     }
-    set typical [median $widths]
     set count 0
     foreach pulse $pulses {
         lassign $pulse start stop peak width

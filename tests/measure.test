@@ -428,4 +428,135 @@ test main-failing-pin {a tracking run that cannot be measured fails the pin's ro
     removeDirectory main_failing_pin
 } -result 1 -output "span_min = 0\ngate_headroom_mv = -999\nisyn_pin_v = 0\n" -errorOutput {*} -match glob
 
+# spikes before and after the input stops at 2.1 us, and the held membrane's current
+proc silence_case {directory after leak {count 12}} {
+    lassign [train 125e-9 20e-9 $count 200e-9] times spike
+    foreach at $after {
+        lappend times [expr {$at - 1e-9}] $at [expr {$at + 2e-9}] [expr {$at + 20e-9}] [expr {$at + 22e-9}] [expr {$at + 30e-9}]
+        lappend spike 0.0 0.0 1.8 1.8 0.0 0.0
+    }
+    lappend times 62.1e-6
+    lappend spike 0.0
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike \
+        v(xdut.vmem) [constant $times 0.3] i(vmid) [constant $times $leak]]
+    write_case $directory silence $columns {input 0.1e-6 2.1e-6 silence 2.1e-6 62.1e-6}
+}
+
+test silence-known {one spike 1 us after the stop, and 5 nA drawn from the held membrane} -body {
+    set directory [makeDirectory silence_known]
+    silence_case $directory {3.1e-6} -5e-9
+    set figures [measure::run silence $directory]
+    list [dict get $figures spikes_after_stop] [format %.3g [dict get $figures last_spike_after_stop_us]] \
+        [dict get $figures runt_pulses] [format %.3g [dict get $figures leak_na]]
+} -cleanup {
+    removeDirectory silence_known
+} -result {1 1 0 5}
+
+test silence-latest {the later of two spikes after the stop is reported, in either order of size} -body {
+    set directory [makeDirectory silence_latest]
+    silence_case $directory {2.6e-6 8.1e-6} -3e-9
+    set figures [measure::run silence $directory]
+    list [dict get $figures spikes_after_stop] [format %.3g [dict get $figures last_spike_after_stop_us]]
+} -cleanup {
+    removeDirectory silence_latest
+} -result {2 6}
+
+test silence-quiet {no spike after the stop gives zero for both} -body {
+    set directory [makeDirectory silence_quiet]
+    silence_case $directory {} -4e-9
+    set figures [measure::run silence $directory]
+    list [dict get $figures spikes_after_stop] [dict get $figures last_spike_after_stop_us]
+} -cleanup {
+    removeDirectory silence_quiet
+} -result {0 0.0}
+
+test silence-sign {current flowing out of the membrane into the bench reads as a negative leak} -body {
+    set directory [makeDirectory silence_sign]
+    silence_case $directory {} 5e-9
+    format %.3g [dict get [measure::run silence $directory] leak_na]
+} -cleanup {
+    removeDirectory silence_sign
+} -result -5
+
+test silence-no-input {fewer than four spikes before the stop fails} -body {
+    set directory [makeDirectory silence_no_input]
+    silence_case $directory {} -5e-9 3
+    measure::run silence $directory
+} -cleanup {
+    removeDirectory silence_no_input
+} -returnCodes error -result {measure: fewer than four spikes before the input stopped}
+
+# a reference run of four 20 ns spikes, and every step with one spike of its own width and peak
+proc race_case {directory widths peaks {missing {}}} {
+    lassign [train 125e-9 20e-9 4] times spike
+    write_case $directory race [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike] {reference 0 1e-6}
+    set channel [open [file join $directory run.log] a]
+    foreach kind {sleep range} {
+        for {set step 0} {$step < 41} {incr step} {
+            if {"$kind $step" eq $missing} {
+                continue
+            }
+            set width 20e-9
+            set peak 1.8
+            if {[dict exists $widths "$kind $step"]} {
+                set width [dict get $widths "$kind $step"]
+            }
+            if {[dict exists $peaks "$kind $step"]} {
+                set peak [dict get $peaks "$kind $step"]
+            }
+            set times [list 0 100e-9 102e-9 [expr {100e-9 + $width}] [expr {102e-9 + $width}] [expr {110e-9 + $width}]]
+            set values [list 0 0 $peak $peak 0 0]
+            set file [open [file join $directory race_${kind}_$step.data] w]
+            puts $file " time  v(vdd)  v(spike)  v(xdut.fire)"
+            foreach t $times v $values {
+                puts $file [format " %.9e  1.8  %.9e  %.9e" $t $v $v]
+            }
+            close $file
+            puts $channel "step $kind $step [expr {-3e-9 + $step * 1e-10}]"
+        }
+    }
+    close $channel
+}
+
+test race-clean {whole spikes in every step give no runt} -body {
+    set directory [makeDirectory race_clean]
+    race_case $directory {} {}
+    dict get [measure::run race $directory] runt_pulses
+} -cleanup {
+    removeDirectory race_clean
+} -result 0
+
+test race-cut {a spike cut to 6 ns and one short of the swing are counted, in either sweep} -body {
+    set directory [makeDirectory race_cut]
+    race_case $directory {{sleep 25} 6e-9} {{range 3} 1.2}
+    dict get [measure::run race $directory] runt_pulses
+} -cleanup {
+    removeDirectory race_cut
+} -result 2
+
+test race-wide-step {a step wider than the reference is no runt, and the reference sets the width} -body {
+    set directory [makeDirectory race_wide]
+    race_case $directory {{sleep 0} 200e-9 {range 40} 11e-9} {}
+    dict get [measure::run race $directory] runt_pulses
+} -cleanup {
+    removeDirectory race_wide
+} -result 0
+
+test race-missing-step {a sweep short of a step fails} -body {
+    set directory [makeDirectory race_missing]
+    race_case $directory {} {} {range 7}
+    measure::run race $directory
+} -cleanup {
+    removeDirectory race_missing
+} -returnCodes error -result {measure: 40 range steps in the log, 41 expected}
+
+test race-missing-file {a step whose data is missing fails} -body {
+    set directory [makeDirectory race_missing_file]
+    race_case $directory {} {}
+    file delete [file join $directory race_sleep_12.data]
+    measure::run race $directory
+} -cleanup {
+    removeDirectory race_missing_file
+} -returnCodes error -match glob -result {*race_sleep_12.data*}
+
 cleanupTests

@@ -29,4 +29,12 @@ test total-no-cell {a netlist without the cell fails} -body {
     wiring::total [file join $cases wiring.spice] nocell vmem
 } -returnCodes error -match glob -result {*no subcircuit nocell*}
 
+test switched-known {each net's capacitors are summed, a shared one once for each net} -body {
+    format %.4g [expr {[wiring::switched_total [file join $cases wiring.spice] core {fire vdd}] * 1e15}]
+} -result 10.35
+
+test switched-missing-net {a listed net with no capacitor fails} -body {
+    wiring::switched_total [file join $cases wiring.spice] core {fire clear}
+} -returnCodes error -match glob -result {*no capacitor touches clear*}
+
 cleanupTests
