@@ -20,15 +20,21 @@ T {published ratio 7.5, series clamp} 1100 280 0 0 0.2 0.2 {layer=8}
 T {gate on vddv holds vclamp below vddv - vth} 1100 295 0 0 0.2 0.2 {layer=8}
 T {published ratio 0.67, on clear} 1100 490 0 0 0.2 0.2 {layer=8}
 T {pulls vout down late in the pulse} 1100 505 0 0 0.2 0.2 {layer=8}
+T {hold on vclamp, minimum, keeps it} 1300 490 0 0 0.2 0.2 {layer=8}
+T {from following vddv down at sleep entry} 1300 505 0 0 0.2 0.2 {layer=8}
+T {gate capacitor, holds the injection} 480 330 0 0 0.2 0.2 {layer=8}
+T {of MF under 100 mV} 480 345 0 0 0.2 0.2 {layer=8}
 T {hold, minimum size} 1500 490 0 0 0.2 0.2 {layer=8}
 N 40 0 1080 0 {lab=vddv}
 N 1080 0 1080 70 {lab=vddv}
 N 40 560 320 560 {lab=vss}
 N 320 560 580 560 {lab=vss}
-N 580 560 800 560 {lab=vss}
+N 580 560 660 560 {lab=vss}
+N 660 560 800 560 {lab=vss}
 N 800 560 1080 560 {lab=vss}
 N 1080 560 1240 560 {lab=vss}
-N 1240 560 1360 560 {lab=vss}
+N 1240 560 1280 560 {lab=vss}
+N 1280 560 1360 560 {lab=vss}
 N 1360 560 1480 560 {lab=vss}
 N 40 100 120 100 {lab=vmem}
 N 120 100 200 100 {lab=vmem}
@@ -50,7 +56,8 @@ N 320 490 340 490 {lab=vss}
 N 320 490 320 560 {lab=vss}
 N 800 100 800 270 {lab=vmem}
 N 730 300 800 300 {lab=vss}
-N 800 330 800 430 {lab=discharge}
+N 800 330 800 380 {lab=discharge}
+N 800 380 800 430 {lab=discharge}
 N 780 460 800 460 {lab=vss}
 N 780 460 780 490 {lab=vss}
 N 780 490 800 490 {lab=vss}
@@ -88,6 +95,17 @@ N 580 490 580 560 {lab=vss}
 N 40 380 500 380 {lab=vleak}
 N 500 380 500 460 {lab=vleak}
 N 500 460 540 460 {lab=vleak}
+N 1080 380 1280 380 {lab=vclamp}
+N 1280 380 1280 430 {lab=vclamp}
+N 1280 460 1300 460 {lab=vss}
+N 1300 460 1300 490 {lab=vss}
+N 1280 490 1300 490 {lab=vss}
+N 1280 490 1280 560 {lab=vss}
+N 1220 460 1240 460 {lab=hold}
+N 700 380 800 380 {lab=discharge}
+N 660 350 660 380 {lab=vss}
+N 660 380 660 410 {lab=vss}
+N 660 410 660 560 {lab=vss}
 C {iopin.sym} 40 0 0 1 {name=p1 lab=vddv}
 C {iopin.sym} 40 560 0 1 {name=p2 lab=vss}
 C {iopin.sym} 40 100 0 1 {name=p3 lab=vmem}
@@ -152,6 +170,35 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
+C {sky130_fd_pr/nfet_01v8.sym} 1260 460 0 0 {name=MHC
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 680 380 0 1 {name=MCD
+L=1
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 460 0 0 {name=l11 sig_type=std_logic lab=hold}
 C {sky130_fd_pr/nfet_01v8.sym} 820 460 0 1 {name=MF
 L=0.15
 W=0.42
