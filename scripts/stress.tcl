@@ -55,9 +55,9 @@ proc stress::read {path} {
     return [dict create names $names types $types points $points samples $samples]
 }
 
-# the farthest any node of the macro goes above vdd or below vss, with the node that does it.
+# the farthest each node of the macro goes above vdd or below vss, as a dict of node and volts.
 # the models' own body nodes (m.* with #) are not circuit nodes and are left out
-proc stress::excursion {raw} {
+proc stress::peaks {raw} {
     set names [dict get $raw names]
     set types [dict get $raw types]
     set samples [dict get $raw samples]
@@ -70,30 +70,76 @@ proc stress::excursion {raw} {
     set columns {}
     foreach name $names type $types {
         set inside [expr {[string match xdut.* $name] || $name in {en range isyn spike}}]
-        lappend columns [expr {$type eq "voltage" && $inside}]
+        if {$type eq "voltage" && $inside} {
+            lappend columns [lsearch -exact $names $name]
+        }
     }
-    if {[lsearch -exact $columns 1] < 0} {
+    if {$columns eq ""} {
         error "stress: no node of the macro in the raw file"
     }
 
-    set worst -Inf
-    set node ""
+    set worst [lrepeat [llength $columns] -Inf]
     set points [dict get $raw points]
     for {set p 0} {$p < $points} {incr p} {
         set row [lrange $samples [expr {$p * $count}] [expr {($p + 1) * $count - 1}]]
         set top [lindex $row $supply]
-        foreach value $row inside $columns name $names {
-            if {!$inside} {
-                continue
-            }
+        set i 0
+        foreach column $columns {
+            set value [lindex $row $column]
             set beyond [expr {max($value - $top, -$value)}]
-            if {$beyond > $worst} {
-                set worst $beyond
-                set node $name
+            if {$beyond > [lindex $worst $i]} {
+                lset worst $i $beyond
             }
+            incr i
+        }
+    }
+
+    set peaks [dict create]
+    foreach column $columns beyond $worst {
+        dict set peaks [lindex $names $column] $beyond
+    }
+    return $peaks
+}
+
+# the farthest any node goes beyond the rails, with the node that does it
+proc stress::farthest {peaks} {
+    set worst -Inf
+    set node ""
+    dict for {name beyond} $peaks {
+        if {$beyond > $worst} {
+            set worst $beyond
+            set node $name
         }
     }
     return [list $worst $node]
+}
+
+proc stress::excursion {raw} {
+    return [farthest [peaks $raw]]
+}
+
+# the macro's leaf blocks, by instance path
+variable stress::leaves {
+    xdut.xheader xdut.xbias xdut.xsynmirror
+    xdut.xcore.xcellbody xdut.xcore.xmembrane xdut.xcore.xbank xdut.xcore.xschmitt
+}
+
+# the worst node of each leaf block, of the nets between the blocks (macro) and of the pins
+proc stress::blocks {peaks} {
+    variable leaves
+    set blocks [dict create]
+    dict for {name beyond} $peaks {
+        set block [expr {[string match xdut.* $name] ? "macro" : "pins"}]
+        foreach leaf $leaves {
+            if {[string match $leaf.* $name]} {
+                set block $leaf
+            }
+        }
+        if {![dict exists $blocks $block] || $beyond > [lindex [dict get $blocks $block] 0]} {
+            dict set blocks $block [list $beyond $name]
+        }
+    }
+    return $blocks
 }
 
 proc stress::main {arguments} {
@@ -109,12 +155,16 @@ proc stress::main {arguments} {
         }
         set directory $::env(SIGNOFF_DIR)
     }
-    if {[catch {excursion [read [file join $directory stress.raw]]} result]} {
-        puts stderr $result
+    if {[catch {peaks [read [file join $directory stress.raw]]} peaks]} {
+        puts stderr $peaks
         puts "node_excursion_mv = 9999"
         return 1
     }
-    lassign $result worst node
+    dict for {block worst} [blocks $peaks] {
+        lassign $worst beyond node
+        puts [format "worst of %s: %.1f mV at %s" $block [expr {$beyond * 1e3}] $node]
+    }
+    lassign [farthest $peaks] worst node
     puts "worst node: $node"
     puts [format "node_excursion_mv = %.6g" [expr {$worst * 1e3}]]
     return 0

@@ -61,6 +61,15 @@ test excursion-above {a node above vdd beats a smaller one below vss} -body {
     list [format %.3g [expr {$worst * 1e3}]] $node
 } -result {150 xdut.high}
 
+test blocks {each leaf block, the nets between blocks and the pins keep their own worst node} -body {
+    set peaks [dict create xdut.xheader.stack 0.2 xdut.xheader.latch 0.05 xdut.xcore.xbank.plate 0.3 \
+        xdut.xcore.vout 0.01 xdut.hold 0.12 spike 0.02]
+    dict map {block worst} [stress::blocks $peaks] {
+        lassign $worst beyond node
+        list [format %.3g [expr {$beyond * 1e3}]] $node
+    }
+} -result {xdut.xheader {200 xdut.xheader.stack} xdut.xcore.xbank {300 xdut.xcore.xbank.plate} macro {120 xdut.hold} pins {20 spike}}
+
 test read-missing {a missing raw file fails} -body {
     stress::read [file join [temporaryDirectory] no_such.raw]
 } -returnCodes error -match glob -result {*no raw file*}
