@@ -7,7 +7,7 @@ RANGE ?= fast slow
 IIN ?= 1u
 CORNER ?= typical
 
-.PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet plots
+.PHONY: typical test signoff corners crossings layout layout-png flow model selftest datasheet plots enable-sweep
 # arguments are checked before the corner's model table is made, which takes a model run when it is missing
 typical: netlist build/layout/core.gds
 	@tclsh scripts/typical.tcl --check $(CORNER) $(IIN) $(RANGE)
@@ -30,6 +30,10 @@ corners: netlist build/layout/core.gds build/cosim/selftest_wake.vvp
 
 layout: netlist build/layout/core.gds
 	signoff run signoff/core.toml
+
+# the header alone at the typical corner, outside CI
+enable-sweep: netlist
+	tclsh scripts/enable_sweep.tcl
 
 magic := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
