@@ -130,6 +130,7 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make layout` | draws the core with Magic, then `signoff run signoff/core.toml` (DRC in Magic and KLayout, LVS, capacitance extraction, the core's own bench and the layout fault) |
 | `make layout-png` | doc/core_layout.png from the GDS |
 | `make corners` | the core's rows at the three corners and in their mismatch samples, on the schematic and on the extracted core, then `ranges` in 200 mismatch samples on the extracted core, written to doc/corners.md |
+| `make enable-sweep` | the header alone at the typical corner with each `en` edge swept across the edges of `fire` in 20 ps steps, outside CI (doc/notes/header-enable-latch.md) |
 | `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
 | `make flow` | the stock OpenROAD flow on the self-test logic in build/flow, then its routing violations and worst slack |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |

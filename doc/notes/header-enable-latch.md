@@ -1,0 +1,56 @@
+# Header enable latch
+
+The header gates vddv from vdd through the 24 um pfet_01v8_hvt switch. Everything else in it is on vdd and stays powered in sleep: an enable latch, the driver of the switch's gate, the weak discharge of vddv and the gate that makes `hold`.
+
+| Stage | Devices | Function |
+|---|---|---|
+| input gate | Mpassn, Mpassp | passes `en` onto `state` while `fire` is low |
+| latch loop | Mloopp, Mloopn, Mkeepp, Mkeepn, Mclosen, Mclosep | `state` to `state_bar` to `kept`, closed back onto `state` while `fire` is high |
+| fire inverter | Mfirep, Mfiren | `fire_low` for the two transmission gates |
+| awake | Mawakep, Mawaken | `awake` from `state_bar` |
+| switch gate | Msleeppa, Msleeppb, Msleepna, Msleepnb | `sleep`, the NOR of `state` and `fire` |
+| switch and discharge | Mswitch, Mdischarge | vddv up while `sleep` is low, pulled to vss while it is high |
+| ready buffer | Mreadylowp, Mreadylown, Mreadyhighp, Mreadyhighn | `ready` buffered on vdd |
+| hold | Mholdpa, Mholdpb, Mholdna, Mholdnb | `hold`, the NAND of `awake` and the buffered `ready` |
+
+## Operation
+
+While `fire` is low the input gate is on and the loop is open, so `state` follows `en`. When `fire` rises the input gate turns off and the closing gate joins `kept` to `state`, so the two minimum inverters hold the level that `en` had. `awake` is one inverter from the loop, and the switch gate is one gate from `state`, so neither the bias nor the 40 fF of the switch's gate sits inside the loop.
+
+The switch is on while `state` or `fire` is high. A pulse that has started therefore keeps vddv up until `fire` falls, even when `en` has fallen during the pulse. The discharge shares the switch's gate, so it is on only while the switch is off.
+
+`hold` is asserted while `awake` or `ready` is low. Its 2 um pull-up on the buffered `ready` holds `hold` at vdd while vddv rises at wake, when `awake` is already high and `ready` is still low. The buffer keeps the edges of `hold` off `ready`, which the bias drives through a W 0.42 L 1 pfet. In the NAND's stack the device on `ready` sits at the output, so at sleep entry, when `awake` falls first, the stack node is pulled up through it and never floats at vss.
+
+## Cause of the old failures
+
+The old latch was a pass gate from `en` and a keeper from `awake`. The keeper closed the loop through the `sleep` inverter, which drove the switch's gate, and the `awake` inverter, which drove the bias and the NAND. The regenerative loop was two loaded gates behind the state node, so an `en` edge as the latch changed mode could hold `sleep` near mid-rail with the switch half on while the loop slowly resolved. The switch was driven from the latch alone, so a pulse that set after the latch had passed `en` low lost vddv during the pulse.
+
+The old NAND had `awake` on its output device and `ready` below it. At sleep entry `awake` fell first and left the stack node at vss behind two devices that were off, and the fast fall of `ready` then pulled it to minus 0.47 to minus 0.49 V. At wake the rise of `awake` coupled into `hold` through the output device, which had only a weak hvt pull-up against it, and `hold` rose 120 to 135 mV above vdd. The fire inverter of L 0.5 injected its channel charge into `fire_low` on every edge of `fire` and took it 0.21 to 0.25 V below vss at the typical and fast corners.
+
+## Sizes that matter
+
+The fire inverter is at minimum length so that it injects little channel charge, and its 1.26 um pull-up and 0.84 um pull-down hold `fire_low` against the Miller kick of the fast edges of `fire`. The switch gate's pull-downs are long, so vddv rises in about 0.5 ns at wake. The discharge is W 0.42 L 0.15. With the L 1 discharge the bias's `ready` rose 159 mV above vdd at sleep entry at the slow corner, because vddv was still near vdd when the start-up's kick rose and coupled into `ready`. The stronger discharge pulls vddv down first.
+
+## Enable sweep
+
+`make enable-sweep` runs benches/enable_sweep.sp through scripts/enable_sweep.tcl at the typical corner. The header is loaded by the bias from its schematic, by kit devices standing for the core's gates on `fire` and `hold`, by 300 fF on vddv and by the wiring of `fire` (28 fF). `en` comes through the bench's pin driver with a 100 ps edge, and `fire` from a kit inverter on vddv sized as the Schmitt trigger's buffer. Each sweep moves one `en` edge in 20 ps steps from 400 ps before to 400 ps after one edge of `fire`, runs 70 ns and reports the switch's gate and `awake` at the end, the time each spent between 10 and 90 percent of vdd, the highest level of the switch's gate and the lowest level of `awake`.
+
+| Sweep | Steps | Switch gate at the end | `awake` at the end | Longest transit of the switch gate | Longest transit of `awake` |
+|---|---|---|---|---|---|
+| `en` falls across the fall of `fire` | 41 | 1.800 V | 0.000 V | 551 ps | 101 ps |
+| `en` rises across the fall of `fire` | 41 | 0.000 V | 1.800 V | 820 ps | 280 ps |
+| `en` falls across the rise of `fire` | 41 | 1.800 V | 0.000 V | 1109 ps | 120 ps |
+
+Every one of the 123 steps ends with the switch's gate and `awake` at a rail. When `en` falls across the fall of `fire` the switch's gate makes one rise of 540 to 551 ps whatever the offset. When `en` rises within 260 ps after the fall of `fire` the latch has not yet turned, and `awake` dips by at most 0.12 V. When it rises 281 to 402 ps after, `awake` falls and rises again, and the switch's gate peaks at 0.20 to 0.51 V, which leaves the switch on. When `en` falls 300 to 400 ps before the rise of `fire`, the switch's gate starts to rise, is pulled back down by `fire`, and rises again at the end of the pulse. The figures are from one run of `make enable-sweep` on this schematic.
+
+## Stress
+
+The header's own nodes, `hold`, `awake` and vddv stay within 100 mV of the rails through wake, firing, the range change and sleep entry at the three corners, in `signoff sim signoff/aucspikecell.toml stress --corner CORNER --schematic` on this schematic. The old header's figures are from the same bench.
+
+| Corner | Worst node of the header | `hold` | `awake` | vddv | Worst node of the old header |
+|---|---|---|---|---|---|
+| typical | 41.8 mV, `fire_low` | 32.2 mV | 20.5 mV | 15.3 mV | 482 mV, stack node |
+| slow | 85.2 mV, `kept` | 69.2 mV | 37.5 mV | 14.8 mV | 491 mV, stack node |
+| fast | 44.7 mV, `kept` | 31.4 mV | 22.2 mV | 10.1 mV | 466 mV, stack node |
+
+At the slow corner `kept` is kicked by `state_bar` through the keeper's gate at wake and sleep entry, and `hold` rises 69 mV above vdd as `ready` turns the 2 um pull-up off. These are the smallest margins.
