@@ -41,7 +41,6 @@ option method=gear
 let half = 0.9
 let low = 0.18
 let high = 1.62
-let end = 70n
 
 * sweep 1, en falling across fire's fall, 2, en rising across fire's fall, 3, en falling across fire's rise
 foreach sweep 1 2 3

@@ -44,8 +44,9 @@ T {on fire} 3240 245 0 0 0.2 0.2 {}
 T {drop under 5 mv} 3540 -350 0 0 0.2 0.2 {}
 T {at 20 ua} 3540 -335 0 0 0.2 0.2 {}
 T {on only while the} 3540 230 0 0 0.2 0.2 {}
-T {switch is off, vddv} 3540 245 0 0 0.2 0.2 {}
-T {under vss in 10 ns} 3540 260 0 0 0.2 0.2 {}
+T {switch is off, pulls} 3540 245 0 0 0.2 0.2 {}
+T {vddv down before the} 3540 260 0 0 0.2 0.2 {}
+T {bias kicks ready} 3540 275 0 0 0.2 0.2 {}
 N 160 -150 100 -150 {lab=vss}
 N 400 -150 460 -150 {lab=vdd}
 N 200 -150 240 -150 {lab=fire_low}
