@@ -294,51 +294,54 @@ proc pin {name index layer x1 y1 x2 y2} {
 # mim array
 # each second-mim unit is turned a quarter and shifted 0.92 um toward its column's open side, so the
 # first unit's capm contact lies wholly under capm2 and its vss contact strip keeps 1.34 um from
-# capm2. neighbouring columns are mirrored so that their vss strips coincide.
+# capm2. neighbouring columns are mirrored so that their vss strips coincide. the column on the left
+# holds the sixteenth bank unit alone; the slot below it carries the vss stack from met3 to met5.
 set unit {w 7.1 l 7.1}
 set pitch_y 8.0
-set column_x {0 8.44 18.22 26.66}
-set column_orient {0 h 0 h}
-set upper_shift {-0.92 0.92 -0.92 0.92}
+set column_x {-9.78 0 8.44 18.22 26.66}
+set column_orient {h 0 h 0 h}
+set upper_shift {0.92 -0.92 0.92 -0.92 0.92}
 # the unit over the membrane's column stands 0.25 um higher, so its capm2 keeps 1.34 um from the
 # membrane's met4, which is vmem
-set upper_lift {0 0 0 0.25}
+set upper_lift {0 0 0 0 0.25}
+# lower and upper units of each column, by row
+set column_rows {{1} {0 1} {0 1} {0 1} {1}}
 
 place XC1 cap_mim_m3_1 26.66 0 h origin {*}$unit
 set lower 0
-foreach col {0 1 2 3} {
-    foreach row {0 1} {
-        if {$col == 3 && $row == 0} continue
+set upper 0
+foreach col {0 1 2 3 4} rows $column_rows {
+    foreach row $rows {
         place XC_LOWER$lower cap_mim_m3_1 [lindex $column_x $col] [expr {$row * $pitch_y}] [lindex $column_orient $col] origin {*}$unit
         incr lower
     }
-}
-set upper 0
-foreach col {0 1 2 3} {
     set x [expr {[lindex $column_x $col] + [lindex $upper_shift $col]}]
-    if {$col < 3} {
-        place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
+    foreach row $rows {
+        if {$row == 0} {
+            place XC_UPPER$upper cap_mim_m3_2 $x -1.345 90 origin {*}$unit
+        } else {
+            place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345 + [lindex $upper_lift $col]}] 270 origin {*}$unit
+        }
         incr upper
     }
-    place XC_UPPER$upper cap_mim_m3_2 $x [expr {$pitch_y + 1.345 + [lindex $upper_lift $col]}] 270 origin {*}$unit
-    incr upper
 }
 
 # mim vss
-rect m3 -7.6 -3.75 31.14 [expr {$pitch_y + 3.75}]
+set array_left -14.6
+rect m3 $array_left -3.75 31.14 [expr {$pitch_y + 3.75}]
 foreach x {4.22 22.44} {
     rect m4 [expr {$x - 0.24}] 3.6 [expr {$x + 0.24}] [expr {$pitch_y - 3.6}]
 }
-rect m4 -7.4 0.5 -6.0 7.5
-at -7.3 1.0 -6.1 3.5
+rect m4 -11.6 -2.8 -8.0 1.8
+at -11.4 -2.6 -8.2 -0.6
 paint via3
-at -7.3 4.0 -6.1 7.0
+at -11.4 -0.2 -8.2 1.6
 sky130::via4_draw
-rect m5 -7.6 -3.47 20.77 [expr {$pitch_y + 3.47}]
+rect m5 -13.0 -3.47 20.77 [expr {$pitch_y + 3.47}]
 rect m5 20.77 [expr {$pitch_y - 1.0}] 24.5 [expr {$pitch_y + 3.47}]
 
 # mim plate
-foreach col {0 1 2} {
+foreach col {1 2 3} {
     set x [expr {[lindex $column_x $col] + [lindex $upper_shift $col]}]
     rect m4 [expr {$x - 3.95}] 3.8 [expr {$x + 3.95}] 4.2
 }
@@ -346,30 +349,251 @@ rect m4 2.9 -6.64 5.5 -5.3
 rect m4 13.2 -6.64 13.5 [expr {$pitch_y + 6.64}]
 rect m5 13.2 -6.75 13.5 -5.15
 rect m5 13.2 [expr {$pitch_y + 5.15}] 13.5 [expr {$pitch_y + 6.75}]
+rect m4 -5.05 3.8 -4.75 [expr {$pitch_y + 6.64}]
+rect m5 -5.05 [expr {$pitch_y + 5.15}] -4.75 [expr {$pitch_y + 6.75}]
 rect m4 24.035 [expr {$pitch_y + 3.0}] 25.6 [expr {$pitch_y + 6.64}]
 rect m4 21.1 [expr {$pitch_y + 5.2}] 25.6 [expr {$pitch_y + 6.64}]
 
-# channels under the array
+# channels beside the array
 set cell_bottom -6.75
 set pitch 0.56
-channel L0 -5.6 $pitch {vss {spike idle sink_a late sink_b late_bar clear held set set_bar pulse pulse_bar fire} ended}
-set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
-channel L1 -1.77 $pitch {{idle late late_bar held pulse pulse_bar} {vddv trip} fire {vss set} hold set_bar clear}
-set base_latch_p [expr {-1.77 + 6 * $pitch + 0.45}]
-channel L2 [expr {$base_latch_p + 3.79}] $pitch {{series idle source_a late source_b late_bar clear held set_bar between
-    pulse pulse_bar fire} {vdd across set beyond} vddv spike}
-# channels beside the array
 # m_n sits 2.3 um below the membrane's centre, so the rows beside the array end level with its top
 set body_y -2.3
 # the track below vmem stays free as far as m_n
 channel C0 [mn -2.45] -$pitch {{vmem vclamp} plate vss discharge}
 channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold {lower slow flush} fire vddv {trip store}
-    {pass_pulldown hold_pulldown} clear vss}
-set base_bank_n [mn [expr {3.79 + 8 * $pitch + 0.5}]]
+    {pass_pulldown hold_pulldown} clear vss vdd}
+set base_bank_n [mn [expr {3.79 + 9 * $pitch + 0.5}]]
 channel C2 [expr {$base_bank_n + 2.21}] $pitch {{trip fire slow} {set vout store fast} range fire_bar}
 set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
 channel C3 [expr {$base_bank_p + 2.76}] $pitch {{trip vss fire_bar store fast flush_pullup} {upper pass_pullup slow flush}
-    vddv hold_pullup}
+    vddv {hold_pullup vdd}}
+set cell_top [expr {$track(C3,vdd) + 0.18}]
+set left_edge [expr {$array_left - 0.3}]
+set x_vdd 33.0
+
+# cell body row
+row [mn -1.725] 36.5
+# m_c's metal1 covers a fifth of its width, which takes about 0.2 fF of coupling off vmem
+device XMC nfet_01v8_lvt {w 4 l 0.15 viasrc 20 viadrn 20}
+# the reset stands apart from m_c, so its gate stub and the row beyond it clear the stubs of the bank row
+skip 0.75
+device XMX nfet_01v8 {w 0.42 l 0.5}
+device XMHM nfet_01v8 {w 0.42 l 0.15}
+device XMN nfet_01v8_lvt {w 1.875 l 0.15 nf 4}
+device XM_SWITCH_N nfet_01v8_lvt {w 4 l 0.25 nf 2}
+skip 1.3
+device XM_SWITCH_P pfet_01v8_lvt {w 4 l 0.35 nf 4}
+skip 1.3
+device XMF nfet_01v8 {w 0.42 l 0.15}
+device XMR nfet_01v8_lvt {w 0.42 l 0.63}
+device XM_PARK nfet_01v8 {w 0.42 l 0.15}
+device XMT nfet_01v8 {w 3 l 0.4}
+device XMHO nfet_01v8 {w 0.42 l 0.15}
+device XM_RESET nfet_01v8 {w 1 l 0.5}
+device XM_FLUSH nfet_01v8 {w 2 l 0.15}
+
+# leak device
+# ml stands turned a quarter in the gap between the array and the rows, its drain at the foot of
+# the vmem port and its gate bar on the far side from the vmem strap
+set leak_x 32.14
+set leak_y 4.0
+place XML nfet_01v8 $leak_x $leak_y 270 origin w 0.42 l 16 nf 1 topc 1 botc 0
+
+# bank latch rows
+# the bank's devices start clear of the schmitt trigger's, which the pulse path places at the head of both rows
+set bank_x 45.79
+row $base_bank_n $bank_x
+# the gates of the two rows line up, so that no gate stub crosses another
+foreach {name params} {
+    XM_FIRE_N {w 0.42 l 0.15} XM_PASS_N1 {w 0.42 l 0.15} XM_PASS_N2 {w 0.42 l 0.15}
+    XM_HOLD_N2 {w 0.42 l 0.15} XM_HOLD_N1 {w 0.42 l 0.15} XM_SLOW_N {w 0.5 l 0.15}
+    XM_FAST_N {w 0.5 l 0.15} XM_FLUSH_NA {w 0.42 l 0.15} XM_FLUSH_NB {w 0.42 l 0.15}
+} {
+    device $name nfet_01v8 $params
+}
+row $base_bank_p $bank_x 180
+foreach {name params} {
+    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 0.42 l 0.15}
+    XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
+    XM_FAST_P {w 1 l 0.15} XM_FLUSH_PA {w 0.84 l 0.15} XM_FLUSH_PB {w 0.84 l 0.15}
+} {
+    device $name pfet_01v8 $params
+}
+
+# cell body wiring
+wire XMC C0 C1 {discharge vmem} vclamp
+wire XMX C0 C1 {vss vmem} fire
+wire XMHM C0 C1 {vmem vss} hold
+tie XM_SWITCH_N vss C0
+rings XMC XM_SWITCH_N
+wire XMF C0 C1 {discharge vss} fire
+wire XMR C0 C1 {vss vclamp} clear
+wire XM_PARK C0 C1 {plate vss} hold
+land C0 vclamp [column XMT 0] [lindex $origin(XMT) 1]
+gate XMT C1 vddv
+land C0 vss [column XMHO 1] [lindex $origin(XMHO) 1]
+gate XMHO C1 hold
+wire XM_RESET C0 C1 {vss plate} fast
+wire XM_FLUSH C0 C1 {plate vss} flush
+tie XMF vss C0
+rings XMF XM_FLUSH
+
+# bank latch wiring
+wire XM_FIRE_N C1 C2 {vss fire_bar} fire
+wire XM_PASS_N1 C1 C2 {vss pass_pulldown} range
+wire XM_PASS_N2 C1 C2 {pass_pulldown store} fire_bar
+wire XM_HOLD_N2 C1 C2 {store hold_pulldown} fire
+wire XM_HOLD_N1 C1 C2 {hold_pulldown vss} slow
+wire XM_SLOW_N C1 C2 {vss slow} store
+wire XM_FAST_N C1 C2 {vss fast} slow
+wire XM_FLUSH_NA C1 C2 {vss flush} fast
+wire XM_FLUSH_NB C1 C2 {flush vss} fire_bar
+tie XM_FIRE_N vss C1
+rings XM_FIRE_N XM_FLUSH_NB
+wire XM_FIRE_P C3 C2 {vddv fire_bar} fire
+wire XM_PASS_P1 C3 C2 {vddv pass_pullup} range
+wire XM_HOLD_P2 C3 C2 {hold_pullup store} fire_bar
+wire XM_PASS_P2 C3 C2 {store pass_pullup} fire
+wire XM_HOLD_P1 C3 C2 {hold_pullup vddv} slow
+wire XM_SLOW_P C3 C2 {vddv slow} store
+wire XM_FAST_P C3 C2 {vddv fast} slow
+wire XM_FLUSH_PA C3 C2 {vddv flush_pullup} fast
+wire XM_FLUSH_PB C3 C2 {flush_pullup flush} fire_bar
+tie XM_FIRE_P vdd C3
+rings XM_FIRE_P XM_FLUSH_PB
+
+# bank links across the rows
+trunk fire [between XM_PASS_N2 XM_HOLD_N2] {C1 C2}
+trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
+trunk store [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2 C3}
+trunk slow [between XM_HOLD_N1 XM_SLOW_N] {C1 C2 C3}
+trunk fast [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
+trunk flush [between XM_FAST_N XM_FLUSH_NA] {C1 C3}
+trunk vss [between XMT XMHO] {C0 C1}
+trunk vclamp [expr {[lindex $origin(XMN) 0] - 0.7}] {C0 C1}
+
+# m_n: fingers joined on met2, gate looped round on met1
+lassign $origin(XMN) x y
+foreach dx {-0.96 0 0.96} {via1 [expr {$x + $dx}] [mn -0.5]}
+foreach dx {-0.48 0.48} {via1 [expr {$x + $dx}] [mn 0.5]}
+rect m1 [expr {$x - 1.5}] [mn 1.10] [expr {$x + 0.865}] [mn 1.33]
+rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x + 0.385}] [mn -1.10]
+rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x - 1.26}] [mn 1.88]
+via1 [expr {$x - 1.38}] [mn 1.7]
+land C0 vmem [expr {$x - 1.38}] [mn -1.2]
+
+# bank switch: nmos gate looped round on met1, pmos gate fingers joined by a bar
+lassign $origin(XM_SWITCH_N) x y
+via1 $x [mn 1.7]
+foreach dx {-0.54 0.54} {via1 [expr {$x + $dx}] [mn 0]}
+rect m1 [expr {$x + 0.125}] [mn 3.22] [expr {$x + 1.04}] [mn 3.45]
+rect m1 [expr {$x - 0.415}] [mn -1.33] [expr {$x + 1.04}] [mn -1.10]
+rect m1 [expr {$x + 0.81}] [mn -1.33] [expr {$x + 1.04}] [mn 3.45]
+land C1 slow [expr {$x + 0.925}] [mn 3.3]
+lassign $origin(XM_SWITCH_P) x y
+foreach dx {-0.64 0.64} {via1 [expr {$x + $dx}] [mn 1.7]}
+foreach dx {-1.28 0 1.28} {via1 [expr {$x + $dx}] [mn 0]}
+gate XM_SWITCH_P C1 fast
+
+# pmos switch's well to vdd on met3
+lassign $origin(XM_SWITCH_P) x y
+set x [expr {$x - 1.77}]
+mcon $x $y
+via1 $x $y
+via2 $x $y
+reach C1 vdd $x
+via2 $x $track(C1,vdd)
+strap m3 0.33 $x $y $x $track(C1,vdd)
+
+# lanes over the cell body row
+set x_mn [lindex $origin(XMN) 0]
+set x_vout [expr {$x_mn + 1.3}]
+set x_bank [expr {([lindex $origin(XM_SWITCH_N) 0] + [lindex $fixed(XM_SWITCH_N) 2] + [lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 0]) / 2.0}]
+set x_reset [expr {([lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 2] + [lindex $origin(XMF) 0] + [lindex $fixed(XMF) 0]) / 2.0}]
+set x_xmt_vout [column XMT 1]
+strap m2 0.26 [expr {$x_mn - 1.14}] [mn -0.5] [expr {$x_vout + 0.19}] [mn -0.5]
+strap m2 0.26 [expr {$x_mn - 0.66}] [mn 0.5] [expr {$x_mn + 0.66}] [mn 0.5]
+strap m2 0.26 [expr {[lindex $origin(XM_SWITCH_N) 0] - 0.72}] [mn 0] [expr {$x_reset + 0.19}] [mn 0]
+strap m2 0.26 [expr {$x_mn - 1.51}] [mn 1.7] [expr {[lindex $origin(XM_SWITCH_P) 0] + 0.82}] [mn 1.7]
+
+# vmem: membrane plate down to the cell body and out to the port
+set y $track(C0,vmem)
+rect m4 30.6 [expr {$y - 0.3}] 32.83 [expr {$y + 0.3}]
+rect m4 30.6 [expr {$y - 0.3}] 31.0 -3.0
+via3 32.66 $y
+via2 32.66 $y
+reach C0 vmem 32.66
+strap m3 0.33 32.66 $cell_bottom 32.66 $y
+
+# vout up to the schmitt trigger, and to XMT on met4 above the bank switch and the plate strap
+via2 $x_vout [mn -0.5]
+foreach x [list $x_vout $x_xmt_vout] {via3 $x [mn -0.5]}
+via1 $x_xmt_vout [mn -0.5]
+via2 $x_xmt_vout [mn -0.5]
+rect m3 [expr {$x_xmt_vout - 0.21}] [mn -0.8] [expr {$x_xmt_vout + 0.21}] [mn -0.2]
+strap m4 0.33 $x_vout [mn -0.5] $x_xmt_vout [mn -0.5]
+set y [expr {[lindex $origin(XMHO) 1] - 0.2}]
+foreach x [list $x_xmt_vout [column XMHO 0]] {via1 $x $y}
+rect m1 [expr {$x_xmt_vout - 0.13}] $y [expr {$x_xmt_vout + 0.13}] [mn -0.5]
+rect m2 [expr {$x_xmt_vout - 0.18}] $y [expr {$x_xmt_vout + 0.18}] [mn -0.5]
+strap m2 0.26 $x_xmt_vout $y [column XMHO 0] $y
+reach C2 vout $x_vout
+via2 $x_vout $track(C2,vout)
+strap m3 0.33 $x_vout [mn -0.5] $x_vout $track(C2,vout)
+
+# vddv from m_n's drains to the rows beside the array and out at the top edge
+via2 $x_mn [mn 0.5]
+trunk vddv $x_mn {C1 C3} [list [mn 0.5] $cell_top]
+
+# plate from the bank switch to the stacked bank and the reset devices
+via2 $x_bank [mn 0]
+strap m3 0.33 $x_bank [mn 0] $x_bank 5.0
+via3 $x_bank 5.0
+rect m4 30.5 4.8 [expr {$x_bank + 0.2}] 5.2
+via2 $x_reset [mn 0]
+reach C0 plate $x_reset
+via2 $x_reset $track(C0,plate)
+strap m3 0.33 $x_reset $track(C0,plate) $x_reset [mn 0]
+
+# leak device wiring
+# the source joins the guard ring, which meets vss on its left side
+set x_leak_drain [expr {$leak_x + 0.155}]
+set x_leak_gate [expr {$leak_x - 0.33}]
+set y_leak_ring [expr {$leak_y + 8.715}]
+land C0 vmem $x_leak_drain [expr {$leak_y - 8.145}]
+rect m1 [expr {$x_leak_drain - 0.115}] [expr {$leak_y + 8.03}] [expr {$x_leak_drain + 0.115}] $y_leak_ring
+mcon $x_leak_drain $y_leak_ring
+mcon [expr {$leak_x - 0.84}] $track(C1,vss)
+via1 31.35 $track(C1,vss)
+# vleak leaves on the gate bar's metal1, since met3 here would come within 1.34 um of the membrane's capm
+rect m1 [expr {$x_leak_gate - 0.115}] $cell_bottom [expr {$x_leak_gate + 0.115}] [expr {$leak_y - 7.9}]
+
+# vss into the mim bottom plates
+reach C1 vss 31.35
+via2 31.35 $track(C1,vss)
+rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
+
+# pulse path
+# the schmitt trigger, the pulse latch and the delay line; they meet the rest of the core only at the
+# tracks of vout, hold, fire, clear, vdd, vddv and vss and at the spike port, so this section can be
+# replaced as a whole
+channel L0 -5.6 $pitch {vss {spike idle sink_a late sink_b late_bar clear held set set_bar pulse pulse_bar fire} ended}
+set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
+channel L1 -1.77 $pitch {{idle late late_bar held pulse pulse_bar} {vddv trip} fire {vss set} hold set_bar clear}
+set base_latch_p [expr {-1.77 + 6 * $pitch + 0.45}]
+channel L2 [expr {$base_latch_p + 3.79}] $pitch {{series idle source_a late source_b late_bar clear held set_bar between
+    pulse pulse_bar fire} {across set beyond} vddv spike vdd}
+
+# schmitt trigger, at the head of the bank latch rows
+row $base_bank_n 36.5
+device XMN23 nfet_01v8 {w 0.42 l 0.15}
+device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 2}
+device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 2}
+row $base_bank_p 36.5 180
+device XMP2 pfet_01v8 {w 0.42 l 2}
+device XMP1 pfet_01v8 {w 0.42 l 2}
+device XMP3 pfet_01v8 {w 0.42 l 1}
 
 # pulse latch and delay rows, under the mim array
 # the rows keep their columns in step, so that each link crosses both rows at a joint
@@ -414,52 +638,18 @@ device XMP10 pfet_01v8 {w 0.84 l 0.15}
 device XMP18 pfet_01v8 {w 0.84 l 0.15}
 device XMP19 pfet_01v8 {w 1.68 l 0.15}
 
-# cell body row
-row [mn -1.725] 36.5
-# m_c's metal1 covers a fifth of its width, which takes about 0.2 fF of coupling off vmem
-device XMC nfet_01v8_lvt {w 4 l 0.15 viasrc 20 viadrn 20}
-# the reset stands apart from m_c, so its gate stub and the row beyond it clear the stubs of the bank row
-skip 0.75
-device XMX nfet_01v8 {w 0.42 l 0.5}
-device XMHM nfet_01v8 {w 0.42 l 0.15}
-device XMN nfet_01v8_lvt {w 1.875 l 0.15 nf 4}
-device XM_SWITCH_N nfet_01v8_lvt {w 4 l 0.25 nf 2}
-skip 1.3
-device XM_SWITCH_P pfet_01v8_lvt {w 4 l 0.35 nf 4}
-skip 1.3
-device XMF nfet_01v8 {w 0.42 l 0.15}
-device XMR nfet_01v8_lvt {w 0.42 l 0.63}
-device XM_PARK nfet_01v8 {w 0.42 l 0.15}
-device XMT nfet_01v8 {w 3 l 0.4}
-device XMHO nfet_01v8 {w 0.42 l 0.15}
-device XM_RESET nfet_01v8 {w 1 l 0.5}
-device XM_FLUSH nfet_01v8 {w 2 l 0.15}
-
-# bank latch and schmitt trigger rows
-row $base_bank_n 36.5
-device XMN23 nfet_01v8 {w 0.42 l 0.15}
-device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 2}
-device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 2}
-# the gates of the two rows line up, so that no gate stub crosses another
-skip 1.82
-foreach {name params} {
-    XM_FIRE_N {w 0.42 l 0.15} XM_PASS_N1 {w 0.42 l 0.15} XM_PASS_N2 {w 0.42 l 0.15}
-    XM_HOLD_N2 {w 0.42 l 0.15} XM_HOLD_N1 {w 0.42 l 0.15} XM_SLOW_N {w 0.5 l 0.15}
-    XM_FAST_N {w 0.5 l 0.15} XM_FLUSH_NA {w 0.42 l 0.15} XM_FLUSH_NB {w 0.42 l 0.15}
-} {
-    device $name nfet_01v8 $params
-}
-row $base_bank_p 36.5 180
-device XMP2 pfet_01v8 {w 0.42 l 2}
-device XMP1 pfet_01v8 {w 0.42 l 2}
-device XMP3 pfet_01v8 {w 0.42 l 1}
-foreach {name params} {
-    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 0.42 l 0.15}
-    XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
-    XM_FAST_P {w 1 l 0.15} XM_FLUSH_PA {w 0.84 l 0.15} XM_FLUSH_PB {w 0.84 l 0.15}
-} {
-    device $name pfet_01v8 $params
-}
+# schmitt trigger wiring
+wire XMN23 C1 C2 {lower trip} set
+tie XMN23 vss C1
+wire XMN2 C1 C2 {lower trip lower} vout
+wire XMN1 C1 C2 {vss lower vss} vout
+rings XMN23 XMN1
+wire XMP2 C3 C2 {trip upper} vout
+wire XMP1 C3 C2 {upper vddv} vout
+wire XMP3 C3 C2 {upper vss} trip
+tie XMP2 vdd C3
+rings XMP2 XMP3
+trunk vss [between XMP1 XMP3] {C1 C3}
 
 # pulse latch and delay wiring
 wire XMN5 L0 L1 {vss spike} idle
@@ -504,7 +694,7 @@ wire XMP22 L2 L1 {pulse beyond} set_bar
 wire XMP10 L2 L1 {beyond pulse} clear
 wire XMP18 L2 L1 {vddv pulse_bar} pulse
 wire XMP19 L2 L1 {vddv fire} pulse_bar
-tie XMP17 vddv L2
+tie XMP17 vdd L2
 rings XMP17 XMP19
 
 # gates of the starved stages' long devices
@@ -526,54 +716,6 @@ link pulse [between XMP10 XMP18] {L0 L1 L2}
 link pulse_bar [between XMN18 XMN19] {L0 L1 L2}
 link fire [expr {[lindex $origin(XMP19) 0] + [lindex $fixed(XMP19) 2] + 0.3}] {L0 L1 L2}
 
-# cell body wiring
-wire XMC C0 C1 {discharge vmem} vclamp
-wire XMX C0 C1 {vss vmem} fire
-wire XMHM C0 C1 {vmem vss} hold
-tie XM_SWITCH_N vss C0
-rings XMC XM_SWITCH_N
-wire XMF C0 C1 {discharge vss} fire
-wire XMR C0 C1 {vss vclamp} clear
-wire XM_PARK C0 C1 {plate vss} hold
-land C0 vclamp [column XMT 0] [lindex $origin(XMT) 1]
-gate XMT C1 vddv
-land C0 vss [column XMHO 1] [lindex $origin(XMHO) 1]
-gate XMHO C1 hold
-wire XM_RESET C0 C1 {vss plate} fast
-wire XM_FLUSH C0 C1 {plate vss} flush
-tie XMF vss C0
-rings XMF XM_FLUSH
-
-# bank latch and schmitt trigger wiring
-wire XMN23 C1 C2 {lower trip} set
-tie XMN23 vss C1
-wire XMN2 C1 C2 {lower trip lower} vout
-wire XMN1 C1 C2 {vss lower vss} vout
-wire XM_FIRE_N C1 C2 {vss fire_bar} fire
-wire XM_PASS_N1 C1 C2 {vss pass_pulldown} range
-wire XM_PASS_N2 C1 C2 {pass_pulldown store} fire_bar
-wire XM_HOLD_N2 C1 C2 {store hold_pulldown} fire
-wire XM_HOLD_N1 C1 C2 {hold_pulldown vss} slow
-wire XM_SLOW_N C1 C2 {vss slow} store
-wire XM_FAST_N C1 C2 {vss fast} slow
-wire XM_FLUSH_NA C1 C2 {vss flush} fast
-wire XM_FLUSH_NB C1 C2 {flush vss} fire_bar
-rings XMN23 XM_FLUSH_NB
-wire XMP2 C3 C2 {trip upper} vout
-wire XMP1 C3 C2 {upper vddv} vout
-wire XMP3 C3 C2 {upper vss} trip
-tie XMP2 vddv C3
-wire XM_FIRE_P C3 C2 {vddv fire_bar} fire
-wire XM_PASS_P1 C3 C2 {vddv pass_pullup} range
-wire XM_HOLD_P2 C3 C2 {hold_pullup store} fire_bar
-wire XM_PASS_P2 C3 C2 {store pass_pullup} fire
-wire XM_HOLD_P1 C3 C2 {hold_pullup vddv} slow
-wire XM_SLOW_P C3 C2 {vddv slow} store
-wire XM_FAST_P C3 C2 {vddv fast} slow
-wire XM_FLUSH_PA C3 C2 {vddv flush_pullup} fast
-wire XM_FLUSH_PB C3 C2 {flush_pullup flush} fire_bar
-rings XMP2 XM_FLUSH_PB
-
 # links from under the array up to the rows beside it
 # hold keeps its trunk and tracks away from vddv's and fire's, which kicked it above vdd through their coupling
 trunk vddv 33.0 {L2 C1}
@@ -582,101 +724,20 @@ trunk set 34.4 {L1 C2}
 trunk fire 35.1 {L1 C1}
 trunk clear 35.8 {L1 C1}
 trunk hold 36.5 {L1 C1}
+reach L2 vdd $x_vdd
+via2 $x_vdd $track(L2,vdd)
+strap m3 0.33 $x_vdd $track(L2,vdd) $x_vdd $track(C3,vdd)
 
-# bank links across the rows
-trunk fire [between XM_PASS_N2 XM_HOLD_N2] {C1 C2}
-trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
-trunk store [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2 C3}
-trunk slow [between XM_HOLD_N1 XM_SLOW_N] {C1 C2 C3}
-trunk fast [between XM_SLOW_N XM_FAST_N] {C1 C2 C3}
-trunk flush [between XM_FAST_N XM_FLUSH_NA] {C1 C3}
-trunk vss [between XMT XMHO] {C0 C1}
-trunk vss [between XMP1 XMP3] {C1 C3}
-trunk vclamp [expr {[lindex $origin(XMN) 0] - 0.7}] {C0 C1}
-
-# m_n: fingers joined on met2, gate looped round on met1
-lassign $origin(XMN) x y
-foreach dx {-0.96 0 0.96} {via1 [expr {$x + $dx}] [mn -0.5]}
-foreach dx {-0.48 0.48} {via1 [expr {$x + $dx}] [mn 0.5]}
-rect m1 [expr {$x - 1.5}] [mn 1.10] [expr {$x + 0.865}] [mn 1.33]
-rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x + 0.385}] [mn -1.10]
-rect m1 [expr {$x - 1.5}] [mn -1.33] [expr {$x - 1.26}] [mn 1.88]
-via1 [expr {$x - 1.38}] [mn 1.7]
-land C0 vmem [expr {$x - 1.38}] [mn -1.2]
-
-# bank switch: nmos gate looped round on met1, pmos gate fingers joined by a bar
-lassign $origin(XM_SWITCH_N) x y
-via1 $x [mn 1.7]
-foreach dx {-0.54 0.54} {via1 [expr {$x + $dx}] [mn 0]}
-rect m1 [expr {$x + 0.125}] [mn 3.22] [expr {$x + 1.04}] [mn 3.45]
-rect m1 [expr {$x - 0.415}] [mn -1.33] [expr {$x + 1.04}] [mn -1.10]
-rect m1 [expr {$x + 0.81}] [mn -1.33] [expr {$x + 1.04}] [mn 3.45]
-land C1 slow [expr {$x + 0.925}] [mn 3.3]
-lassign $origin(XM_SWITCH_P) x y
-foreach dx {-0.64 0.64} {via1 [expr {$x + $dx}] [mn 1.7]}
-foreach dx {-1.28 0 1.28} {via1 [expr {$x + $dx}] [mn 0]}
-gate XM_SWITCH_P C1 fast
-tie XM_SWITCH_P vddv C1
-
-# lanes over the cell body row
-set x_mn [lindex $origin(XMN) 0]
-set x_vout [expr {$x_mn + 1.3}]
-set x_bank [expr {([lindex $origin(XM_SWITCH_N) 0] + [lindex $fixed(XM_SWITCH_N) 2] + [lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 0]) / 2.0}]
-set x_reset [expr {([lindex $origin(XM_SWITCH_P) 0] + [lindex $fixed(XM_SWITCH_P) 2] + [lindex $origin(XMF) 0] + [lindex $fixed(XMF) 0]) / 2.0}]
-set x_xmt_vout [column XMT 1]
-strap m2 0.26 [expr {$x_mn - 1.14}] [mn -0.5] [expr {$x_vout + 0.19}] [mn -0.5]
-strap m2 0.26 [expr {$x_mn - 0.66}] [mn 0.5] [expr {$x_mn + 0.66}] [mn 0.5]
-strap m2 0.26 [expr {[lindex $origin(XM_SWITCH_N) 0] - 0.72}] [mn 0] [expr {$x_reset + 0.19}] [mn 0]
-strap m2 0.26 [expr {$x_mn - 1.51}] [mn 1.7] [expr {[lindex $origin(XM_SWITCH_P) 0] + 0.82}] [mn 1.7]
-
-# vmem: membrane plate down to the cell body and out to the port
-set y $track(C0,vmem)
-rect m4 30.6 [expr {$y - 0.3}] 32.83 [expr {$y + 0.3}]
-rect m4 30.6 [expr {$y - 0.3}] 31.0 -3.0
-via3 32.66 $y
-via2 32.66 $y
-reach C0 vmem 32.66
-strap m3 0.33 32.66 $cell_bottom 32.66 $y
-
-# vout up to the schmitt trigger, and to XMT on met4 above the bank switch and the plate strap
-via2 $x_vout [mn -0.5]
-foreach x [list $x_vout $x_xmt_vout] {via3 $x [mn -0.5]}
-via1 $x_xmt_vout [mn -0.5]
-via2 $x_xmt_vout [mn -0.5]
-rect m3 [expr {$x_xmt_vout - 0.21}] [mn -0.8] [expr {$x_xmt_vout + 0.21}] [mn -0.2]
-strap m4 0.33 $x_vout [mn -0.5] $x_xmt_vout [mn -0.5]
-set y [expr {[lindex $origin(XMHO) 1] - 0.2}]
-foreach x [list $x_xmt_vout [column XMHO 0]] {via1 $x $y}
-rect m1 [expr {$x_xmt_vout - 0.13}] $y [expr {$x_xmt_vout + 0.13}] [mn -0.5]
-rect m2 [expr {$x_xmt_vout - 0.18}] $y [expr {$x_xmt_vout + 0.18}] [mn -0.5]
-strap m2 0.26 $x_xmt_vout $y [column XMHO 0] $y
-reach C2 vout $x_vout
-via2 $x_vout $track(C2,vout)
-strap m3 0.33 $x_vout [mn -0.5] $x_vout $track(C2,vout)
-
-# vddv from m_n's drains to the rows beside the array
-via2 $x_mn [mn 0.5]
-trunk vddv $x_mn {C1 C3} [mn 0.5]
-
-# plate from the bank switch to the stacked bank and the reset devices
-via2 $x_bank [mn 0]
-strap m3 0.33 $x_bank [mn 0] $x_bank 5.0
-via3 $x_bank 5.0
-rect m4 30.5 4.8 [expr {$x_bank + 0.2}] 5.2
-via2 $x_reset [mn 0]
-reach C0 plate $x_reset
-via2 $x_reset $track(C0,plate)
-strap m3 0.33 $x_reset $track(C0,plate) $x_reset [mn 0]
-
-# vss into the mim bottom plates
-reach C1 vss 31.35
-via2 31.35 $track(C1,vss)
-rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
+# latch vss into the mim bottom plates, spike out to the left edge
 via2 -7.1 $track(L0,vss)
+reach L2 spike [expr {$left_edge + 0.18}]
 
-# supplies and spike out to the left edge, vss down to the bottom edge
-set left_edge -8.1
-foreach net {vdd vddv spike} {reach L2 $net [expr {$left_edge + 0.18}]}
+# supplies
+# vdd leaves at the top edge and reaches the pmos switch's well through the rows; vss goes down to the bottom edge
+reach C3 vdd $x_vdd
+via2 $x_vdd $track(C3,vdd)
+strap m3 0.33 $x_vdd $track(C3,vdd) $x_vdd $cell_top
+trunk vdd 40.0 {C1 C3}
 rect m3 -7.6 $cell_bottom -6.6 -3.7
 
 # inputs down to the bottom edge
@@ -690,17 +751,18 @@ foreach {net channel x} {range C2 63.6 hold C1 64.3 fire C1 65.7} {
 tracks
 check
 
-# ports in the schematic's order, counterclockwise from vdd on the left edge
+# ports in the schematic's order
 set edge [expr {$cell_bottom + 0.3}]
-foreach {net index} {vdd 1 vddv 2} {
-    pin $net $index m2 $left_edge [expr {$track(L2,$net) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,$net) + 0.13}]
-}
+set top [expr {$cell_top - 0.3}]
+pin vdd 1 m3 [expr {$x_vdd - 0.165}] $top [expr {$x_vdd + 0.165}] $cell_top
+pin vddv 2 m3 [expr {$x_mn - 0.165}] $top [expr {$x_mn + 0.165}] $cell_top
 pin vss 3 m3 -7.6 $cell_bottom -6.6 $edge
 pin vmem 4 m3 32.495 $cell_bottom 32.825 $edge
-foreach {net index x} {range 5 63.6 hold 6 64.3 fire 7 65.7} {
+pin vleak 5 m1 [expr {$x_leak_gate - 0.115}] $cell_bottom [expr {$x_leak_gate + 0.115}] $edge
+foreach {net index x} {range 6 63.6 hold 7 64.3 fire 8 65.7} {
     pin $net $index m3 [expr {$x - 0.165}] $cell_bottom [expr {$x + 0.165}] $edge
 }
-pin spike 8 m2 $left_edge [expr {$track(L2,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,spike) + 0.13}]
+pin spike 9 m2 $left_edge [expr {$track(L2,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,spike) + 0.13}]
 
 gds write build/layout/core.gds
 quit -noprompt
