@@ -16,8 +16,8 @@ T {minimum, input gated} 560 410 0 0 0.2 0.2 {layer=8}
 T {while fire is high} 560 425 0 0 0.2 0.2 {layer=8}
 T {minimum, range input gate only} 560 530 0 0 0.2 0.2 {layer=8}
 T {holds while fire high} 1000 140 0 1 0.2 0.2 {layer=8}
-T {minimum, keeper on} 1000 260 0 1 0.2 0.2 {layer=8}
-T {while fire is high} 1000 275 0 1 0.2 0.2 {layer=8}
+T {keeper on while fire is high, three times} 1000 260 0 1 0.2 0.2 {layer=8}
+T {minimum to hold hold_pullup under vdd + 0.1 V} 1000 275 0 1 0.2 0.2 {layer=8}
 T {minimum, keeper on} 1000 410 0 1 0.2 0.2 {layer=8}
 T {while fire is high} 1000 425 0 1 0.2 0.2 {layer=8}
 T {minimum, keeper feedback} 1000 530 0 1 0.2 0.2 {layer=8}
@@ -310,7 +310,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1040 230 0 1 {name=M_HOLD_P2
 L=0.15
-W=0.42
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

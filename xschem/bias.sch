@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {always on,} 230 -320 0 0 0.2 0.2 {}
-T {long for leakage} 230 -305 0 0 0.2 0.2 {}
-T {always on,} 230 -60 0 0 0.2 0.2 {}
-T {long for leakage} 230 -45 0 0 0.2 0.2 {}
+T {always on, hvt for leakage,} 230 -320 0 0 0.2 0.2 {}
+T {short so awake kicks it little} 230 -305 0 0 0.2 0.2 {}
+T {always on, minimum,} 230 -60 0 0 0.2 0.2 {}
+T {short so awake kicks it little} 230 -45 0 0 0.2 0.2 {}
 T {diode, l 19, since the kit} 510 -320 0 1 0.2 0.2 {}
 T {model's l 20 bin fails at ss,} 510 -305 0 1 0.2 0.2 {}
 T {puts vbpc near the mirror} 510 -290 0 1 0.2 0.2 {}
@@ -29,8 +29,8 @@ T {kick lasts} 1775 -45 0 0 0.2 0.2 {}
 T {15 to 30 ns} 1775 -30 0 0 0.2 0.2 {}
 T {empties the timer} 1990 -40 0 1 0.2 0.2 {}
 T {within 10 ns} 1990 -25 0 1 0.2 0.2 {}
-T {kick follows vddv} 2170 -320 0 0 0.2 0.2 {}
-T {at power-up} 2170 -305 0 0 0.2 0.2 {}
+T {on vdd, so kick stays driven as vddv collapses,} 2170 -320 0 0 0.2 0.2 {}
+T {weak, so its edge kicks ready little} 2170 -305 0 0 0.2 0.2 {}
 T {long, limits} 2170 -60 0 0 0.2 0.2 {}
 T {crowbar current} 2170 -45 0 0 0.2 0.2 {}
 T {slow, no ready} 2410 -320 0 0 0.2 0.2 {}
@@ -122,7 +122,7 @@ N 2120 -360 2120 -230 {lab=timer}
 N 2120 -230 2120 -100 {lab=timer}
 N 2160 -330 2160 -230 {lab=kick}
 N 2160 -230 2160 -130 {lab=kick}
-N 2160 -660 2160 -390 {lab=vddv}
+N 2160 -440 2160 -390 {lab=vdd}
 N 2160 -70 2160 560 {lab=vss}
 N 2160 -360 2240 -360 {lab=vdd}
 N 2160 -100 2240 -100 {lab=vss}
@@ -380,7 +380,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -360 0 0 {name=Msleepp
 W=0.42
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -394,7 +394,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 0 0 {name=Msleepn
 W=0.42
-L=0.5
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -407,8 +407,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2140 -360 0 0 {name=Mkickp
-W=0.84
-L=0.15
+W=0.42
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -422,7 +422,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2140 -100 0 0 {name=Mkickn
 W=0.42
-L=1
+L=0.15
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -484,6 +484,7 @@ C {capa.sym} 290 -200 0 0 {name=C7
 value=1f
 lvs_ignore=open}
 C {lab_pin.sym} 300 -360 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} 2160 -440 3 0 {name=l90 lab=vdd}
 C {lab_pin.sym} 300 -100 0 1 {name=l2 lab=vss}
 C {lab_pin.sym} 340 -230 0 1 {name=l3 lab=sleep}
 C {lab_pin.sym} 290 -150 0 1 {name=l4 lab=vss}

@@ -37,8 +37,8 @@ T {stack node never} 3040 -335 0 0 0.2 0.2 {}
 T {floats at vdd} 3040 -320 0 0 0.2 0.2 {}
 T {turn the switch} 3040 -170 0 0 0.2 0.2 {}
 T {off in 1 ns} 3040 -155 0 0 0.2 0.2 {}
-T {long, vddv rises} 3040 230 0 0 0.2 0.2 {}
-T {in 0.5 ns} 3040 245 0 0 0.2 0.2 {}
+T {l 3, vddv rises in 1.5 ns,} 3040 230 0 0 0.2 0.2 {}
+T {which keeps wake kicks small} 3040 245 0 0 0.2 0.2 {}
 T {long, light} 3240 230 0 0 0.2 0.2 {}
 T {on fire} 3240 245 0 0 0.2 0.2 {}
 T {drop under 5 mv} 3540 -350 0 0 0.2 0.2 {}
@@ -574,7 +574,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 3000 200 0 0 {name=Msleepna
 W=0.42
-L=1
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -29,7 +29,7 @@ The old NAND had `awake` on its output device and `ready` below it. At sleep ent
 
 ## Sizes that matter
 
-The fire inverter is at minimum length so that it injects little channel charge, and its 1.26 um pull-up and 0.84 um pull-down hold `fire_low` against the Miller kick of the fast edges of `fire`. The switch gate's pull-downs are long, so vddv rises in about 0.5 ns at wake. The discharge is W 0.42 L 0.15. With the L 1 discharge the bias's `ready` rose 159 mV above vdd at sleep entry at the slow corner, because vddv was still near vdd when the start-up's kick rose and coupled into `ready`. The stronger discharge pulls vddv down first.
+The fire inverter is at minimum length so that it injects little channel charge, and its 1.26 um pull-up and 0.84 um pull-down hold `fire_low` against the Miller kick of the fast edges of `fire`. The switch gate's pull-down on `state` is L 3 um, so vddv rises in about 1.5 ns at wake. With L 1 um it rose in 0.5 ns, and the reference's gate node `vleak` dipped 103 mV below vss at the fast corner (`signoff sim signoff/aucspikecell.toml stress --corner fast --schematic`). The discharge is W 0.42 L 0.15. With the L 1 discharge the bias's `ready` rose 159 mV above vdd at sleep entry at the slow corner, because vddv was still near vdd when the start-up's kick rose and coupled into `ready`. The stronger discharge pulls vddv down first.
 
 ## Enable sweep
 
