@@ -20,7 +20,8 @@ xfirep fire pulse_bar vddv vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4
 xfiren fire pulse_bar 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 xheader vdd 0 en fire ready vddv awake hold header
-xbias vdd vddv 0 awake vbpc ready bias
+xbias vdd vddv 0 awake vbpc vleak ready bias
+xleakload vdd vleak 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * the core's gates on fire and hold, and their wiring
 xfirecoren 0 fire 0 0 sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
