@@ -53,6 +53,8 @@ proc wiring::total {path cell net} {
 # the nets that switch in every pulse, as the core's extraction names them
 set wiring::switched {
     fire clear vout xcellbody_vclamp xbank_fire_bar
+    xschmitt_trip xschmitt_set xschmitt_set_bar xschmitt_held xschmitt_pulse xschmitt_pulse_bar xschmitt_idle
+    xschmitt_late xschmitt_late_bar xschmitt_expired
 }
 
 # wiring on each net summed, so a capacitor between two of them counts once for each
