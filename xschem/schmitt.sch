@@ -68,8 +68,8 @@ T {minimum, holds set low} 1740 470 0 0 0.2 0.2 {layer=8}
 T {while hold is asserted} 1740 485 0 0 0.2 0.2 {layer=8}
 T {minimum, fills upper while hold is} 590 60 0 0 0.2 0.2 {layer=8}
 T {asserted, so vddv rising never pulls it low} 590 75 0 0 0.2 0.2 {layer=8}
-T {third starved stage, l 3,} 2980 1060 0 0 0.2 0.2 {layer=8}
-T {ends the pulse about 9 ns in} 2980 1075 0 0 0.2 0.2 {layer=8}
+T {third starved stage, l 3.3,} 2980 1060 0 0 0.2 0.2 {layer=8}
+T {ends the pulse 8.5 ns in} 2980 1075 0 0 0.2 0.2 {layer=8}
 T {long devices always on,} 2980 1240 0 0 0.2 0.2 {layer=8}
 T {gate on vdd so vddv at sleep} 2980 1255 0 0 0.2 0.2 {layer=8}
 T {entry does not kick expired} 2980 1270 0 0 0.2 0.2 {layer=8}
@@ -77,6 +77,9 @@ T {block, hold asserted while fire is low,} 3120 860 0 0 0.2 0.2 {layer=8}
 T {on vdd from fire itself} 3120 875 0 0 0.2 0.2 {layer=8}
 T {minimum, hold_bar on vdd} 3260 1330 0 0 0.2 0.2 {layer=8}
 T {minimum nor, fire nearest the output} 3440 1330 0 0 0.2 0.2 {layer=8}
+T {minimum, lifts trip once vout has fallen,} 1300 240 0 0 0.2 0.2 {layer=8}
+T {too weak to override the trigger} 1300 255 0 0 0.2 0.2 {layer=8}
+T {while clear is high} 1300 270 0 0 0.2 0.2 {layer=8}
 N 40 300 180 300 {lab=vout}
 N 180 110 240 110 {lab=vout}
 N 180 110 180 230 {lab=vout}
@@ -225,10 +228,12 @@ N 2220 1160 2700 1160 {lab=spike}
 N 280 0 540 0 {lab=vddv}
 N 540 0 960 0 {lab=vddv}
 N 960 0 1280 0 {lab=vddv}
-N 1280 0 1620 0 {lab=vddv}
+N 1280 0 1440 0 {lab=vddv}
+N 1440 0 1620 0 {lab=vddv}
 N 680 300 960 300 {lab=trip}
 N 960 300 1280 300 {lab=trip}
-N 1280 300 1540 300 {lab=trip}
+N 1280 300 1440 300 {lab=trip}
+N 1440 300 1540 300 {lab=trip}
 N 680 300 680 370 {lab=trip}
 N 680 430 680 440 {lab=lower}
 N 280 440 680 440 {lab=lower}
@@ -1031,7 +1036,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 2900 1110 0 0 {name=MPcb
-L=3
+L=3.3
 W=0.42
 nf=1
 mult=1
@@ -1045,7 +1050,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 2900 1220 0 0 {name=MNcb
-L=3
+L=3.3
 W=0.42
 nf=1
 mult=1
@@ -1232,3 +1237,23 @@ C {lab_wire.sym} 2920 1070 0 0 {name=l261 sig_type=std_logic lab=source_c}
 C {lab_wire.sym} 2920 1260 0 0 {name=l262 sig_type=std_logic lab=sink_c}
 C {lab_wire.sym} 3290 1160 0 0 {name=l263 sig_type=std_logic lab=hold_bar}
 C {lab_wire.sym} 3420 1030 0 0 {name=l264 sig_type=std_logic lab=shielded}
+N 1440 0 1440 170 {lab=vddv}
+N 1440 230 1440 300 {lab=trip}
+N 1380 200 1400 200 {lab=late_bar}
+N 1440 200 1460 200 {lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1420 200 0 0 {name=MP20
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1380 200 0 0 {name=l265 sig_type=std_logic lab=late_bar}
+C {lab_pin.sym} 1460 200 0 1 {name=l266 sig_type=std_logic lab=vdd}

@@ -37,11 +37,11 @@ The fire inverter is at minimum length so that it injects little channel charge,
 
 | Sweep | Steps | Switch gate at the end | `awake` at the end | Longest transit of the switch gate | Longest transit of `awake` |
 |---|---|---|---|---|---|
-| `en` falls across the fall of `fire` | 41 | 1.800 V | 0.000 V | 551 ps | 101 ps |
-| `en` rises across the fall of `fire` | 41 | 0.000 V | 1.800 V | 820 ps | 280 ps |
-| `en` falls across the rise of `fire` | 41 | 1.800 V | 0.000 V | 1109 ps | 120 ps |
+| `en` falls across the fall of `fire` | 41 | 1.800 V | 0.000 V | 551 ps | 90 ps |
+| `en` rises across the fall of `fire` | 41 | 0.000 V | 1.800 V | 1499 ps | 262 ps |
+| `en` falls across the rise of `fire` | 41 | 1.800 V | 0.000 V | 660 ps | 120 ps |
 
-Every one of the 123 steps ends with the switch's gate and `awake` at a rail. When `en` falls across the fall of `fire` the switch's gate makes one rise of 540 to 551 ps whatever the offset. When `en` rises within 260 ps after the fall of `fire` the latch has not yet turned, and `awake` dips by at most 0.12 V. When it rises 281 to 402 ps after, `awake` falls and rises again, and the switch's gate peaks at 0.20 to 0.51 V, which leaves the switch on. When `en` falls 300 to 400 ps before the rise of `fire`, the switch's gate starts to rise, is pulled back down by `fire`, and rises again at the end of the pulse. The figures are from one run of `make enable-sweep` on this schematic.
+Every one of the 123 steps ends with the switch's gate and `awake` at a rail. When `en` falls across the fall of `fire` the switch's gate makes one rise of 540 to 551 ps whatever the offset. When `en` rises just after the fall of `fire`, `awake` falls and rises again, and the switch's gate peaks at most at 0.34 V, which leaves the switch on. Its slowest fall, 1.5 ns, comes from the L 3 um pull-down on `state`. When `en` falls shortly before the rise of `fire`, the switch's gate starts to rise, is pulled back down by `fire`, and rises again at the end of the pulse. The figures are from one run of `make enable-sweep` on the header with the L 3 um pull-down.
 
 ## Stress
 
