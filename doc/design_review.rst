@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
+The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. The repaired macro was then run at crossings and in cases that no bench of the project used, which gave S1 to S6, and a reading of the plan for the redrawn core, with short simulations, gave T1 to T5. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - N2
      - ``hold`` peaked 325 mV above vdd at wake and the delay line's first node swung 340 mV below vss on every pulse, at the fast corner.
      - serious
-     - The delay line is driven from the minimum inverter ``idle`` through current-starved stages, and the bias and mirror wells are on vdd. The row is not met (946 to 979 mV at the typical and fast corners on the extracted core), with three attempts in doc/notes/node-excursion.md. The stronger pull-up on ``hold`` is not yet in the landed header.
+     - The delay line is driven from the minimum inverter ``idle`` through current-starved stages, and the bias and mirror wells are on vdd. The row is not met (946 to 979 mV at the typical and fast corners on the extracted core), with three attempts in doc/notes/node-excursion.md. The header now has a 2 um pull-up on a buffered ``ready`` (S2).
      - row node_excursion, on the pending list
    * - N3
      - ``isyn`` sat at 0.21 V at 2 uA at the slow corner.
@@ -150,8 +150,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - N6
      - The bank's plate floated in sleep, the header's enable latch could be split by an ``en`` edge at ``fire``'s edge, and the pulse latch woke with no reset.
      - minor
-     - The plate has a minimum NMOS on ``hold`` and the pulse gate is held reset by ``hold``. The header's new enable latch and its sweep are not yet in the landed header.
-     - row zero_input_spikes
+     - The plate has a minimum NMOS on ``hold``, and the pulse latch is held reset through the set block while ``hold`` is asserted and ``fire`` is low. The header's enable latch is a loop of two minimum inverters closed by a transmission gate while ``fire`` is high, and ``make enable-sweep`` ends every one of 123 steps with the switch's gate and ``awake`` at a rail (doc/notes/header-enable-latch.md).
+     - row zero_input_spikes, ``make enable-sweep``
    * - N7
      - ``make typical IIN=0`` ended in an ngspice error, out-of-range inputs were not labelled, ``CORNER`` was ignored and the main job rewrote a tracked file.
      - minor
@@ -217,3 +217,58 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - none
      - Not a fault. M_RESET, gated by ``fast``, holds the plate at vss in the fast range.
      - row range_ratio
+   * - S1
+     - At ss, 1.62 V, 85 C with the MIM at its low extreme the extracted core gave a period ratio of 7.76 and a span of 9.96, and ``make crossings`` ran neither ``ranges`` nor the 2 uA points.
+     - serious
+     - Sixteen bank units (doc/notes/bank-size.md), a dead time no longer than before at any corner (doc/notes/pulse-timed-by-delay-line.md), and ``make crossings`` running every bench that feeds a row of the specification at seven crossings, the passives at both extremes against slow and fast transistors at both ends of the temperature range among them.
+     - rows range_ratio, range_ratio_centred, function_corners, ``make crossings``
+   * - S2
+     - node_excursion was 979 mV at the fast corner, from floating pfet nodes following vddv n-wells below ground at sleep entry, the header's NAND stack node and ``hold`` rising above vdd at wake.
+     - serious
+     - Every pfet of the bank and the Schmitt trigger on a vdd n-well, the header's NAND with ``ready`` buffered and its stack ordered so the node never floats, a 2 um pull-up on ``hold``, the bias's kick inverter on vdd, a hold device on vclamp and a gate capacitor on the cell body's discharge node. Every node outside the Schmitt trigger's delay line, trigger stack and isolation gate stays within 100 mV of the rails in the schematic stress runs. The row is not met, with the figures and the attempts in doc/notes/node-excursion.md.
+     - row node_excursion, on the pending list
+   * - S3
+     - The extracted core put about 140 fF of wiring on the nets that switch in every pulse, which took the energy from 0.99 to 1.72 pJ a spike.
+     - serious
+     - The pulse path drawn as rows under the MIM array, and the wiring on the switched nets summed by the core's ``vmem`` bench and held to 50 fF by the row switched_wiring.
+     - row switched_wiring of signoff/core.toml, row energy_per_spike
+   * - S4
+     - With the input stopped after 2 us at 1 uA, the mirror's own gate charge kept charging vmem and a spike came 12 us after the stop at the slow corner and 30 us after at the fast corner.
+     - serious
+     - The leak device ML (W 0.42, L 16 um) on vmem with its gate on the bias's new port ``vleak`` (doc/notes/membrane-leak.md).
+     - bench ``silence``, rows silence_spikes, silence_last_spike, runt_pulses_silence, leak_current
+   * - S5
+     - The pulse's width followed vout's fall, so the first pulse after the input stopped and a pulse after a range change were less than half the width of a pulse in steady firing at the slow corner.
+     - minor
+     - The pulse ends at the delay line's third stage once the trigger has fallen, and MP20 lifts the trigger's node while ``clear`` is high so the trigger falls about 2 ns before that (doc/notes/pulse-timed-by-delay-line.md).
+     - rows runt_pulses_silence, runt_pulses_range, runt_pulses_race
+   * - S6
+     - The header's enable latch of N6 and the pull-up on ``hold`` of N2 were not in the landed header, and the corner and crossing records held the design before its repair.
+     - minor
+     - Both are in the header (doc/notes/header-enable-latch.md), with ``make enable-sweep`` sweeping ``en`` across both edges of ``fire`` in 20 ps steps. ``make crossings`` and ``make corners`` rerun on the landed design.
+     - ``make enable-sweep``, doc/crossings.md, doc/corners.md
+   * - T1
+     - With the measured dead time and a 105 fF MIM unit, fourteen units reproduce 7.76 at the worst crossing, and a shorter dead time cannot be reached by a larger membrane without taking the slow corner's fast-range rate under 2 MHz.
+     - serious
+     - Sixteen units, as S1.
+     - ``make crossings`` with ``ranges``, row range_ratio_centred
+   * - T2
+     - An ``en`` fall 0.9 ns before ``fire`` rose gave a 1.75 ns spike at ss, 1.62 V, 0 C, because ``hold`` arrived after the latch had passed ``en`` low and cut the pulse.
+     - serious
+     - ``hold`` blocks the pulse latch's set, resets the latch only while ``fire`` is low, and acts on the isolation only through ``block``, and the header's switch is driven by ``awake`` or ``fire``. On the landed design before the fix, the ``race`` bench counted 5 runts at the typical corner, at ``en`` falls 1.4 to 1.0 ns before ``fire`` rose. The fixed design gives none at the three corners on the schematic.
+     - bench ``race``, row runt_pulses_race
+   * - T3
+     - The energy figures were taken at the wrong rates, and the 1.0 pJ goal allows less switched charge than the schematic core's own.
+     - minor
+     - The architecture restates both at the measured rate. The goal stays on the pending list.
+     - row energy_per_spike, goal energy_goal_pj
+   * - T4
+     - A 2 nA leak lets a spike come about 6 us after the stop at ff, 1.98 V, 85 C.
+     - minor
+     - The leak is held to 3 to 8 nA at every corner. It reads 4.3 to 6.4 nA over the three corners on the schematic.
+     - row leak_current, ``make crossings``
+   * - T5
+     - ``fire``, ``clear`` and vout must leave the pulse rows, and 50 fF is only about 300 um of minimum met1 under the MIM's vss plates.
+     - minor
+     - The switched-wiring figure sums the trigger's output, the latch, the delay line, ``fire``, ``clear``, vout, vclamp and ``fire_bar``, each net as the extraction names it. ``fire``'s route to the header counts in the macro's budget, which is not drawn yet.
+     - row switched_wiring
