@@ -2,22 +2,22 @@
 
 aucspikecell is a spiking-neuron hard macro for the event-driven tiles of an inference accelerator, on SKY130 at 1.8 V. A synaptic current of 0.1 to 2 uA sunk from its input pin becomes a train of digital spikes whose rate tracks the current, in a fast range or in a slow range about nine times slower. The macro is power gated, sleeps at leakage and fires its first spike within 2 us of enable. A self-test block in SystemVerilog counts its spikes over a window of the tile clock, and a real-number SystemVerilog model stands in for the macro in logic simulation. The datasheet is doc/datasheet.md.
 
-The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, closes the switch in series with the discharge NMOS M_C and drives a reset NMOS, which together empty vmem, and flushes the slow-range bank. About 3 ns later the latch raises `clear`, which pulls vout down through the series clamp M_T and M_R, and the pulse ends once the Schmitt trigger has fallen. Nothing discharges vmem between pulses, so the cell has no DC point below its trip level, and each integration starts from an empty membrane. The membrane and the bank are MIM capacitors on vmem, and the bank is fourteen units against the membrane's one.
+The oscillator is the negative-resistance cell body of A Study on a Cell Body Model Considering IC Implementation (section 2), resized for SKY130. The mirrored synaptic current charges the membrane node vmem, the gate of the wide lvt NMOS M_N, whose source vout follows it. When vout crosses the rising threshold of the Schmitt trigger, a latched pulse `fire`, buffered from the latch, closes the switch in series with the discharge NMOS M_C and drives a reset NMOS, which together empty vmem, and flushes the slow-range bank. About 3 ns later the delay line raises `clear`, which pulls vout down through the series clamp M_T and M_R, and a third delay stage ends the pulse about 8.5 ns after it began, once the trigger has fallen. Between pulses only the leak device M_L, biased from the reference at 3 to 8 nA, discharges vmem, so the cell has no DC point below its trip level above that current and stops firing within a few microseconds of the input stopping. The membrane and the bank are MIM capacitors on vmem, and the bank is sixteen units against the membrane's one.
 
 ```
             vdd (always on)
              |
-  en ---->[header]------ vddv (gated rail) ------------------------------+
-           ^  |  awake, hold                                              |
-           |  |      [bias]---vbpc--->[synmirror]<---------- isyn         |
-           |  |       awake, ready         | M_D                          |
-           |  |  +-----------------------vmem--------------------------+  |
-           |  |  | core     [membrane]    |                            |  |
-           |  |  |          [bank]<--range                              |  |
-           |  |  |          [cellbody]--vout-->[schmitt, pulse latch]------------> spike
-           |  |  |           M_N M_C M_T M_R         | fire             |  |
-           +--|--|-----------------------------------+                  |  |
-              +--+-------------------------------------------------------+
+  en ---->[header]------ vddv (gated rail) -----------------------------+
+           ^  |  awake, hold                                             |
+           |  |      [bias]---vbpc--->[synmirror]<---------- isyn        |
+           |  |        | ready  vleak     | M_D, the diode-loaded PMOS   |
+           |  |  +-----+-----------|------v------------------------+    |
+           |  |  | core (drawn)    +---> vmem, the membrane node     |    |
+           |  |  |  [membrane]   leak NMOS |                         |    |
+           |  |  |  [bank]<--range   [cellbody]--vout-->[schmitt]------------> spike
+           |  |  |  M_N M_C M_T M_R inside cellbody         | fire   |
+           +--|--|-----------------------------------------+         |
+              +--+---------------------------------------------------+
 ```
 
 ## Pins
@@ -131,7 +131,7 @@ On a fresh machine with the tools below, the main job and the tests are:
 | `make layout-png` | doc/core_layout.png from the GDS |
 | `make corners` | the core's rows at the three corners and in their mismatch samples, on the schematic and on the extracted core, then `ranges` in 200 mismatch samples on the extracted core, written to doc/corners.md |
 | `make enable-sweep` | the header alone at the typical corner with each `en` edge swept across the edges of `fire` in 20 ps steps, outside CI (doc/notes/header-enable-latch.md) |
-| `make crossings` | the short benches at five crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
+| `make crossings` | every bench that feeds a row of the specification at seven crossings of the supply, temperature and passive ranges, outside CI, written to doc/crossings.md |
 | `make flow` | the stock OpenROAD flow on the self-test logic in build/flow, then its routing violations and worst slack |
 | `make study` | the loop-gain study and the placement runs of the plain cell body in doc/notes/cellbody-dc-point.md |
 | `make selftest` | the Icarus testbenches of the self-test logic through scripts/selftest_sim.tcl, then `make flow` |
