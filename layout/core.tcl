@@ -61,6 +61,7 @@ proc place {name type x y orient anchor args} {
 }
 
 proc via1 {x y} {
+    lappend ::vias [list $x $y]
     rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
     rect m2 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
@@ -130,6 +131,19 @@ proc tracks {} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
         rect m2 $x1 [expr {$y - 0.13}] $x2 [expr {$y + 0.13}]
         lappend ::spans($name) [list $net $y $x1 $x2]
+    }
+}
+
+# vias of one net that land on a track from both sides a little apart share one metal1 pad
+proc pads {} {
+    foreach a $::vias {
+        foreach b $::vias {
+            lassign $a xa ya
+            lassign $b xb yb
+            if {$ya == $yb && $xb > $xa && $xb - $xa < 0.5} {
+                rect m1 [expr {$xa - 0.13}] [expr {$ya - 0.18}] [expr {$xb + 0.13}] [expr {$ya + 0.18}]
+            }
+        }
     }
 }
 
@@ -257,14 +271,27 @@ proc pad {name} {
 }
 
 # stubs from sources and drains and from the gate to their channels
-proc wire {name sd_channel gate_channel nets gate} {
+proc wire {name sd_channel gate_channel nets gate {beside {}}} {
     set y [lindex $::origin($name) 1]
     set i 0
     foreach net $nets {
         land $sd_channel $net [column $name $i] $y
         incr i
     }
-    gate $name $gate_channel $gate
+    if {$beside eq ""} {
+        gate $name $gate_channel $gate
+    } else {
+        gate_beside $name $gate_channel $gate $beside
+    }
+}
+
+# a gate that meets the via of the device across the channel, whose column is a little off its own
+proc gate_beside {name channel net other} {
+    set x [lindex $::origin($name) 0]
+    set to [lindex $::origin($other) 0]
+    set y $::track($channel,$net)
+    stub $x [pad $name] $y
+    rect m1 [expr {min($x, $to) - 0.13}] [expr {$y - 0.18}] [expr {max($x, $to) + 0.13}] [expr {$y + 0.18}]
 }
 
 proc gate {name channel net} {
@@ -361,16 +388,15 @@ set pitch 0.56
 set body_y -2.3
 # the track below vmem stays free as far as m_n
 channel C0 [mn -2.45] -$pitch {{vmem vclamp} plate vss discharge}
-channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold {lower slow flush} fire vddv {trip store}
-    {pass_pulldown hold_pulldown} clear vss vdd}
+channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold {slow flush} fire vddv store
+    {pass_pulldown hold_pulldown discharge} clear vss vdd}
 set base_bank_n [mn [expr {3.79 + 9 * $pitch + 0.5}]]
-channel C2 [expr {$base_bank_n + 2.21}] $pitch {{trip fire slow} {set vout store fast} range fire_bar}
+channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow} {store fast} range fire_bar}
 set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
-channel C3 [expr {$base_bank_p + 2.76}] $pitch {{trip vss fire_bar store fast flush_pullup} {upper pass_pullup slow flush}
+channel C3 [expr {$base_bank_p + 2.76}] $pitch {{fire_bar store fast flush_pullup} {pass_pullup slow flush}
     vddv {hold_pullup vdd}}
-set cell_top [expr {$track(C3,vdd) + 0.18}]
 set left_edge [expr {$array_left - 0.3}]
-set x_vdd 33.0
+set x_vdd 33.7
 
 # cell body row
 row [mn -1.725] 36.5
@@ -392,6 +418,8 @@ device XMT nfet_01v8 {w 3 l 0.4}
 device XMHO nfet_01v8 {w 0.42 l 0.15}
 device XM_RESET nfet_01v8 {w 1 l 0.5}
 device XM_FLUSH nfet_01v8 {w 2 l 0.15}
+device XMHC nfet_01v8 {w 0.42 l 0.15}
+device XMCD nfet_01v8 {w 2 l 1}
 
 # leak device
 # ml stands turned a quarter in the gap between the array and the rows, its drain at the foot of
@@ -401,8 +429,7 @@ set leak_y 4.0
 place XML nfet_01v8 $leak_x $leak_y 270 origin w 0.42 l 16 nf 1 topc 1 botc 0
 
 # bank latch rows
-# the bank's devices start clear of the schmitt trigger's, which the pulse path places at the head of both rows
-set bank_x 45.79
+set bank_x 44.89
 row $base_bank_n $bank_x
 # the gates of the two rows line up, so that no gate stub crosses another
 foreach {name params} {
@@ -411,10 +438,12 @@ foreach {name params} {
     XM_FAST_N {w 0.5 l 0.15} XM_FLUSH_NA {w 0.42 l 0.15} XM_FLUSH_NB {w 0.42 l 0.15}
 } {
     device $name nfet_01v8 $params
+    # m_hold_p2 is taller than its neighbours and stands apart from both
+    if {$name in {XM_PASS_N1 XM_PASS_N2}} {skip 0.45}
 }
 row $base_bank_p $bank_x 180
 foreach {name params} {
-    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 0.42 l 0.15}
+    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 1.26 l 0.15}
     XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
     XM_FAST_P {w 1 l 0.15} XM_FLUSH_PA {w 0.84 l 0.15} XM_FLUSH_PB {w 0.84 l 0.15}
 } {
@@ -436,8 +465,11 @@ land C0 vss [column XMHO 1] [lindex $origin(XMHO) 1]
 gate XMHO C1 hold
 wire XM_RESET C0 C1 {vss plate} fast
 wire XM_FLUSH C0 C1 {plate vss} flush
+wire XMHC C0 C1 {vss vclamp} hold
+wire XMCD C0 C1 {vss vss} discharge
+trunk discharge [between XMHC XMCD] {C0 C1}
 tie XMF vss C0
-rings XMF XM_FLUSH
+rings XMF XMCD
 
 # bank latch wiring
 wire XM_FIRE_N C1 C2 {vss fire_bar} fire
@@ -464,7 +496,8 @@ tie XM_FIRE_P vdd C3
 rings XM_FIRE_P XM_FLUSH_PB
 
 # bank links across the rows
-trunk fire [between XM_PASS_N2 XM_HOLD_N2] {C1 C2}
+# fire's trunk keeps 0.3 um of met3 spacing from the pmos switch's well strap
+trunk fire [expr {max([between XM_PASS_N2 XM_HOLD_N2], [lindex $origin(XM_SWITCH_P) 0] - 1.77 + 0.63)}] {C1 C2}
 trunk fire_bar [between XM_FIRE_N XM_PASS_N1] {C1 C2 C3}
 trunk store [between XM_HOLD_N2 XM_HOLD_N1] {C1 C2 C3}
 trunk slow [between XM_HOLD_N1 XM_SLOW_N] {C1 C2 C3}
@@ -538,13 +571,10 @@ foreach x [list $x_xmt_vout [column XMHO 0]] {via1 $x $y}
 rect m1 [expr {$x_xmt_vout - 0.13}] $y [expr {$x_xmt_vout + 0.13}] [mn -0.5]
 rect m2 [expr {$x_xmt_vout - 0.18}] $y [expr {$x_xmt_vout + 0.18}] [mn -0.5]
 strap m2 0.26 $x_xmt_vout $y [column XMHO 0] $y
-reach C2 vout $x_vout
-via2 $x_vout $track(C2,vout)
-strap m3 0.33 $x_vout [mn -0.5] $x_vout $track(C2,vout)
 
 # vddv from m_n's drains to the rows beside the array and out at the top edge
 via2 $x_mn [mn 0.5]
-trunk vddv $x_mn {C1 C3} [list [mn 0.5] $cell_top]
+trunk vddv $x_mn {C1 C3} [list [mn 0.5]]
 
 # plate from the bank switch to the stacked bank and the reset devices
 via2 $x_bank [mn 0]
@@ -575,168 +605,249 @@ via2 31.35 $track(C1,vss)
 rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
 
 # pulse path
-# the schmitt trigger, the pulse latch and the delay line; they meet the rest of the core only at the
-# tracks of vout, hold, fire, clear, vdd, vddv and vss and at the spike port, so this section can be
-# replaced as a whole
-channel L0 -5.6 $pitch {vss {spike idle sink_a late sink_b late_bar clear held set set_bar pulse pulse_bar fire} ended}
-set base_latch_n [expr {-5.6 + 2 * $pitch + 0.45}]
-channel L1 -1.77 $pitch {{idle late late_bar held pulse pulse_bar} {vddv trip} fire {vss set} hold set_bar clear}
-set base_latch_p [expr {-1.77 + 6 * $pitch + 0.45}]
-channel L2 [expr {$base_latch_p + 3.79}] $pitch {{series idle source_a late source_b late_bar clear held set_bar between
-    pulse pulse_bar fire} {across set beyond} vddv spike vdd}
+# the schmitt trigger, the pulse latch, the delay line and the isolation gate stand in two row pairs
+# under the mim array, whose bottom plates shield them as vss on met3. row a runs from the fire
+# buffer on the left to the trigger on the right, beside the cell body; row b runs back from the
+# isolation gate by the spike port through the delay stages to clear. the section meets the rest of
+# the core only at the trunks of vout, hold, fire, clear, vdd and vddv beside the array and at the
+# spike port, so it can be replaced as a whole.
+set pulse_x -9.0
+set pulse_bx -8.5
+# the rows stand high enough that vddv and vdd leave the array above the cell body's vss track
+channel PA0 -5.95 $pitch {vss {fire pulse_bar pulse set_bar held trip upper} {set lower vddv}}
+set base_pulse_an [expr {$track(PA0,lower) + 0.75}]
+channel PA1 [expr {$base_pulse_an + 2.85}] $pitch {{pulse_bar held vout} {pulse set} {expired set_bar trip} hold fire}
+set base_pulse_ap [expr {$track(PA1,fire) + 0.75}]
+channel PAB [expr {$base_pulse_ap + 3.0}] $pitch {expired {fire pulse set_bar held set vss trip}
+    {pulse_bar between across gated upper} vddv vdd {hold_bar block spike idle late late_bar clear}
+    {shielded series source_a source_b source_c}}
+set base_pulse_bp [expr {$track(PAB,shielded) + 0.75}]
+channel PB1 [expr {$base_pulse_bp + 2.85}] $pitch {{vss fire} {hold_bar block idle late late_bar} vdd hold}
+set base_pulse_bn [expr {$track(PB1,hold) + 0.75}]
+channel PB0 [expr {$base_pulse_bn + 3.0}] $pitch {vss {hold_bar block idle late late_bar expired clear}
+    {spike sink_a sink_b sink_c}}
 
-# schmitt trigger, at the head of the bank latch rows
-row $base_bank_n 36.5
-device XMN23 nfet_01v8 {w 0.42 l 0.15}
-device XMN2 nfet_01v8_lvt {w 1 l 0.5 nf 2}
-device XMN1 nfet_01v8_lvt {w 1 l 0.5 nf 2}
-row $base_bank_p 36.5 180
-device XMP2 pfet_01v8 {w 0.42 l 2}
-device XMP1 pfet_01v8 {w 0.42 l 2}
-device XMP3 pfet_01v8 {w 0.42 l 1}
+# columns of a row pair, each with one nmos and one pmos; the joints between columns stay free
+# for the links across the rows
+proc columns {pair x nbase norient pbase porient list} {
+    set heights {n 0 p 0}
+    set ::joints($pair) [list $x]
+    foreach {ndevice pdevice} $list {
+        set ends {}
+        foreach side {n p} entry [list $ndevice $pdevice] base [list $nbase $pbase] orient [list $norient $porient] {
+            row $base $x $orient
+            set ::row_height [dict get $heights $side]
+            foreach {name type params} $entry {device $name $type $params}
+            dict set heights $side $::row_height
+            lappend ends $::row_x
+        }
+        set x [tcl::mathfunc::max {*}$ends]
+        lappend ::joints($pair) $x
+    }
+}
 
-# pulse latch and delay rows, under the mim array
-# the rows keep their columns in step, so that each link crosses both rows at a joint
-row $base_latch_n -7.6
-device XMN5 nfet_01v8 {w 0.84 l 0.15}
-device XMN6 nfet_01v8 {w 0.42 l 0.15}
-skip 1.55
-device XMN17 nfet_01v8 {w 0.42 l 0.15}
-skip 0.45
-device XMN13 nfet_01v8 {w 0.42 l 0.15}
-device XMN26 nfet_01v8 {w 0.42 l 2}
-device XMN14 nfet_01v8 {w 0.42 l 0.15}
-device XMN27 nfet_01v8 {w 0.42 l 2}
-skip 0.45
-foreach name {XMN15 XMN11 XMN12 XMN4} {device $name nfet_01v8 {w 0.42 l 0.15}}
-skip 0.45
-device XMN25 nfet_01v8 {w 0.42 l 0.15}
-device XMN9 nfet_01v8 {w 0.84 l 0.15}
-device XMN21 nfet_01v8 {w 0.42 l 0.15}
-skip 0.45
-device XMN22 nfet_01v8 {w 0.42 l 0.15}
-skip 0.8
-device XMN10 nfet_01v8 {w 0.42 l 0.15}
-device XMN18 nfet_01v8 {w 0.42 l 0.15}
-device XMN19 nfet_01v8 {w 0.84 l 0.15}
-row $base_latch_p -7.6 180
-device XMP6 pfet_01v8 {w 1.68 l 0.15}
-device XMP5 pfet_01v8 {w 1.68 l 0.15}
-skip 2.0
-device XMP17 pfet_01v8 {w 0.84 l 0.15}
-device XMP13 pfet_01v8 {w 0.42 l 0.15}
-device XMP26 pfet_01v8 {w 0.42 l 2}
-device XMP14 pfet_01v8 {w 0.42 l 0.15}
-device XMP27 pfet_01v8 {w 0.42 l 2}
-foreach name {XMP15 XMP11 XMP12 XMP4} {device $name pfet_01v8 {w 0.84 l 0.15}}
-device XMP25 pfet_01v8 {w 0.42 l 0.15}
-device XMP9 pfet_01v8 {w 0.84 l 0.15}
-skip 0.45
-device XMP21 pfet_01v8 {w 0.84 l 0.15}
-device XMP22 pfet_01v8 {w 0.42 l 0.5}
-device XMP10 pfet_01v8 {w 0.84 l 0.15}
-device XMP18 pfet_01v8 {w 0.84 l 0.15}
-device XMP19 pfet_01v8 {w 1.68 l 0.15}
+# one n-well along a pmos row, so that columns standing apart keep a single well
+proc well {first last} {
+    set y [expr {[lindex $::origin($first) 1] + [lindex $::fixed($first) 1]}]
+    set x1 [expr {[lindex $::origin($first) 0] + [lindex $::fixed($first) 0]}]
+    set x2 [expr {[lindex $::origin($last) 0] + [lindex $::fixed($last) 2]}]
+    set height 0
+    foreach name [array names ::fixed] {
+        lassign $::origin($name) x
+        lassign $::fixed($name) left bottom right top
+        if {$x >= $x1 && $x <= $x2 && abs([lindex $::origin($name) 1] + $bottom - $y) < 0.01} {
+            set height [expr {max($height, $top - $bottom)}]
+        }
+    }
+    # the generator's well stands 0.265 um outside the fixed box; the strip goes a little further, so it has no steps
+    rect nwell $x1 [expr {$y - 0.27}] $x2 [expr {$y + $height + 0.27}]
+}
 
-# schmitt trigger wiring
-wire XMN23 C1 C2 {lower trip} set
-tie XMN23 vss C1
-wire XMN2 C1 C2 {lower trip lower} vout
-wire XMN1 C1 C2 {vss lower vss} vout
-rings XMN23 XMN1
-wire XMP2 C3 C2 {trip upper} vout
-wire XMP1 C3 C2 {upper vddv} vout
-wire XMP3 C3 C2 {upper vss} trip
-tie XMP2 vdd C3
-rings XMP2 XMP3
-trunk vss [between XMP1 XMP3] {C1 C3}
+proc joint {pair index} {
+    return [lindex $::joints($pair) $index]
+}
 
-# pulse latch and delay wiring
-wire XMN5 L0 L1 {vss spike} idle
-wire XMN6 L0 L1 {spike vss} hold
-tie XMN5 vss L0
-rings XMN5 XMN6
-wire XMN17 L0 L1 {vss idle} fire
-wire XMN13 L0 L1 {vss sink_a} idle
-wire XMN26 L0 L1 {sink_a late} vddv
-wire XMN14 L0 L1 {vss sink_b} late
-wire XMN27 L0 L1 {sink_b late_bar} vddv
-wire XMN15 L0 L1 {vss clear} late_bar
-wire XMN11 L0 L1 {vss held} fire
-wire XMN12 L0 L1 {held vss} set
-wire XMN4 L0 L1 {vss set} trip
-wire XMN25 L0 L1 {vss set_bar} set
-wire XMN9 L0 L1 {vss pulse} held
-wire XMN21 L0 L1 {pulse vss} hold
-wire XMN22 L0 L1 {pulse ended} set_bar
-wire XMN10 L0 L1 {ended vss} clear
-wire XMN18 L0 L1 {vss pulse_bar} pulse
-wire XMN19 L0 L1 {vss fire} pulse_bar
-tie XMN17 vss L0
-rings XMN17 XMN19
-wire XMP6 L2 L1 {spike series} idle
-wire XMP5 L2 L1 {series vdd} hold
-tie XMP6 vdd L2
-rings XMP6 XMP5
-wire XMP17 L2 L1 {vddv idle} fire
-wire XMP13 L2 L1 {vddv source_a} idle
-wire XMP26 L2 L1 {source_a late} vss
-wire XMP14 L2 L1 {vddv source_b} late
-wire XMP27 L2 L1 {source_b late_bar} vss
-wire XMP15 L2 L1 {vddv clear} late_bar
-wire XMP11 L2 L1 {vddv across} fire
-wire XMP12 L2 L1 {across held} set
-wire XMP4 L2 L1 {set vddv} trip
-wire XMP25 L2 L1 {vddv set_bar} set
-wire XMP9 L2 L1 {vddv between} held
-wire XMP21 L2 L1 {between beyond} hold
-wire XMP22 L2 L1 {pulse beyond} set_bar
-wire XMP10 L2 L1 {beyond pulse} clear
-wire XMP18 L2 L1 {vddv pulse_bar} pulse
-wire XMP19 L2 L1 {vddv fire} pulse_bar
-tie XMP17 vdd L2
-rings XMP17 XMP19
+# the kit's generator alternates the gate contacts of a multi-finger device between top and bottom,
+# so the wide devices of the rows are drawn as two single-finger devices in parallel
+set n {w 0.42 l 0.15}
+set wide_n {w 0.84 l 0.15}
+set long_n {w 1 l 0.5}
+set p {w 0.42 l 0.15}
+set wide_p {w 0.84 l 0.15}
+set long {w 0.42 l 2}
+columns A $pulse_x $base_pulse_an 0 $base_pulse_ap 180 [list \
+    [list XMN19 nfet_01v8 $wide_n] [list XMP19 pfet_01v8 $wide_p] \
+    {} [list XMP19_2 pfet_01v8 $wide_p] \
+    [list XMN18 nfet_01v8 $n] [list XMP18 pfet_01v8 $wide_p] \
+    [list XMN9 nfet_01v8 $wide_n] [list XMP9 pfet_01v8 $wide_p] \
+    [list XMN10 nfet_01v8 $n] [list XMP10 pfet_01v8 $wide_p] \
+    [list XMN25 nfet_01v8 $n] [list XMP22 pfet_01v8 {w 0.42 l 0.5}] \
+    {} [list XMP25 pfet_01v8 $p] \
+    [list XMN11 nfet_01v8 $n] [list XMP11 pfet_01v8 $wide_p] \
+    [list XMN12 nfet_01v8 $n] [list XMP12 pfet_01v8 $wide_p] \
+    [list XMN4 nfet_01v8 $n] [list XMP4 pfet_01v8 $wide_p] \
+    [list XMN7 nfet_01v8 $n] [list XMP7 pfet_01v8 $wide_p] \
+    [list XMN23 nfet_01v8 $n] [list XMP3 pfet_01v8 {w 0.42 l 1}] \
+    [list XMN2 nfet_01v8_lvt $long_n] [list XMP2 pfet_01v8 $long] \
+    [list XMN2_2 nfet_01v8_lvt $long_n] [list XMP1 pfet_01v8 $long] \
+    [list XMN1 nfet_01v8_lvt $long_n] {} \
+    [list XMN1_2 nfet_01v8_lvt $long_n] {} \
+    [list XMN20 nfet_01v8 $n] {} \
+]
+columns B $pulse_bx $base_pulse_bn 180 $base_pulse_bp 0 [list \
+    [list XMN42 nfet_01v8 $n] [list XMP42 pfet_01v8 $p] \
+    [list XMN43 nfet_01v8 $n] [list XMP43 pfet_01v8 $p] \
+    [list XMN44 nfet_01v8 $n] [list XMP44 pfet_01v8 $p] \
+    [list XMN6 nfet_01v8 $n] [list XMP5 pfet_01v8 $wide_p] \
+    {} [list XMP5_2 pfet_01v8 $wide_p] \
+    [list XMN5 nfet_01v8 $wide_n] [list XMP6 pfet_01v8 $wide_p] \
+    {} [list XMP6_2 pfet_01v8 $wide_p] \
+    [list XMN17 nfet_01v8 $n] [list XMP17 pfet_01v8 $wide_p] \
+    [list XMN13 nfet_01v8 $n] [list XMP13 pfet_01v8 $p] \
+    [list XMN26 nfet_01v8 $long] [list XMP26 pfet_01v8 $long] \
+    [list XMN14 nfet_01v8 $n] [list XMP14 pfet_01v8 $p] \
+    [list XMN27 nfet_01v8 $long] [list XMP27 pfet_01v8 $long] \
+    [list XMNca nfet_01v8 $n] [list XMPca pfet_01v8 $p] \
+    [list XMNcb nfet_01v8 {w 0.42 l 3}] [list XMPcb pfet_01v8 {w 0.42 l 3}] \
+    [list XMN15 nfet_01v8 $n] [list XMP15 pfet_01v8 $wide_p] \
+]
 
-# gates of the starved stages' long devices
-link vddv [between XMP14 XMP27] {L1 L2}
-reach L1 vss 4.22
-via2 4.22 $track(L1,vss)
+# row a: fire buffer, latch, held gate, set gate, trigger
+wire XMN19 PA0 PA1 {fire vss} pulse_bar
+wire XMN18 PA0 PA1 {pulse_bar vss} pulse
+wire XMN9 PA0 PA1 {pulse vss} held
+wire XMN10 PA0 PA1 {pulse set} expired
+wire XMN25 PA0 PA1 {vss set_bar} set
+wire XMN11 PA0 PA1 {vss held} fire
+wire XMN12 PA0 PA1 {held vss} set
+wire XMN4 PA0 PA1 {vss set} trip
+wire XMN7 PA0 PA1 {set vss} hold
+wire XMN23 PA0 PA1 {lower trip} set
+wire XMN2 PA0 PA1 {lower trip} vout
+wire XMN2_2 PA0 PA1 {trip lower} vout
+wire XMN1 PA0 PA1 {lower vss} vout
+wire XMN1_2 PA0 PA1 {vss lower} vout
+wire XMN20 PA0 PA1 {upper vddv} hold
+tie XMN10 vss PA0
+rings XMN19 XMN20
+wire XMP19 PAB PA1 {fire vddv} pulse_bar
+wire XMP19_2 PAB PA1 {vddv fire} pulse_bar
+wire XMP18 PAB PA1 {pulse_bar vddv} pulse
+wire XMP9 PAB PA1 {pulse between} held
+wire XMP10 PAB PA1 {between vddv} expired
+wire XMP22 PAB PA1 {vddv between} set_bar
+wire XMP25 PAB PA1 {set_bar vddv} set
+wire XMP11 PAB PA1 {across held} fire
+wire XMP12 PAB PA1 {across vddv} set
+wire XMP4 PAB PA1 {gated set} trip
+wire XMP7 PAB PA1 {gated vddv} hold
+wire XMP3 PAB PA1 {vss upper} trip
+wire XMP2 PAB PA1 {upper trip} vout XMN2
+wire XMP1 PAB PA1 {upper vddv} vout XMN2_2
+tie XMP11 vdd PAB
+rings XMP19 XMP1
+well XMP19 XMP1
 
-# latch links across the rows on met1, over the joints between guard rings
-set x [between XMN6 XMN17]
-link spike [expr {$x - 0.9}] {L0 L2} L1
-link idle $x {L0 L1 L2}
-link late [between XMN26 XMN14] {L0 L1 L2}
-link late_bar [between XMN27 XMN15] {L0 L1 L2}
-link clear [between XMN15 XMN11] {L0 L1 L2}
-link held [between XMN12 XMN4] {L0 L1 L2}
-link set [between XMN4 XMN25] {L0 L1 L2}
-link set_bar [between XMP25 XMP9] {L0 L1 L2}
-link pulse [between XMP10 XMP18] {L0 L1 L2}
-link pulse_bar [between XMN18 XMN19] {L0 L1 L2}
-link fire [expr {[lindex $origin(XMP19) 0] + [lindex $fixed(XMP19) 2] + 0.3}] {L0 L1 L2}
+# row a links
+link fire [joint A 0] {PA0 PA1 PAB}
+link pulse_bar [joint A 2] {PA0 PA1 PAB}
+link pulse [joint A 3] {PA0 PA1 PAB}
+link expired [joint A 5] {PA1 PAB}
+link set_bar [joint A 6] {PA0 PA1 PAB}
+link held [joint A 8] {PA0 PA1 PAB}
+link set [joint A 10] {PA0 PA1 PAB}
+link trip [joint A 13] {PA0 PA1 PAB}
+link upper [joint A 16] {PA0 PAB} PA1
+link vddv [expr {[joint A 17] + 0.3}] {PA0 PAB} PA1
 
-# links from under the array up to the rows beside it
+# row b: isolation gate, idle inverter, delay stages, clear
+wire XMN42 PB0 PB1 {vss hold_bar} hold
+wire XMN43 PB0 PB1 {vss block} hold_bar
+wire XMN44 PB0 PB1 {block vss} fire
+wire XMN6 PB0 PB1 {vss spike} block
+wire XMN5 PB0 PB1 {spike vss} idle
+wire XMN17 PB0 PB1 {vss idle} fire
+wire XMN13 PB0 PB1 {vss sink_a} idle
+wire XMN26 PB0 PB1 {sink_a late} vdd
+wire XMN14 PB0 PB1 {vss sink_b} late
+wire XMN27 PB0 PB1 {sink_b late_bar} vdd
+wire XMNca PB0 PB1 {vss sink_c} late_bar
+wire XMNcb PB0 PB1 {sink_c expired} vdd
+wire XMN15 PB0 PB1 {vss clear} late_bar
+tie XMN6 vss PB0
+rings XMN42 XMN15
+wire XMP42 PAB PB1 {vdd hold_bar} hold
+wire XMP43 PAB PB1 {shielded vdd} hold_bar
+wire XMP44 PAB PB1 {block shielded} fire
+wire XMP5 PAB PB1 {series vdd} block
+wire XMP5_2 PAB PB1 {vdd series} block
+wire XMP6 PAB PB1 {series spike} idle
+wire XMP6_2 PAB PB1 {spike series} idle
+wire XMP17 PAB PB1 {vddv idle} fire
+wire XMP13 PAB PB1 {vddv source_a} idle
+wire XMP26 PAB PB1 {source_a late} vss
+wire XMP14 PAB PB1 {vddv source_b} late
+wire XMP27 PAB PB1 {source_b late_bar} vss
+wire XMPca PAB PB1 {vddv source_c} late_bar
+wire XMPcb PAB PB1 {source_c expired} vss
+wire XMP15 PAB PB1 {vddv clear} late_bar
+tie XMP5 vdd PAB
+rings XMP42 XMP15
+well XMP42 XMP15
+
+# row b links
+link fire [joint B 0] {PAB PB1}
+link hold_bar [joint B 1] {PB0 PB1 PAB}
+link block [joint B 2] {PB0 PB1 PAB}
+link spike [joint B 6] {PB0 PAB} PB1
+link idle [joint B 8] {PB0 PB1 PAB}
+link vdd [joint B 7] {PB1 PAB}
+link late [joint B 10] {PB0 PB1 PAB}
+link late_bar [joint B 12] {PB0 PB1 PAB}
+link vss [joint B 13] {PB0 PB1}
+link expired [joint B 14] {PB0 PAB} PB1
+link clear [joint B 15] {PB0 PAB} PB1
+
+# pulse vss into the mim bottom plates
+reach PA0 vss -7.1
+via2 -7.1 $track(PA0,vss)
+# the via into the plates stands between the capm of two columns
+set x [expr {([lindex $column_x 2] + [lindex $column_x 3]) / 2.0}]
+reach PAB vss $x
+via2 $x $track(PAB,vss)
+reach PB1 vss $x
+via2 $x $track(PB1,vss)
+# the m3 shield goes on under the top row, whose upper units' met4 is the bank's plate
+rect m3 $array_left [expr {$pitch_y + 3.75}] 31.14 [expr {$track(PB0,spike) + 0.3}]
+
+# spike out to the left edge
+reach PB0 spike [expr {$left_edge + 0.18}]
+
+# trunks beside the array
 # hold keeps its trunk and tracks away from vddv's and fire's, which kicked it above vdd through their coupling
-trunk vddv 33.0 {L2 C1}
-trunk trip 33.7 {L1 C1 C2 C3}
-trunk set 34.4 {L1 C2}
-trunk fire 35.1 {L1 C1}
-trunk clear 35.8 {L1 C1}
-trunk hold 36.5 {L1 C1}
-reach L2 vdd $x_vdd
-via2 $x_vdd $track(L2,vdd)
-strap m3 0.33 $x_vdd $track(L2,vdd) $x_vdd $track(C3,vdd)
+trunk vddv 33.0 {PAB C1}
+trunk fire 35.1 {PA1 C1}
+trunk clear 35.8 {PB0 C1}
+trunk hold 36.5 {PA1 PB1 C1}
+reach PAB vdd $x_vdd
+via2 $x_vdd $track(PAB,vdd)
 
-# latch vss into the mim bottom plates, spike out to the left edge
-via2 -7.1 $track(L0,vss)
-reach L2 spike [expr {$left_edge + 0.18}]
+# vout from m_n's source round the bank switch to the trigger
+set y_vout [expr {$track(PAB,shielded) + 0.6}]
+trunk vout 34.4 {PA1} [list $y_vout]
+via2 34.4 $y_vout
+strap m2 0.26 34.22 $y_vout [expr {$x_vout + 0.18}] $y_vout
+via2 $x_vout $y_vout
+strap m3 0.33 $x_vout [mn -0.5] $x_vout $y_vout
 
 # supplies
-# vdd leaves at the top edge and reaches the pmos switch's well through the rows; vss goes down to the bottom edge
+# vdd and vddv leave at the top edge, and vdd reaches the pmos switch's well through the rows; vss goes
+# down to the bottom edge
+set cell_top [expr {max($track(C3,vdd) + 0.18, $track(PB0,spike) + 0.3)}]
 reach C3 vdd $x_vdd
 via2 $x_vdd $track(C3,vdd)
-strap m3 0.33 $x_vdd $track(C3,vdd) $x_vdd $cell_top
+strap m3 0.33 $x_vdd $track(PAB,vdd) $x_vdd $cell_top
+strap m3 0.33 $x_mn $track(C3,vddv) $x_mn $cell_top
 trunk vdd 40.0 {C1 C3}
 rect m3 -7.6 $cell_bottom -6.6 -3.7
 
@@ -749,6 +860,7 @@ foreach {net channel x} {range C2 63.6 hold C1 64.3 fire C1 65.7} {
 
 # tracks
 tracks
+pads
 check
 
 # ports in the schematic's order
@@ -762,7 +874,7 @@ pin vleak 5 m1 [expr {$x_leak_gate - 0.115}] $cell_bottom [expr {$x_leak_gate + 
 foreach {net index x} {range 6 63.6 hold 7 64.3 fire 8 65.7} {
     pin $net $index m3 [expr {$x - 0.165}] $cell_bottom [expr {$x + 0.165}] $edge
 }
-pin spike 9 m2 $left_edge [expr {$track(L2,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(L2,spike) + 0.13}]
+pin spike 9 m2 $left_edge [expr {$track(PB0,spike) - 0.13}] [expr {$left_edge + 0.3}] [expr {$track(PB0,spike) + 0.13}]
 
 gds write build/layout/core.gds
 quit -noprompt
