@@ -863,6 +863,22 @@ tracks
 pads
 check
 
+# names of the switched nets on their tracks, as the extraction of the core calls them
+proc name {text channel net} {
+    set x [tcl::mathfunc::min {*}$::reach($channel,$net)]
+    set y $::track($channel,$net)
+    at $x $y $x $y
+    label $text c m2
+}
+foreach {text channel net} {
+    vout PA1 vout clear PB0 clear xcellbody_vclamp C1 vclamp xbank_fire_bar C2 fire_bar
+    xschmitt_trip PA1 trip xschmitt_set PA1 set xschmitt_set_bar PA1 set_bar xschmitt_held PA1 held
+    xschmitt_pulse PA1 pulse xschmitt_pulse_bar PA1 pulse_bar xschmitt_idle PB1 idle
+    xschmitt_late PB1 late xschmitt_late_bar PB1 late_bar xschmitt_expired PAB expired
+} {
+    name $text $channel $net
+}
+
 # ports in the schematic's order
 set edge [expr {$cell_bottom + 0.3}]
 set top [expr {$cell_top - 0.3}]
