@@ -616,12 +616,12 @@ set pulse_bx -8.5
 # the rows stand high enough that vddv and vdd leave the array above the cell body's vss track
 channel PA0 -5.95 $pitch {vss {fire pulse_bar pulse set_bar held trip upper} {set lower vddv}}
 set base_pulse_an [expr {$track(PA0,lower) + 0.75}]
-channel PA1 [expr {$base_pulse_an + 2.85}] $pitch {{pulse_bar held vout} {pulse set} {expired set_bar trip} hold fire}
+channel PA1 [expr {$base_pulse_an + 2.85}] $pitch {{pulse_bar held vout} {pulse set} {expired set_bar trip} hold fire late_bar}
 set base_pulse_ap [expr {$track(PA1,fire) + 0.75}]
 channel PAB [expr {$base_pulse_ap + 3.0}] $pitch {expired {fire pulse set_bar held set vss trip}
-    {pulse_bar between across gated upper} vddv vdd {hold_bar block spike idle late late_bar clear}
-    {shielded series source_a source_b source_c}}
-set base_pulse_bp [expr {$track(PAB,shielded) + 0.75}]
+    {pulse_bar between across gated upper} vddv vdd {hold_bar block spike idle late clear}
+    {shielded series source_a source_b source_c} late_bar}
+set base_pulse_bp [expr {$track(PAB,late_bar) + 0.75}]
 channel PB1 [expr {$base_pulse_bp + 2.85}] $pitch {{vss fire} {hold_bar block idle late late_bar} vdd hold}
 set base_pulse_bn [expr {$track(PB1,hold) + 0.75}]
 channel PB0 [expr {$base_pulse_bn + 3.0}] $pitch {vss {hold_bar block idle late late_bar expired clear}
@@ -691,7 +691,7 @@ columns A $pulse_x $base_pulse_an 0 $base_pulse_ap 180 [list \
     [list XMN2 nfet_01v8_lvt $long_n] [list XMP2 pfet_01v8 $long] \
     [list XMN2_2 nfet_01v8_lvt $long_n] [list XMP1 pfet_01v8 $long] \
     [list XMN1 nfet_01v8_lvt $long_n] {} \
-    [list XMN1_2 nfet_01v8_lvt $long_n] {} \
+    [list XMN1_2 nfet_01v8_lvt $long_n] [list XMP20 pfet_01v8 $p] \
     [list XMN20 nfet_01v8 $n] {} \
 ]
 columns B $pulse_bx $base_pulse_bn 180 $base_pulse_bp 0 [list \
@@ -708,7 +708,7 @@ columns B $pulse_bx $base_pulse_bn 180 $base_pulse_bp 0 [list \
     [list XMN14 nfet_01v8 $n] [list XMP14 pfet_01v8 $p] \
     [list XMN27 nfet_01v8 $long] [list XMP27 pfet_01v8 $long] \
     [list XMNca nfet_01v8 $n] [list XMPca pfet_01v8 $p] \
-    [list XMNcb nfet_01v8 {w 0.42 l 3}] [list XMPcb pfet_01v8 {w 0.42 l 3}] \
+    [list XMNcb nfet_01v8 {w 0.42 l 3.3}] [list XMPcb pfet_01v8 {w 0.42 l 3.3}] \
     [list XMN15 nfet_01v8 $n] [list XMP15 pfet_01v8 $wide_p] \
 ]
 
@@ -744,9 +744,10 @@ wire XMP7 PAB PA1 {gated vddv} hold
 wire XMP3 PAB PA1 {vss upper} trip
 wire XMP2 PAB PA1 {upper trip} vout XMN2
 wire XMP1 PAB PA1 {upper vddv} vout XMN2_2
+wire XMP20 PAB PA1 {trip vddv} late_bar
 tie XMP11 vdd PAB
-rings XMP19 XMP1
-well XMP19 XMP1
+rings XMP19 XMP20
+well XMP19 XMP20
 
 # row a links
 link fire [joint A 0] {PA0 PA1 PAB}
@@ -757,6 +758,7 @@ link set_bar [joint A 6] {PA0 PA1 PAB}
 link held [joint A 8] {PA0 PA1 PAB}
 link set [joint A 10] {PA0 PA1 PAB}
 link trip [joint A 13] {PA0 PA1 PAB}
+link late_bar [expr {[joint A 16] + 0.45}] {PA1 PAB}
 link upper [joint A 16] {PA0 PAB} PA1
 link vddv [expr {[joint A 17] + 0.3}] {PA0 PAB} PA1
 
