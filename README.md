@@ -35,7 +35,7 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 
 ## Layout
 
-The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 77.27 by 22.18 um (1,713.8 um2). The eight first-MIM units form one array with the membrane at its corner next to M_N, and the six second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap. The pulse latch, the delay line, the wake follower and the Schmitt trigger's feedback device sit under the MIM array, whose bottom plates are vss on met3, and the other Schmitt devices and the bank's range latch sit in rows away from vmem. The ports are labelled on metal at the cell's edge.
+The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 88.78 by 25.88 um (2,297.6 um2). The nine first-MIM units form one array with the membrane at its corner next to M_N, and the eight second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap, and the leak device stands turned a quarter between the array and the cell body row. The Schmitt trigger, the pulse latch, the delay line and the isolation gate stand in two row pairs under the MIM array, whose bottom plates are vss on met3, with vdd along every pmos row for the n-wells. The bank's range latch sits in rows beside the array. The ports are labelled on metal at the cell's edge.
 
 ![core layout](doc/core_layout.png)
 

@@ -10,4 +10,4 @@ The repaired cell body and bank raised the figure from 16.69 fF to 17.09 fF. M_C
 
 The core with sixteen bank units and the leak device ML gives 17.45 fF in `signoff run signoff/core.toml`, 0.36 fF above the drawing before it. ML stands turned a quarter in the gap between the MIM array and the rows beside it, with its drain on the vmem track at the foot of the vmem port, so vmem gains only a short stub; its gate leaves on metal1 on the side away from the vmem strap, because metal3 in that gap would come within 1.34 um of the membrane's capm. The extraction puts 0.22 fF between vleak and vmem. The sixteenth bank unit stands in a column of its own at the far end of the array from the membrane and adds nothing on vmem. The same run gives a fast-range rate of 5.81, 4.34 and 8.07 MHz on the extracted core at the typical, slow and fast corners.
 
-The core with the pulse path redrawn as two row pairs under the MIM array, MHC and MCD at the end of the cell body row and M_HOLD_P2 at W 1.26 gives 17.37 fF in `signoff run signoff/core.toml`, 0.08 fF below the drawing before it. Of the pulse path's nets only `fire` (0.08 fF) and the trigger's inner nodes (under 0.02 fF) touch vmem in build/extracted/core.spice of that run; vout's 0.70 fF is M_N's own source beside its gate, and `spike` has none. The same run gives a fast-range rate of 5.73, 4.38 and 8.05 MHz at the typical, slow and fast corners.
+The core with the pulse path redrawn as two row pairs under the MIM array, MHC and MCD at the end of the cell body row and M_HOLD_P2 at W 1.26 gives 17.38 fF in `signoff run signoff/core.toml`, 0.07 fF below the drawing before it. Of the pulse path's nets only `fire` (0.08 fF) and the trigger's inner nodes (under 0.02 fF) touch vmem in build/extracted/core.spice of that run; vout's 0.70 fF is M_N's own source beside its gate, and `spike` has none. The same run gives a fast-range rate of 5.73, 4.38 and 8.05 MHz at the typical, slow and fast corners.
