@@ -31,9 +31,9 @@ let half = 0.5 * v(vdd)[0]
 meas tran fifth when v(spike)=$&half rise=5
 let t_en = 0.1u
 let t_change = fifth + 1n
-let t_two = t_change + 11u
+let t_two = t_change + 14u
 let t_tenth = t_two + 6u
-let t_back = t_tenth + 60u
+let t_back = t_tenth + 80u
 let t_last = t_back + 5u
 let t_stop = t_last + 1u
 alterparam t_change = $&t_change

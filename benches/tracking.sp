@@ -28,7 +28,7 @@ save v(vdd) v(spike) v(xdut.vmem) v(isyn)
 let t_en = 0.1u
 let t_low = t_en + 1u
 let t_slow = t_low + 5u
-let t_high = t_slow + 60u
+let t_high = t_slow + 80u
 let t_stop = t_high + 4u
 alterparam t_en = $&t_en
 alterparam t_low = $&t_low

@@ -393,8 +393,8 @@ channel C1 [mn 3.79] $pitch {{vclamp fire_bar fast} hold {slow flush} fire vddv 
 set base_bank_n [mn [expr {3.79 + 9 * $pitch + 0.5}]]
 channel C2 [expr {$base_bank_n + 2.21}] $pitch {{fire slow} {store fast} range fire_bar}
 set base_bank_p [expr {$base_bank_n + 2.21 + 3 * $pitch + 0.45}]
-channel C3 [expr {$base_bank_p + 2.76}] $pitch {{fire_bar store fast flush_pullup} {pass_pullup slow flush}
-    vddv {hold_pullup vdd}}
+channel C3 [expr {$base_bank_p + 2.76}] $pitch {{fire_bar fast flush_pullup} {pass_pullup slow flush}
+    vddv {hold_pullup vdd} store}
 set left_edge [expr {$array_left - 0.3}]
 set x_vdd 33.7
 
@@ -443,8 +443,8 @@ foreach {name params} {
 }
 row $base_bank_p $bank_x 180
 foreach {name params} {
-    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P2 {w 1.26 l 0.15}
-    XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
+    XM_FIRE_P {w 0.42 l 0.15} XM_PASS_P2 {w 0.42 l 0.15} XM_HOLD_P2 {w 1.26 l 0.15}
+    XM_PASS_P1 {w 0.42 l 0.15} XM_HOLD_P1 {w 0.42 l 0.15} XM_SLOW_P {w 1 l 0.15}
     XM_FAST_P {w 1 l 0.15} XM_FLUSH_PA {w 0.84 l 0.15} XM_FLUSH_PB {w 0.84 l 0.15}
 } {
     device $name pfet_01v8 $params
@@ -484,9 +484,9 @@ wire XM_FLUSH_NB C1 C2 {flush vss} fire_bar
 tie XM_FIRE_N vss C1
 rings XM_FIRE_N XM_FLUSH_NB
 wire XM_FIRE_P C3 C2 {vddv fire_bar} fire
-wire XM_PASS_P1 C3 C2 {vddv pass_pullup} range
+wire XM_PASS_P1 C3 C2 {vddv pass_pullup} fire
 wire XM_HOLD_P2 C3 C2 {hold_pullup store} fire_bar
-wire XM_PASS_P2 C3 C2 {store pass_pullup} fire
+wire XM_PASS_P2 C3 C2 {store pass_pullup} range
 wire XM_HOLD_P1 C3 C2 {hold_pullup vddv} slow
 wire XM_SLOW_P C3 C2 {vddv slow} store
 wire XM_FAST_P C3 C2 {vddv fast} slow
@@ -845,7 +845,7 @@ strap m3 0.33 $x_vout [mn -0.5] $x_vout $y_vout
 # supplies
 # vdd and vddv leave at the top edge, and vdd reaches the pmos switch's well through the rows; vss goes
 # down to the bottom edge
-set cell_top [expr {max($track(C3,vdd) + 0.18, $track(PB0,spike) + 0.3)}]
+set cell_top [expr {max($track(C3,store) + 0.18, $track(PB0,spike) + 0.3)}]
 reach C3 vdd $x_vdd
 via2 $x_vdd $track(C3,vdd)
 strap m3 0.33 $x_vdd $track(PAB,vdd) $x_vdd $cell_top

@@ -10,8 +10,8 @@ T {minimum, fire} 50 530 0 0 0.2 0.2 {layer=8}
 T {inverter for the} 50 545 0 0 0.2 0.2 {layer=8}
 T {latch clocks} 50 560 0 0 0.2 0.2 {layer=8}
 T {passes range while fire low} 560 140 0 0 0.2 0.2 {layer=8}
-T {minimum, input gated} 560 260 0 0 0.2 0.2 {layer=8}
-T {while fire is high} 560 275 0 0 0.2 0.2 {layer=8}
+T {minimum, fire at the rail, so} 560 260 0 0 0.2 0.2 {layer=8}
+T {pass_pullup follows vddv in sleep} 560 275 0 0 0.2 0.2 {layer=8}
 T {minimum, input gated} 560 410 0 0 0.2 0.2 {layer=8}
 T {while fire is high} 560 425 0 0 0.2 0.2 {layer=8}
 T {minimum, range input gate only} 560 530 0 0 0.2 0.2 {layer=8}
@@ -61,10 +61,11 @@ N 200 470 200 500 {lab=vss}
 N 180 500 200 500 {lab=vss}
 N 180 500 180 640 {lab=vss}
 N 40 110 400 110 {lab=range}
-N 400 110 500 110 {lab=range}
-N 400 110 400 500 {lab=range}
+N 480 110 500 110 {lab=fire}
+N 400 110 400 230 {lab=range}
+N 400 230 400 500 {lab=range}
 N 400 500 500 500 {lab=range}
-N 480 230 500 230 {lab=fire}
+N 400 230 500 230 {lab=range}
 N 480 380 500 380 {lab=fire_bar}
 N 540 0 540 80 {lab=vddv}
 N 540 140 540 200 {lab=pass_pullup}
@@ -289,7 +290,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 480 230 0 0 {name=l3 sig_type=std_logic lab=fire}
+C {lab_pin.sym} 480 110 0 0 {name=l3 sig_type=std_logic lab=fire}
 C {lab_pin.sym} 480 380 0 0 {name=l4 sig_type=std_logic lab=fire_bar}
 C {lab_wire.sym} 540 170 0 0 {name=l5 sig_type=std_logic lab=pass_pullup}
 C {lab_pin.sym} 600 380 0 1 {name=l7 sig_type=std_logic lab=vss}

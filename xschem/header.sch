@@ -47,6 +47,10 @@ T {on only while the} 3540 230 0 0 0.2 0.2 {}
 T {switch is off, pulls} 3540 245 0 0 0.2 0.2 {}
 T {vddv down before the} 3540 260 0 0 0.2 0.2 {}
 T {bias kicks ready} 3540 275 0 0 0.2 0.2 {}
+T {hvt, series, the switch turns off} 2800 -430 0 0 0.2 0.2 {}
+T {only once hold blocks a new pulse} 2800 -415 0 0 0.2 0.2 {}
+T {long, light} 3380 300 0 0 0.2 0.2 {}
+T {hold_bar, minimum, hvt pull-up} 4240 -230 0 0 0.2 0.2 {}
 N 160 -150 100 -150 {lab=vss}
 N 400 -150 460 -150 {lab=vdd}
 N 200 -150 240 -150 {lab=fire_low}
@@ -154,7 +158,8 @@ N 2380 -200 2420 -200 {lab=awake}
 N 2380 260 2420 260 {lab=awake}
 N 2660 -120 2740 -120 {lab=hold}
 N 2740 -120 2780 -120 {lab=hold}
-N 3020 -290 3020 -400 {lab=vdd}
+N 3020 -400 3020 -380 {lab=vdd}
+N 3020 -320 3020 -290 {lab=sleep_rail}
 N 3020 -230 3020 -170 {lab=sleep_stack}
 N 3020 -260 3080 -260 {lab=vdd}
 N 3020 -140 3080 -140 {lab=vdd}
@@ -174,7 +179,8 @@ N 3520 -290 3520 -400 {lab=vdd}
 N 3520 230 3520 400 {lab=vss}
 N 3520 -260 3580 -260 {lab=vdd}
 N 3520 200 3580 200 {lab=vss}
-N 3220 100 3380 100 {lab=sleep}
+N 3220 100 3360 100 {lab=sleep}
+N 3360 100 3380 100 {lab=sleep}
 N 3380 100 3440 100 {lab=sleep}
 N 3440 100 3440 -260 {lab=sleep}
 N 3440 -260 3480 -260 {lab=sleep}
@@ -204,7 +210,8 @@ N 2020 400 2220 400 {lab=vss}
 N 2220 400 2460 400 {lab=vss}
 N 2460 400 3020 400 {lab=vss}
 N 3020 400 3220 400 {lab=vss}
-N 3220 400 3520 400 {lab=vss}
+N 3220 400 3360 400 {lab=vss}
+N 3360 400 3520 400 {lab=vss}
 N 3520 400 3700 400 {lab=vss}
 N 3640 30 3640 0 {lab=vddv}
 N 3640 90 3640 110 {lab=vss}
@@ -664,3 +671,87 @@ C {capa.sym} 1540 60 0 0 {name=C6
 value=1f
 lvs_ignore=open}
 C {lab_pin.sym} 1540 110 0 1 {name=l56 lab=vss}
+N 3020 -350 3080 -350 {lab=vdd}
+N 2940 -350 2980 -350 {lab=hold_bar}
+N 3360 100 3360 230 {lab=sleep}
+N 3360 290 3360 400 {lab=vss}
+N 3360 260 3400 260 {lab=vss}
+N 3300 260 3320 260 {lab=hold_bar}
+N 4180 -320 4180 -290 {lab=vdd}
+N 4180 -230 4180 0 {lab=hold_bar}
+N 4180 0 4180 170 {lab=hold_bar}
+N 4180 230 4180 260 {lab=vss}
+N 4100 -260 4140 -260 {lab=hold}
+N 4100 -260 4100 -30 {lab=hold}
+N 4100 -30 4100 200 {lab=hold}
+N 4100 200 4140 200 {lab=hold}
+N 4060 -30 4100 -30 {lab=hold}
+N 4180 -260 4220 -260 {lab=vdd}
+N 4180 200 4220 200 {lab=vss}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 -350 0 0 {name=Msleeppc
+L=0.15
+W=1.68
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 260 0 0 {name=Msleepnc
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 4160 -260 0 0 {name=Mholdbarp
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 200 0 0 {name=Mholdbarn
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 3080 -350 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 2940 -350 0 0 {name=l302 lab=hold_bar}
+C {lab_pin.sym} 3400 260 0 1 {name=l303 lab=vss}
+C {lab_pin.sym} 3300 260 0 0 {name=l304 lab=hold_bar}
+C {lab_pin.sym} 4180 -320 0 1 {name=l305 lab=vdd}
+C {lab_pin.sym} 4180 260 0 1 {name=l306 lab=vss}
+C {lab_pin.sym} 4060 -30 0 0 {name=l307 lab=hold}
+C {lab_pin.sym} 4220 -260 0 1 {name=l308 lab=vdd}
+C {lab_pin.sym} 4220 200 0 1 {name=l309 lab=vss}
+C {lab_wire.sym} 4180 0 0 1 {name=l320 lab=hold_bar}
+C {lab_wire.sym} 3020 -305 0 1 {name=l330 lab=sleep_rail}
