@@ -255,7 +255,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - T2
      - An ``en`` fall 0.9 ns before ``fire`` rose gave a 1.75 ns spike at ss, 1.62 V, 0 C, because ``hold`` arrived after the latch had passed ``en`` low and cut the pulse.
      - serious
-     - ``hold`` blocks the pulse latch's set, resets the latch only while ``fire`` is low, and acts on the isolation only through ``block``, and the header's switch is driven by ``awake`` or ``fire``. On the landed design before the fix, the ``race`` bench counted 5 runts at the typical corner, at ``en`` falls 1.4 to 1.0 ns before ``fire`` rose. The fixed design gives none at the three corners on the schematic.
+     - ``hold`` blocks the pulse latch's set, resets the latch only while ``fire`` is low, and acts on the isolation only through ``block``, and the header's switch stays on while ``awake`` or ``fire`` is high and turns off only once ``hold`` is asserted. The first form of the fix let the switch turn off with the latch, and on the extracted core an ``en`` fall 1.3 ns before ``fire`` rose still gave a 1.6 ns spike (doc/notes/header-enable-latch.md). On the landed design before the fix, the ``race`` bench counted 5 runts at the typical corner, at ``en`` falls 1.4 to 1.0 ns before ``fire`` rose. The fixed design gives none at the three corners on the schematic and in the sign-off run on the extracted core.
      - bench ``race``, row runt_pulses_race
    * - T3
      - The energy figures were taken at the wrong rates, and the 1.0 pJ goal allows less switched charge than the schematic core's own.

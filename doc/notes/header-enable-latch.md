@@ -8,7 +8,8 @@ The header gates vddv from vdd through the 24 um pfet_01v8_hvt switch. Everythin
 | latch loop | Mloopp, Mloopn, Mkeepp, Mkeepn, Mclosen, Mclosep | `state` to `state_bar` to `kept`, closed back onto `state` while `fire` is high |
 | fire inverter | Mfirep, Mfiren | `fire_low` for the two transmission gates |
 | awake | Mawakep, Mawaken | `awake` from `state_bar` |
-| switch gate | Msleeppa, Msleeppb, Msleepna, Msleepnb | `sleep`, the NOR of `state` and `fire` |
+| switch gate | Msleeppa, Msleeppb, Msleeppc, Msleepna, Msleepnb, Msleepnc | `sleep`, the NOR of `state`, `fire` and `hold_bar` |
+| hold inverter | Mholdbarp, Mholdbarn | `hold_bar` on vdd |
 | switch and discharge | Mswitch, Mdischarge | vddv up while `sleep` is low, pulled to vss while it is high |
 | ready buffer | Mreadylowp, Mreadylown, Mreadyhighp, Mreadyhighn | `ready` buffered on vdd |
 | hold | Mholdpa, Mholdpb, Mholdna, Mholdnb | `hold`, the NAND of `awake` and the buffered `ready` |
@@ -17,7 +18,7 @@ The header gates vddv from vdd through the 24 um pfet_01v8_hvt switch. Everythin
 
 While `fire` is low the input gate is on and the loop is open, so `state` follows `en`. When `fire` rises the input gate turns off and the closing gate joins `kept` to `state`, so the two minimum inverters hold the level that `en` had. `awake` is one inverter from the loop, and the switch gate is one gate from `state`, so neither the bias nor the 40 fF of the switch's gate sits inside the loop.
 
-The switch is on while `state` or `fire` is high. A pulse that has started therefore keeps vddv up until `fire` falls, even when `en` has fallen during the pulse. The discharge shares the switch's gate, so it is on only while the switch is off.
+The switch is on while `state` or `fire` is high, and it turns off only once `hold` is asserted as well. A pulse that has started therefore keeps vddv up until `fire` falls, even when `en` has fallen during the pulse, and a pulse that sets in the 1.6 to 2.2 ns between the latch passing `en` low and `hold` blocking the Schmitt trigger's set still finds vddv up. The discharge shares the switch's gate, so it is on only while the switch is off.
 
 `hold` is asserted while `awake` or `ready` is low. Its 2 um pull-up on the buffered `ready` holds `hold` at vdd while vddv rises at wake, when `awake` is already high and `ready` is still low. The buffer keeps the edges of `hold` off `ready`, which the bias drives through a W 0.42 L 1 pfet. In the NAND's stack the device on `ready` sits at the output, so at sleep entry, when `awake` falls first, the stack node is pulled up through it and never floats at vss.
 
@@ -54,3 +55,7 @@ The header's own nodes, `hold`, `awake` and vddv stay within 100 mV of the rails
 | fast | 44.7 mV, `kept` | 31.4 mV | 22.2 mV | 10.1 mV | 466 mV, stack node |
 
 At the slow corner `kept` is kicked by `state_bar` through the keeper's gate at wake and sleep entry, and `hold` rises 69 mV above vdd as `ready` turns the 2 um pull-up off. These are the smallest margins.
+
+## Switch held on until hold
+
+With the switch's gate the NOR of `state` and `fire` alone, the `race` bench on the extracted core at the typical corner counted one runt. `en` fell about 1.3 ns before `fire` rose, the switch turned off with the latch, and the discharge emptied vddv before `fire`, rising on a collapsing rail, reached the NOR's threshold. `fire` stalled near 0.8 V and `spike` gave a 1.6 ns pulse of 1.44 V (`signoff run signoff/aucspikecell.toml`, the run of `make signoff` on that design). The switch's gate now also waits for `hold`, which blocks the trigger's set, so no pulse can start once the switch begins to turn off. The same bench then counted no runt (`signoff sim signoff/aucspikecell.toml race --corner typical`). Sleep entry takes the 1.6 to 2.2 ns of `hold` longer.
