@@ -29,7 +29,7 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 | en | input | 1 wakes the macro, 0 puts it to sleep with `spike` held low |
 | range | input | 0 selects the fast range, 1 adds the slow bank |
 | isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
-| spike | output | one pulse for each firing into one flip-flop clock pin and 20 fF, 10.2 ns wide at the typical corner in the spike waveform of `make typical` |
+| spike | output | one pulse for each firing into one flip-flop clock pin and 20 fF, about 8.5 ns wide at the typical corner on the schematic (doc/notes/pulse-timed-by-delay-line.md) |
 
 `en` and `range` are taken only while no pulse is in flight, so sleep entry and range changes never cut a pulse.
 
@@ -43,28 +43,30 @@ The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with 
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/aucspikecell.toml` (through `make signoff`) on the repaired macro, with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias and the synaptic mirror are simulated from their schematics. The run ends in SIGNOFF OPEN: every row of the specification is met, and the rows of the project's own that are not met stand on signoff/pending with their figures.
+The figures below are from one run of `signoff run signoff/aucspikecell.toml` (through `make signoff`) on the redrawn core, with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias and the synaptic mirror are simulated from their schematics. Every row of the specification is met. The rows of the project's own that are not met stand on signoff/pending with their figures, and that run stopped on its one other failure, the pending row of range_ratio_centred, which was met and has been removed.
 
 | Row | Figure | Where |
 |---|---|---|
-| fast_rate | 4.35 to 8.50 MHz at 1 uA | typical, slow, fast |
-| range_ratio | 8.74 to 9.41 | typical, slow, fast |
-| range_ratio_mismatch | 9.23 to 9.65 | 30 samples |
-| rate_sigma | 6.0 percent | 30 samples |
-| gate_peak | 293 to 1013 mV of headroom | typical, slow, fast |
-| function_typical, function_corners | span 12.18, and 11.42 to 12.18 | typical, and every corner |
-| wake_time | 0.109 to 0.222 us | typical, slow, fast |
-| active_current | 5.78 uA | typical |
-| sleep_current | 35.8 nA | fast |
-| reference_startup, reference_loop_gain | 0.229 to 0.269 us, 0.391 to 0.412 | typical, slow, fast |
-| model_agreement, model_first_spike | 0.62 to 1.01 percent, 1.1 to 2.6 percent | typical, slow, fast |
-| isyn_pin | 0.616 V or more at 2 uA | typical, slow, fast |
-| vmem_after_pulse, one_pulse_a_firing | 11 to 13 mV, no extra pulse | typical, slow, fast |
-| energy_per_spike | 1.72 pJ, unmet (1.4 pJ) | typical |
-| node_excursion | 692 to 979 mV, unmet (100 mV) | typical, slow, fast |
-| range_ratio_centred | 8.74 at the fast corner, unmet (9 to 11) | typical, slow, fast |
+| fast_rate | 4.46 to 8.22 MHz at 1 uA | typical, slow, fast |
+| range_ratio, range_ratio_centred | 9.64 to 10.47 | typical, slow, fast |
+| range_ratio_mismatch, range_ratio_centred_mismatch | 10.36 to 10.61 | 30 samples |
+| rate_sigma | 6.1 percent | 30 samples |
+| gate_peak | 299 to 1026 mV of headroom | typical, slow, fast |
+| function_typical, function_corners | span 13.68, and 13.23 to 13.68 | typical, and every corner |
+| wake_time | 0.105 to 0.237 us | typical, slow, fast |
+| active_current | 6.00 uA | typical |
+| sleep_current | 35.0 nA | fast |
+| reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
+| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.82 to 2.57 percent | typical, slow, fast |
+| isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
+| vmem_after_pulse, one_pulse_a_firing | 11.6 to 12.9 mV, no extra pulse | typical, slow, fast |
+| silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop | typical, slow, fast |
+| leak_current | 4.26 to 6.36 nA | typical, slow, fast |
+| runt_pulses_sleep, runt_pulses_range, runt_pulses_silence, runt_pulses_race | none | typical, slow, fast |
+| energy_per_spike | 1.82 pJ, unmet (1.4 pJ) | typical |
+| node_excursion | 158 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. The drawn core measures 1,713.8 um2 and carries 17.09 fF of wiring on vmem (doc/notes/vmem-wiring.md). doc/corners.md and doc/crossings.md hold the records of the design before its repair and have not been rerun. doc/design_review.rst keeps the findings and their fixes.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 160.1 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes, and doc/crossings.md the last run of `make crossings`. doc/corners.md holds the record of the design before the redraw and has not been rerun.
 
 ## Model
 
@@ -79,7 +81,7 @@ The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl wri
 | slow range, 0.3 uA | 0.2026 and 0.2039 MHz | 0.1495 and 0.1503 MHz | 0.3279 and 0.3311 MHz |
 | slow range, 1.4 uA | 0.8462 and 0.8490 MHz | 0.6372 and 0.6379 MHz | 1.297 and 1.304 MHz |
 
-The model is faster than the transistors at every point, by 0.1 to 1.0 percent. At 1 uA in the fast range, a point of the table, its rate equals the macro's within 0.01 percent at every corner, so the error is the interpolation between the table's currents, where the period is not exactly linear in 1/isyn. The model's first spike comes 0.248 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md). The figures in this section are from the `model` bench of the run of `make signoff` behind the results above.
+The model is faster than the transistors at every point, by 0.1 to 1.0 percent. At 1 uA in the fast range, a point of the table, its rate equals the macro's within 0.01 percent at every corner, so the error is the interpolation between the table's currents, where the period is not exactly linear in 1/isyn. The model's first spike comes 0.248 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md). The table and the wake figures in this section are from the `model` bench of the sign-off run of the design before the redraw and have not been remade; the redrawn core's agreement is in the results above.
 
 ## Self-test logic
 

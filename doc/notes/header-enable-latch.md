@@ -38,23 +38,15 @@ The fire inverter is at minimum length so that it injects little channel charge,
 
 | Sweep | Steps | Switch gate at the end | `awake` at the end | Longest transit of the switch gate | Longest transit of `awake` |
 |---|---|---|---|---|---|
-| `en` falls across the fall of `fire` | 41 | 1.800 V | 0.000 V | 551 ps | 90 ps |
-| `en` rises across the fall of `fire` | 41 | 0.000 V | 1.800 V | 1499 ps | 262 ps |
-| `en` falls across the rise of `fire` | 41 | 1.800 V | 0.000 V | 660 ps | 120 ps |
+| `en` falls across the fall of `fire` | 41 | 1.800 V | 0.000 V | 862 ps | 90 ps |
+| `en` rises across the fall of `fire` | 41 | 0.000 V | 1.800 V | none, peak 0.04 V | 288 ps |
+| `en` falls across the rise of `fire` | 41 | 1.800 V | 0.000 V | 851 ps | 109 ps |
 
-Every one of the 123 steps ends with the switch's gate and `awake` at a rail. When `en` falls across the fall of `fire` the switch's gate makes one rise of 540 to 551 ps whatever the offset. When `en` rises just after the fall of `fire`, `awake` falls and rises again, and the switch's gate peaks at most at 0.34 V, which leaves the switch on. Its slowest fall, 1.5 ns, comes from the L 3 um pull-down on `state`. When `en` falls shortly before the rise of `fire`, the switch's gate starts to rise, is pulled back down by `fire`, and rises again at the end of the pulse. The figures are from one run of `make enable-sweep` on the header with the L 3 um pull-down.
+Every one of the 123 steps ends with the switch's gate and `awake` at a rail. When `en` falls, the switch's gate makes one rise of 848 to 862 ps whatever the offset, once `hold` is asserted and `fire` is low. When `en` rises just after the fall of `fire`, `awake` falls and rises again, but `hold` has not been asserted by then and the switch's gate stays below 0.04 V. The figures are from one run of `make enable-sweep` on the header whose switch waits for `hold`.
 
 ## Stress
 
-The header's own nodes, `hold`, `awake` and vddv stay within 100 mV of the rails through wake, firing, the range change and sleep entry at the three corners, in `signoff sim signoff/aucspikecell.toml stress --corner CORNER --schematic` on this schematic. The old header's figures are from the same bench.
-
-| Corner | Worst node of the header | `hold` | `awake` | vddv | Worst node of the old header |
-|---|---|---|---|---|---|
-| typical | 41.8 mV, `fire_low` | 32.2 mV | 20.5 mV | 15.3 mV | 482 mV, stack node |
-| slow | 85.2 mV, `kept` | 69.2 mV | 37.5 mV | 14.8 mV | 491 mV, stack node |
-| fast | 44.7 mV, `kept` | 31.4 mV | 22.2 mV | 10.1 mV | 466 mV, stack node |
-
-At the slow corner `kept` is kicked by `state_bar` through the keeper's gate at wake and sleep entry, and `hold` rises 69 mV above vdd as `ready` turns the 2 um pull-up off. These are the smallest margins.
+With the switch's gate the NOR of `state` and `fire` alone, the header's own nodes, `hold`, `awake` and vddv stayed within 100 mV of the rails through wake, firing, the range change and sleep entry at the three corners (worst 41.8, 85.2 and 44.7 mV at the typical, slow and fast corners, `signoff sim signoff/aucspikecell.toml stress --corner CORNER --schematic`). The old header's NAND stack node had reached 466 to 491 mV. The series device on `hold_bar` added below added a stack node, `sleep_rail`, which floats while the macro is awake and reaches 158, 200 and 207 mV beyond the rails at the typical, slow and fast corners in the sign-off run on the extracted core (`signoff run signoff/aucspikecell.toml`). It is the header's worst node and stands in the unmet row node_excursion.
 
 ## Switch held on until hold
 
