@@ -245,8 +245,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - S6
      - The header's enable latch of N6 and the pull-up on ``hold`` of N2 were not in the landed header, and the corner and crossing records held the design before its repair.
      - minor
-     - Both are in the header (doc/notes/header-enable-latch.md), with ``make enable-sweep`` sweeping ``en`` across both edges of ``fire`` in 20 ps steps. ``make crossings`` and ``make corners`` rerun on the landed design.
-     - ``make enable-sweep``, doc/crossings.md, doc/corners.md
+     - Both are in the header (doc/notes/header-enable-latch.md), with ``make enable-sweep`` sweeping ``en`` across both edges of ``fire`` in 20 ps steps. ``make crossings`` reran on the landed design (doc/crossings.md). ``make corners``, with its 200 mismatch samples, has not been rerun, so doc/corners.md still holds the design before the redraw.
+     - ``make enable-sweep``, doc/crossings.md
    * - T1
      - With the measured dead time and a 105 fF MIM unit, fourteen units reproduce 7.76 at the worst crossing, and a shorter dead time cannot be reached by a larger membrane without taking the slow corner's fast-range rate under 2 MHz.
      - serious

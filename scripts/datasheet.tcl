@@ -7,6 +7,7 @@ set datasheet::configurations {aucspikecell core loop}
 # where each bench's figures come from
 set datasheet::sources {
     wake extracted ranges extracted tracking extracted rewake extracted sleep extracted
+    stress extracted silence extracted race extracted typical extracted
     reference schematic loop schematic core extracted vmem extracted
     model model selftest_sim RTL selftest_flow {routed layout}
 }
@@ -170,8 +171,9 @@ proc datasheet::energy {root} {
     foreach range {fast slow} {
         set slow [expr {$range eq "slow"}]
         set out [file join $root build datasheet energy $range]
-        set log [exec signoff sim signoff/aucspikecell.toml typical --corner typical \
-            --at range=$slow --at iin=1u --out $out 2>@1]
+        # the run exits non-zero while a row such as energy_per_spike is missed, so its figures are read all the same
+        catch {exec signoff sim signoff/aucspikecell.toml typical --corner typical \
+            --at range=$slow --at iin=1u --out $out 2>@1} log
         set line [lindex [split $log "\n"] 0]
         if {![regexp {rate_mhz=([-+0-9.eE]+)} $line -> rate] || ![regexp {supply_ua=([-+0-9.eE]+)} $line -> supply]} {
             error "datasheet: no rate or supply current in '$line'"

@@ -66,7 +66,7 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | energy_per_spike | 1.82 pJ, unmet (1.4 pJ) | typical |
 | node_excursion | 158 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 160.1 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes, and doc/crossings.md the last run of `make crossings`. doc/corners.md holds the record of the design before the redraw and has not been rerun.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 160.1 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core. Every row of the specification holds there, with the period ratio at 8.77 to 11.35 and the span at least 11.64. Its one miss is a row of the project's own, model_first_spike, at 14.6 percent at ss, 1.62 V, 0 C with the passives low, whose cause has not been looked into. doc/corners.md holds the record of the design before the redraw and has not been rerun.
 
 ## Model
 

@@ -29,26 +29,26 @@ The corners are typical (tt, 1.8 V, 27 C), slow (ss, 1.62 V, 0 C, resistors and 
 
 ## Results
 
-Every figure below comes from the last `make signoff`, which runs `signoff run` on the configuration named in the Run column (signoff 1.6c). The verdicts were aucspikecell PASS, core OPEN and loop PASS. Extracted means the whole macro on transistors with the drawn core from its extraction and the header, the bias and the synaptic mirror from their schematics. Schematic means the blocks from their schematics alone. Typical is the figure at the typical corner, or the mean of the mismatch samples for a row run on samples alone. Worst is the figure nearest its limit over the corners and samples, and At names where it was found.
+Every figure below comes from the last `make signoff`, which runs `signoff run` on the configuration named in the Run column (signoff 1.6c). The verdicts were aucspikecell OPEN, core OPEN and loop PASS. Extracted means the whole macro on transistors with the drawn core from its extraction and the header, the bias and the synaptic mirror from their schematics. Schematic means the blocks from their schematics alone. Typical is the figure at the typical corner, or the mean of the mismatch samples for a row run on samples alone. Worst is the figure nearest its limit over the corners and samples, and At names where it was found.
 
 | Row | Quantity | Limit | Typical | Worst | At | Source | Run |
 |---|---|---|---|---|---|---|---|
-| fast_rate | fast range, 1 uA input, spike rate (extracted core) | at least 2, at most 20 MHz | 5.845 | 4.483 | slow | extracted | aucspikecell |
-| range_ratio | slow-to-fast period ratio at 1 uA | at least 8, at most 12 | 9.442 | 8.586 | fast | extracted | aucspikecell |
-| range_ratio_mismatch | slow-to-fast period ratio at 1 uA, every mismatch sample | at least 8, at most 12 | 9.435 | 9.336 | typical sample 18 | extracted | aucspikecell |
-| gate_peak | supply minus the transient peak of the negative-resistance gate, 0.1 and 2 uA, both ranges (extracted core) | at least 0 mV | 599.4 | 288.4 | slow | extracted | aucspikecell |
-| wake_time | enable to first spike, fast range, 1 uA, reference start-up included | at most 2 us | 0.2363 | 0.3017 | slow | extracted | aucspikecell |
+| fast_rate | fast range, 1 uA input, spike rate (extracted core) | at least 2, at most 20 MHz | 5.871 | 4.458 | slow | extracted | aucspikecell |
+| range_ratio | slow-to-fast period ratio at 1 uA | at least 8, at most 12 | 10.47 | 10.47 | typical | extracted | aucspikecell |
+| range_ratio_mismatch | slow-to-fast period ratio at 1 uA, every mismatch sample | at least 8, at most 12 | 10.47 | 10.61 | typical sample 17 | extracted | aucspikecell |
+| gate_peak | supply minus the transient peak of the negative-resistance gate, 0.1 and 2 uA, both ranges (extracted core) | at least 0 mV | 627.7 | 298.5 | slow | extracted | aucspikecell |
+| wake_time | enable to first spike, fast range, 1 uA, reference start-up included | at most 2 us | 0.1759 | 0.2371 | slow | extracted | aucspikecell |
 | oscillation_fast | fast range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
 | oscillation_slow | slow range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
-| rate_sigma | fast-range rate sigma over mean, 1 uA, mismatch | at most 0.10 | 0.05295 | 0.05295 | typical, sigma/mean of 30 samples | extracted | aucspikecell |
-| active_current | supply current, fast range, 1 uA input | at most 20 uA | 7.177 | 7.177 | typical | extracted | aucspikecell |
-| sleep_current | power-down supply current | at most 200 nA | 35.4 | 35.4 | fast | extracted | aucspikecell |
-| function_typical | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges | at least 12 | 13.95 | 13.95 | typical | extracted | aucspikecell |
-| function_corners | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges, every corner | at least 10 | 13.95 | 12.52 | fast | extracted | aucspikecell |
+| rate_sigma | fast-range rate sigma over mean, 1 uA, mismatch | at most 0.10 | 0.06204 | 0.06204 | typical, sigma/mean of 30 samples | extracted | aucspikecell |
+| active_current | supply current, fast range, 1 uA input | at most 20 uA | 6.002 | 6.002 | typical | extracted | aucspikecell |
+| sleep_current | power-down supply current | at most 200 nA | 34.98 | 34.98 | fast | extracted | aucspikecell |
+| function_typical | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges | at least 12 | 13.68 | 13.68 | typical | extracted | aucspikecell |
+| function_corners | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges, every corner | at least 10 | 13.68 | 13.23 | fast | extracted | aucspikecell |
 | whole_circuit | the whole circuit with its self-test logic co-simulated counts its own spikes and finds the rate in range | at least 1 | 1 | 1 | typical | extracted | aucspikecell |
-| reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.08286 | 0.1041 | slow | schematic | aucspikecell |
-| reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.3984 | 0.4086 | slow | schematic | aucspikecell |
-| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.6524 | 0.968 | fast | model | aucspikecell |
+| reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.2582 | 0.2914 | slow | schematic | aucspikecell |
+| reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.4016 | 0.4117 | slow | schematic | aucspikecell |
+| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4488 | 0.7312 | fast | model | aucspikecell |
 | selftest_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
@@ -56,43 +56,57 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | zero_input_spikes | spikes in 2.5 us after a wake with no input current | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_sleep | spike pulses short of half the median width or 90 percent of the swing, sleep entry 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_range | spike pulses short of half the median width or 90 percent of the swing, range change 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.2393 | 0.3056 | slow | extracted | aucspikecell |
-| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.845 | 4.483 | slow | model | aucspikecell |
-| fast_rate | fast range, 1 uA from a kit PMOS source into vmem, spike rate of the core alone | at least 2, at most 20 MHz | 5.928 | 4.661 | slow | extracted | core |
-| vmem_wiring | capacitance that the extraction adds on vmem, the budget that keeps the period ratio's margin at the fast corner | at most 5 fF | 16.69 | 16.69 | typical | extracted | core |
-| trip_margin | cell body output with the membrane at its ceiling, above the rising threshold of the Schmitt trigger, 0.1 and 2 uA | at least 100 mV | 952.9 | 689.1 | slow | schematic | loop |
+| rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.1824 | 0.2378 | slow | extracted | aucspikecell |
+| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.861 | 4.454 | slow | model | aucspikecell |
+| isyn_pin | lowest voltage of the isyn pin at 2 uA, so a cascoded sink in the tile stays saturated | at least 0.5 V | 0.861 | 0.6139 | slow | extracted | aucspikecell |
+| node_excursion | farthest any node of the macro goes above vdd or below vss through wake, firing in both ranges, a range change and sleep entry | at most 100 mV | 158 | 226.9 | fast | extracted | aucspikecell |
+| vmem_after_pulse | membrane voltage at the end of every pulse, 0.1, 1 and 2 uA in both ranges | at most 50 mV | 11.59 | 12.94 | slow | extracted | aucspikecell |
+| one_pulse_a_firing | pulses with no membrane charge before them, runs of at least five firings at 1 and 2 uA in both ranges | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
+| range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.47 | 10.47 | typical | extracted | aucspikecell |
+| range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.47 | 10.61 | typical sample 17 | extracted | aucspikecell |
+| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9281 | 2.566 | fast | model | aucspikecell |
+| energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.824 | 1.824 | typical | extracted | aucspikecell |
+| silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
+| silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.016 | 0.01997 | fast | extracted | aucspikecell |
+| runt_pulses_silence | spike pulses short of half the median width or 90 percent of the swing, the first after the input stops among them | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
+| leak_current | current that the awake core draws from vmem held at 0.4 V with no input, the leak device and every other path | at least 3, at most 8 nA | 5.153 | 4.255 | slow | extracted | aucspikecell |
+| runt_pulses_race | spike pulses short of half the reference width or 90 percent of the swing, en falling or range rising from 3 ns before to 1 ns after fire rises | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
+| fast_rate | fast range, 1 uA from a kit PMOS source into vmem, spike rate of the core alone | at least 2, at most 20 MHz | 5.832 | 4.515 | slow | extracted | core |
+| vmem_wiring | capacitance that the extraction adds on vmem, the budget that keeps the period ratio's margin at the fast corner | at most 5 fF | 17.38 | 17.38 | typical | extracted | core |
+| switched_wiring | capacitance that the extraction adds on the nets that switch in every pulse, summed net by net, the budget that holds the energy a spike | at most 50 fF | 160.1 | 160.1 | typical | extracted | core |
+| trip_margin | cell body output with the membrane at its ceiling, above the rising threshold of the Schmitt trigger, 0.1 and 2 uA | at least 100 mV | 989.9 | 716.1 | slow | schematic | loop |
 
-The fast-range rate at 1 uA spans 4.483 to 8.256 MHz over the corners, a spread of 1.84 against the stretch target of 2.
+The fast-range rate at 1 uA spans 4.458 to 8.215 MHz over the corners, a spread of 1.84 against the stretch target of 2.
 
 ## Energy and area
 
 | Range | Rate at 1 uA | Supply current | Energy per spike |
 |---|---|---|---|
-| fast | 5.85 MHz | 7.16 uA | 2.2 pJ |
-| slow | 0.62 MHz | 4.24 uA | 12.3 pJ |
+| fast | 5.88 MHz | 5.96 uA | 1.82 pJ |
+| slow | 0.561 MHz | 2.9 uA | 9.29 pJ |
 
 The energy per spike is the supply power at 1.8 V over the spike rate, from `signoff sim signoff/aucspikecell.toml typical --corner typical --at range=0|1 --at iin=1u` on the extracted core, the runs behind `make typical`. It includes the reference and the mirror, which draw their current whether the cell fires or not.
 
-The drawn core (cell body, membrane, bank and Schmitt trigger) measures 1727.8 um2 in `signoff run signoff/core.toml`. The header, the bias and the synaptic mirror are not drawn.
+The drawn core (cell body, membrane, bank and Schmitt trigger) measures 2297.6 um2 in `signoff run signoff/core.toml`. The header, the bias and the synaptic mirror are not drawn.
 
 ## Model
 
-rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates it linearly in 1/isyn, waits the reference's start-up after `en` and gives pulses of the measured width. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
 
 | Corner | Range | Input | Transistors | Model |
 |---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0271 MHz | 2.0398 MHz |
-| typical | fast | 1.4 uA | 7.7490 MHz | 7.7741 MHz |
-| typical | slow | 0.3 uA | 0.2026 MHz | 0.2039 MHz |
-| typical | slow | 1.4 uA | 0.8462 MHz | 0.8490 MHz |
-| slow | fast | 0.3 uA | 1.5449 MHz | 1.5524 MHz |
-| slow | fast | 1.4 uA | 5.9329 MHz | 5.9418 MHz |
-| slow | slow | 0.3 uA | 0.1495 MHz | 0.1503 MHz |
-| slow | slow | 1.4 uA | 0.6372 MHz | 0.6379 MHz |
-| fast | fast | 0.3 uA | 2.9901 MHz | 3.0168 MHz |
-| fast | fast | 1.4 uA | 10.8131 MHz | 10.8678 MHz |
-| fast | slow | 0.3 uA | 0.3279 MHz | 0.3311 MHz |
-| fast | slow | 1.4 uA | 1.2967 MHz | 1.3035 MHz |
+| typical | fast | 0.3 uA | 2.0697 MHz | 2.0789 MHz |
+| typical | fast | 1.4 uA | 7.7048 MHz | 7.7375 MHz |
+| typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz |
+| typical | slow | 1.4 uA | 0.7647 MHz | 0.7674 MHz |
+| slow | fast | 0.3 uA | 1.5855 MHz | 1.5934 MHz |
+| slow | fast | 1.4 uA | 5.8312 MHz | 5.8538 MHz |
+| slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz |
+| slow | slow | 1.4 uA | 0.5819 MHz | 0.5837 MHz |
+| fast | fast | 0.3 uA | 2.9557 MHz | 2.9720 MHz |
+| fast | fast | 1.4 uA | 10.6775 MHz | 10.7293 MHz |
+| fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz |
+| fast | slow | 1.4 uA | 1.1555 MHz | 1.1616 MHz |
 
 ## Curves
 
@@ -114,5 +128,9 @@ These items stand on the pending list, signoff/pending, with their best figures.
 
 | Item | Reason |
 |---|---|
-| core:spec:vmem_wiring | out of reach with this membrane unit and bank switch, whose edge (about 5.9 fF) and fingers (about 2.9 fF) alone exceed the budget of 5 fF. Best figure 16.69 fF after three drawing attempts (17.1 fF, 16.69 fF, and 16.63 fF with a wider array pitch that broke the MIM spacing rules), recorded in doc/notes/vmem-wiring.md. range_ratio still holds at 8.59 at the fast corner |
-| core:goals:core.area_um2 | the drawn core is 1,727.8 um2 against the goal of 1,200 um2, with the cell body, the bank switch and the Schmitt trigger's long devices beside the MIM array, and only the pulse latch, the delay line, the wake follower and the Schmitt trigger's feedback device under it |
+| core:spec:vmem_wiring | out of reach with this membrane unit and bank switch, whose edge (about 5.9 fF) and fingers (about 2.9 fF) alone exceed the budget of 5 fF. Best figure 16.63 fF after three drawing attempts recorded in doc/notes/vmem-wiring.md; the redrawn core with M_C at W 4 and the seventh stacked unit gives 17.09 fF, the core with sixteen bank units and the leak device 17.45 fF, and the core with the pulse path under the array 17.38 fF |
+| core:goals:core.area_um2 | the drawn core is 2,297.6 um2 against the goal of 1,200 um2 (signoff run signoff/core.toml); the pulse path stands under the MIM array in two row pairs that reach above the bank rows, and the cell body row beside the array, lengthened by MHC and MCD, sets the width |
+| core:spec:switched_wiring | unmet: 160.1 fF against 50 fF over the fifteen listed nets after one redraw of the pulse path (signoff run signoff/core.toml); fire 35.0, vout 19.4, clear 12.2, trip 11.5, set 11.1, expired 11.0, late_bar 10.6 fF, the largest share of each to vss; fire, vout and clear still run the length of the lower row pair and along the cell body channel, and expired and late_bar cross between the row pairs |
+| aucspikecell:spec:node_excursion | unmet: 158 / 200 / 227 mV at typical / slow / fast on the extracted core (signoff run signoff/aucspikecell.toml), down from 946 / 692 / 979 mV. The header's switch-gate stack node sleep_rail (158 to 207 mV), the Schmitt trigger's lower (227 mV at the fast corner) and the starved delay stages' nodes remain; five steps are recorded in doc/notes/node-excursion.md |
+| aucspikecell:spec:energy_per_spike | unmet: 1.82 pJ at the typical corner on the extracted core against 1.4 pJ (1.04 pJ on the schematic core); the pulse path still carries 160 fF of wiring on its switched nets (core:spec:switched_wiring), and the wiring on vmem lowers the rate to 5.88 MHz |
+| aucspikecell:goals:energy_goal_pj | the energy goal of 1.0 pJ follows energy_per_spike, 1.82 pJ on the extracted core |
