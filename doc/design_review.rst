@@ -225,7 +225,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - S2
      - node_excursion was 979 mV at the fast corner, from floating pfet nodes following vddv n-wells below ground at sleep entry, the header's NAND stack node and ``hold`` rising above vdd at wake.
      - serious
-     - Every pfet of the bank and the Schmitt trigger on a vdd n-well, the header's NAND with ``ready`` buffered and its stack ordered so the node never floats, a 2 um pull-up on ``hold``, the bias's kick inverter on vdd, a hold device on vclamp and a gate capacitor on the cell body's discharge node. Every node outside the Schmitt trigger's delay line, trigger stack and isolation gate stays within 100 mV of the rails in the schematic stress runs. The row is not met, with the figures and the attempts in doc/notes/node-excursion.md.
+     - Every pfet of the bank and the Schmitt trigger on a vdd n-well, the header's NAND with ``ready`` buffered and its stack ordered so the node never floats, a 2 um pull-up on ``hold``, the bias's kick inverter on vdd, a hold device on vclamp and a gate capacitor on the cell body's discharge node. Every node outside the Schmitt trigger's delay line, trigger stack and isolation gate stayed within 100 mV of the rails in the schematic stress runs, until the header's switch was made to wait for ``hold`` (T2), whose series device added the stack node ``sleep_rail``, 158 to 207 mV beyond the rails in the sign-off run on the extracted core. The row is not met, with the figures and the attempts in doc/notes/node-excursion.md.
      - row node_excursion, on the pending list
    * - S3
      - The extracted core put about 140 fF of wiring on the nets that switch in every pulse, which took the energy from 0.99 to 1.72 pJ a spike.
