@@ -30,3 +30,9 @@ xsource output reference vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=5 nf=1 ad=0.87 as
 ireference vss vleak 0.15u
 xdiode vleak vleak vss vss sky130_fd_pr__nfet_01v8 W=3 L=2 nf=3 ad=0.58 as=0.87 pd=5.16 ps=7.74
 .ends leakbias
+
+* logic pin driven by a kit buffer on the macro's supply, with the sharp edge of tile logic
+.subckt logicdrive source pin vdd vss
+xbuffer source vss vss vdd vdd pin sky130_fd_sc_hd__buf_2
+cwire pin vss 5f
+.ends logicdrive

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. The repaired macro was then run at crossings and in cases that no bench of the project used, which gave S1 to S6, and a reading of the plan for the redrawn core, with short simulations, gave T1 to T5. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
+The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. The repaired macro was then run at crossings and in cases that no bench of the project used, which gave S1 to S6, and a reading of the plan for the redrawn core, with short simulations, gave T1 to T5. A run of the redrawn macro woken after power-up gave U1. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - R5
      - In sleep the synapse driver pulls the mirror's gate to 0 V. On wake the mirror dumps charge onto vmem and the cell fires with no input.
      - serious
-     - ``hold`` grounds vmem and vout while asleep and until ``ready``. ``hold`` also keeps ``spike`` low, because the pulse latch can power up set.
+     - ``hold`` grounds vmem and vout while asleep and until ``ready``. The pulse latch wakes reset (U1).
      - row zero_input_spikes
    * - R6
      - ``en`` and ``range`` are asynchronous to the spike, so a sleep entry or a range change can cut a pulse.
@@ -225,7 +225,7 @@ The plan of aucspikecell was reviewed before design work against the specificati
    * - S2
      - node_excursion was 979 mV at the fast corner, from floating pfet nodes following vddv n-wells below ground at sleep entry, the header's NAND stack node and ``hold`` rising above vdd at wake.
      - serious
-     - Every pfet of the bank and the Schmitt trigger on a vdd n-well, the header's NAND with ``ready`` buffered and its stack ordered so the node never floats, a 2 um pull-up on ``hold``, the bias's kick inverter on vdd, a hold device on vclamp and a gate capacitor on the cell body's discharge node. Every node outside the Schmitt trigger's delay line, trigger stack and isolation gate stayed within 100 mV of the rails in the schematic stress runs, until the header's switch was made to wait for ``hold`` (T2), whose series device added the stack node ``sleep_rail``, 158 to 207 mV beyond the rails in the sign-off run on the extracted core. The row is not met, with the figures and the attempts in doc/notes/node-excursion.md.
+     - Every pfet of the bank and the Schmitt trigger on a vdd n-well, the header's NAND with ``ready`` buffered and its stack ordered so the node never floats, a 2 um pull-up on ``hold``, the bias's kick inverter on vdd, a hold device on vclamp and a gate capacitor on the cell body's discharge node. Every node outside the Schmitt trigger's delay line, trigger stack and isolation gate stayed within 100 mV of the rails in the schematic stress runs, until the header's switch was made to wait for ``hold`` (T2), whose series device added the stack node ``sleep_rail``, 174 to 201 mV beyond the rails in the sign-off run on the extracted core. The row is not met, with the figures and the attempts in doc/notes/node-excursion.md.
      - row node_excursion, on the pending list
    * - S3
      - The extracted core put about 140 fF of wiring on the nets that switch in every pulse, which took the energy from 0.99 to 1.72 pJ a spike.
@@ -272,3 +272,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - minor
      - The switched-wiring figure sums the trigger's output, the latch, the delay line, ``fire``, ``clear``, vout, vclamp and ``fire_bar``, each net as the extraction names it. ``fire``'s route to the header counts in the macro's budget, which is not drawn yet.
      - row switched_wiring
+   * - U1
+     - After power-up the pulse latch woke set in 6 of 70 typical samples, giving a full spike 4 ns after ``en``.
+     - serious
+     - MN46 holds ``pulse`` low until vddv is up (doc/notes/pulse-latch-wake-reset.md).
+     - rows powerup_spikes, powerup_spikes_mismatch

@@ -614,15 +614,15 @@ rect m3 31.0 [expr {$track(C1,vss) - 0.25}] 31.6 [expr {$track(C1,vss) + 0.25}]
 set pulse_x -9.0
 set pulse_bx -8.5
 # the rows stand high enough that vddv and vdd leave the array above the cell body's vss track
-channel PA0 -5.95 $pitch {vss {fire pulse_bar pulse set_bar held trip upper} {set lower vddv}}
+channel PA0 -5.95 $pitch {vss {fire pulse_bar pulse set_bar held trip upper unpowered} {set lower vddv wake_pulse}}
 set base_pulse_an [expr {$track(PA0,lower) + 0.75}]
-channel PA1 [expr {$base_pulse_an + 2.85}] $pitch {{pulse_bar held vout} {pulse set} {expired set_bar trip} hold fire late_bar}
+channel PA1 [expr {$base_pulse_an + 2.85}] $pitch {{pulse_bar held vout} {pulse set unpowered} {expired set_bar trip vddv} hold fire late_bar}
 set base_pulse_ap [expr {$track(PA1,fire) + 0.75}]
-channel PAB [expr {$base_pulse_ap + 3.0}] $pitch {expired {fire pulse set_bar held set vss trip}
+channel PAB [expr {$base_pulse_ap + 3.0}] $pitch {{expired unpowered} {fire pulse set_bar held set vss trip}
     {pulse_bar between across gated upper} vddv vdd {hold_bar block spike idle late clear}
     {shielded series source_a source_b source_c} late_bar}
 set base_pulse_bp [expr {$track(PAB,late_bar) + 0.75}]
-channel PB1 [expr {$base_pulse_bp + 2.85}] $pitch {{vss fire} {hold_bar block idle late late_bar} vdd hold}
+channel PB1 [expr {$base_pulse_bp + 2.85}] $pitch {{vss fire} {hold_bar block idle late late_bar unpowered} vdd hold}
 set base_pulse_bn [expr {$track(PB1,hold) + 0.75}]
 channel PB0 [expr {$base_pulse_bn + 3.0}] $pitch {vss {hold_bar block idle late late_bar expired clear}
     {spike sink_a sink_b sink_c}}
@@ -712,6 +712,14 @@ columns B $pulse_bx $base_pulse_bn 180 $base_pulse_bp 0 [list \
     [list XMN15 nfet_01v8 $n] [list XMP15 pfet_01v8 $wide_p] \
 ]
 
+# wake reset at the left end of row a, and its gate capacitor at the left end of row b
+set wake_x -14.46
+columns W $wake_x $base_pulse_an 0 $base_pulse_ap 180 [list \
+    [list XMN45 nfet_01v8 {w 0.42 l 2}] [list XMP45 pfet_01v8 $p] \
+    [list XMN46 nfet_01v8 $n] {} \
+]
+columns V $wake_x $base_pulse_bn 180 $base_pulse_bp 0 [list [list XMCU nfet_01v8 {w 1 l 3}] {}]
+
 # row a: fire buffer, latch, held gate, set gate, trigger
 wire XMN19 PA0 PA1 {fire vss} pulse_bar
 wire XMN18 PA0 PA1 {pulse_bar vss} pulse
@@ -729,7 +737,7 @@ wire XMN1 PA0 PA1 {lower vss} vout
 wire XMN1_2 PA0 PA1 {vss lower} vout
 wire XMN20 PA0 PA1 {upper vddv} hold
 tie XMN10 vss PA0
-rings XMN19 XMN20
+rings XMN45 XMN20
 wire XMP19 PAB PA1 {fire vddv} pulse_bar
 wire XMP19_2 PAB PA1 {vddv fire} pulse_bar
 wire XMP18 PAB PA1 {pulse_bar vddv} pulse
@@ -746,8 +754,8 @@ wire XMP2 PAB PA1 {upper trip} vout XMN2
 wire XMP1 PAB PA1 {upper vddv} vout XMN2_2
 wire XMP20 PAB PA1 {trip vddv} late_bar
 tie XMP11 vdd PAB
-rings XMP19 XMP20
-well XMP19 XMP20
+rings XMP45 XMP20
+well XMP45 XMP20
 
 # row a links
 link fire [joint A 0] {PA0 PA1 PAB}
@@ -809,6 +817,18 @@ link late_bar [joint B 12] {PB0 PB1 PAB}
 link vss [joint B 13] {PB0 PB1}
 link expired [joint B 14] {PB0 PAB} PB1
 link clear [joint B 15] {PB0 PAB} PB1
+
+# wake reset wiring
+# pulse comes to the reset on a track of its own, since fire and pulse_bar stand between on its own track
+wire XMN45 PA0 PA1 {vss unpowered} vddv
+wire XMN46 PA0 PA1 {wake_pulse vss} unpowered
+wire XMP45 PAB PA1 {vdd unpowered} vddv
+wire XMCU PB0 PB1 {vss vss} unpowered
+tie XMCU vss PB0
+link vddv [joint W 0] {PA1 PAB}
+link unpowered [joint W 1] {PA0 PA1 PAB PB1}
+reach PA0 wake_pulse [joint A 3]
+via1 [joint A 3] $track(PA0,wake_pulse)
 
 # pulse vss into the mim bottom plates
 reach PA0 vss -7.1

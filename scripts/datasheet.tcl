@@ -7,7 +7,7 @@ set datasheet::configurations {aucspikecell core loop}
 # where each bench's figures come from
 set datasheet::sources {
     wake extracted ranges extracted tracking extracted rewake extracted sleep extracted
-    stress extracted silence extracted race extracted typical extracted
+    stress extracted silence extracted race extracted powerup extracted typical extracted
     reference schematic loop schematic core extracted vmem extracted
     model model selftest_sim RTL selftest_flow {routed layout}
 }
@@ -228,7 +228,7 @@ proc datasheet::write {root path} {
     lappend lines "| range | input | 0 selects the fast range, 1 the slow range |"
     lappend lines "| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |"
     lappend lines "| spike | output | one pulse for each firing, for one flip-flop clock pin and 20 fF of wire |" ""
-    lappend lines "`en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse." ""
+    lappend lines "`en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep." ""
     lappend lines "## Operating conditions" ""
     lappend lines "| Quantity | Range |" "|---|---|"
     lappend lines "| supply vdd | 1.62 to 1.98 V |"

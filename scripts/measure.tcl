@@ -12,6 +12,7 @@ set measure::failing {
     core {rate_mhz 0}
     silence {spikes_after_stop 999 last_spike_after_stop_us 999 runt_pulses 999 leak_na 0}
     race {runt_pulses 999}
+    powerup {early_spikes 999 first_spike_us 999}
 }
 
 # steps of each sweep in the race bench
@@ -302,6 +303,21 @@ proc measure::silence {data windows} {
     dict set figures runt_pulses [runts $data [lindex $times 0] [lindex $times end]]
     dict set figures leak_na [expr {-$leak * 1e9}]
     return $figures
+}
+
+# spike pulses that begin after the supply ramp and before en or within 10 ns of it, and the first spike after those
+proc measure::powerup {data windows} {
+    lassign [window $windows early] start early
+    lassign [window $windows wake] on off
+    set full [full_swing $data]
+    set times [waveform::column $data time]
+    set spike [waveform::column $data v(spike)]
+    set later [edges $data $early $off]
+    if {[llength $later] == 0} {
+        error "measure: no spike after the wake"
+    }
+    set begun [waveform::crossings $times $spike [expr {0.1 * $full}] rise $start $early]
+    return [dict create early_spikes [llength $begun] first_spike_us [expr {([lindex $later 0] - $on) * 1e6}]]
 }
 
 # every step's spike pulses against the median width of the reference run, which fires steadily

@@ -559,4 +559,68 @@ test race-missing-file {a step whose data is missing fails} -body {
     removeDirectory race_missing_file
 } -returnCodes error -match glob -result {*race_sleep_12.data*}
 
+# the supply ramp ends at 50 ns and en rises at 2.05 us; the train starts 0.1 us after en
+proc powerup_case {directory early {count 3}} {
+    set points {{0.0 0.0}}
+    foreach at $early {
+        foreach t [list [expr {$at - 1e-9}] $at [expr {$at + 1e-9}] [expr {$at + 13e-9}] [expr {$at + 14e-9}] [expr {$at + 20e-9}]] \
+            v {0.0 0.0 1.8 1.8 0.0 0.0} {
+            lappend points [list $t $v]
+        }
+    }
+    if {$count > 0} {
+        lassign [train 170e-9 13e-9 $count 2.15e-6] train_times train_spike
+        foreach t $train_times v $train_spike {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points {2.7e-6 0.0}
+    set points [lsort -real -index 0 $points]
+    set times [lmap point $points {lindex $point 0}]
+    set spike [lmap point $points {lindex $point 1}]
+    set columns [dict create time $times v(vdd) [constant $times 1.8] v(spike) $spike v(xdut.vmem) [constant $times 0.0]]
+    write_case $directory powerup $columns {early 50e-9 2.06e-6 wake 2.05e-6 2.7e-6}
+}
+
+test powerup-known {a pulse 3.5 ns after en is early, and the train that follows sets the first spike} -body {
+    set directory [makeDirectory powerup_known]
+    powerup_case $directory {2.0535e-6}
+    set figures [measure::run powerup $directory]
+    list [dict get $figures early_spikes] [format %.3g [dict get $figures first_spike_us]]
+} -cleanup {
+    removeDirectory powerup_known
+} -result {1 0.101}
+
+test powerup-asleep {a pulse in the sleep before en is early too} -body {
+    set directory [makeDirectory powerup_asleep]
+    powerup_case $directory {1e-6}
+    dict get [measure::run powerup $directory] early_spikes
+} -cleanup {
+    removeDirectory powerup_asleep
+} -result 1
+
+test powerup-quiet {a wake with no early pulse gives none} -body {
+    set directory [makeDirectory powerup_quiet]
+    powerup_case $directory {}
+    dict get [measure::run powerup $directory] early_spikes
+} -cleanup {
+    removeDirectory powerup_quiet
+} -result 0
+
+test powerup-ramp {a pulse that begins while the supply ramps is outside the window} -body {
+    set directory [makeDirectory powerup_ramp]
+    powerup_case $directory {20e-9}
+    dict get [measure::run powerup $directory] early_spikes
+} -cleanup {
+    removeDirectory powerup_ramp
+} -result 0
+
+test powerup-silent {a wake with no spike after the early window fails} -body {
+    set directory [makeDirectory powerup_silent]
+    powerup_case $directory {2.0535e-6} 0
+    measure::run powerup $directory
+} -cleanup {
+    removeDirectory powerup_silent
+} -returnCodes error -result {measure: no spike after the wake}
+
 cleanupTests

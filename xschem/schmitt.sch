@@ -26,7 +26,6 @@ T {the output nor} 1940 1075 0 0 0.2 0.2 {layer=8}
 T {minimum, drives} 1940 1330 0 0 0.2 0.2 {layer=8}
 T {the output nor} 1940 1345 0 0 0.2 0.2 {layer=8}
 T {isolation nor on vdd, spike is fire unless block is high} 2280 820 0 0 0.25 0.25 {}
-T {block also covers the power-up of vddv} 2280 840 0 0 0.2 0.2 {}
 T {series pmos doubled,} 2240 990 0 0 0.2 0.2 {layer=8}
 T {flip-flop clock pin and 20 fF} 2240 1005 0 0 0.2 0.2 {layer=8}
 T {series pmos doubled,} 2240 1130 0 0 0.2 0.2 {layer=8}
@@ -1257,3 +1256,96 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1380 200 0 0 {name=l265 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1460 200 0 1 {name=l266 sig_type=std_logic lab=vdd}
+T {wake reset, pulse held low while vddv is down and about a nanosecond after} 3800 1480 0 0 0.25 0.25 {}
+T {minimum} 3960 1570 0 0 0.2 0.2 {layer=8}
+T {gate capacitor, takes up the kick} 4360 1670 0 0 0.2 0.2 {layer=8}
+T {that vddv gives unpowered via MP45} 4360 1685 0 0 0.2 0.2 {layer=8}
+T {long, with MCU holds the reset} 3960 1670 0 0 0.2 0.2 {layer=8}
+T {about a nanosecond past vddv} 3960 1685 0 0 0.2 0.2 {layer=8}
+T {minimum, the latch wakes reset} 4160 1670 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 1580 0 0 {name=MP45
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+N 3920 1530 3920 1550 {lab=vdd}
+C {lab_pin.sym} 3920 1530 0 1 {name=lwake1 sig_type=std_logic lab=vdd}
+N 3860 1580 3880 1580 {lab=vddv}
+C {lab_pin.sym} 3860 1580 0 0 {name=lwake2 sig_type=std_logic lab=vddv}
+N 3920 1580 3940 1580 {lab=vdd}
+C {lab_pin.sym} 3940 1580 0 1 {name=lwake3 sig_type=std_logic lab=vdd}
+N 3920 1610 3920 1650 {lab=unpowered}
+C {lab_wire.sym} 3920 1630 0 0 {name=lwake_u sig_type=std_logic lab=unpowered}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1680 0 0 {name=MN45
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 3860 1680 3880 1680 {lab=vddv}
+C {lab_pin.sym} 3860 1680 0 0 {name=lwake4 sig_type=std_logic lab=vddv}
+N 3920 1680 3940 1680 {lab=vss}
+C {lab_pin.sym} 3940 1680 0 1 {name=lwake5 sig_type=std_logic lab=vss}
+N 3920 1710 3920 1730 {lab=vss}
+C {lab_pin.sym} 3920 1730 0 1 {name=lwake6 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 1680 0 0 {name=MN46
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4120 1630 4120 1650 {lab=pulse}
+C {lab_pin.sym} 4120 1630 0 1 {name=lwake7 sig_type=std_logic lab=pulse}
+N 4060 1680 4080 1680 {lab=unpowered}
+C {lab_pin.sym} 4060 1680 0 0 {name=lwake8 sig_type=std_logic lab=unpowered}
+N 4120 1680 4140 1680 {lab=vss}
+C {lab_pin.sym} 4140 1680 0 1 {name=lwake9 sig_type=std_logic lab=vss}
+N 4120 1710 4120 1730 {lab=vss}
+C {lab_pin.sym} 4120 1730 0 1 {name=lwake10 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1680 0 0 {name=MCU
+L=3
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 4320 1630 4320 1650 {lab=vss}
+C {lab_pin.sym} 4320 1630 0 1 {name=lwake20 sig_type=std_logic lab=vss}
+N 4260 1680 4280 1680 {lab=unpowered}
+C {lab_pin.sym} 4260 1680 0 0 {name=lwake21 sig_type=std_logic lab=unpowered}
+N 4320 1680 4340 1680 {lab=vss}
+C {lab_pin.sym} 4340 1680 0 1 {name=lwake22 sig_type=std_logic lab=vss}
+N 4320 1710 4320 1730 {lab=vss}
+C {lab_pin.sym} 4320 1730 0 1 {name=lwake23 sig_type=std_logic lab=vss}

@@ -31,11 +31,11 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 | isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
 | spike | output | one pulse for each firing into one flip-flop clock pin and 20 fF, about 8.5 ns wide at the typical corner on the schematic (doc/notes/pulse-timed-by-delay-line.md) |
 
-`en` and `range` are taken only while no pulse is in flight, so sleep entry and range changes never cut a pulse.
+`en` and `range` are taken only while no pulse is in flight, so sleep entry and range changes never cut a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep.
 
 ## Layout
 
-The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 88.78 by 25.88 um (2,297.6 um2). The nine first-MIM units form one array with the membrane at its corner next to M_N, and the eight second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap, and the leak device stands turned a quarter between the array and the cell body row. The Schmitt trigger, the pulse latch, the delay line and the isolation gate stand in two row pairs under the MIM array, whose bottom plates are vss on met3, with vdd along every pmos row for the n-wells. The bank's range latch sits in rows beside the array. The ports are labelled on metal at the cell's edge.
+The core (cell body, membrane, bank and Schmitt trigger) is drawn by `layout/core.tcl`, a Magic script that places the kit's generated devices and paints every wire, contact and via itself. It is 88.78 by 25.88 um (2,297.6 um2). The nine first-MIM units form one array with the membrane at its corner next to M_N, and the eight second-MIM units are stacked over bank units, each turned a quarter and shifted so that the lower unit's contact lies under the upper plate. The bank switch sits beside M_N, so vmem is a short met2 strap, and the leak device stands turned a quarter between the array and the cell body row. The Schmitt trigger, the pulse latch with its wake reset, the delay line and the isolation gate stand in two row pairs under the MIM array, whose bottom plates are vss on met3, with vdd along every pmos row for the n-wells. The bank's range latch sits in rows beside the array. The ports are labelled on metal at the cell's edge.
 
 ![core layout](doc/core_layout.png)
 
@@ -43,30 +43,31 @@ The plot is made by `make layout-png` (scripts/layout_png.py) from the GDS with 
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/aucspikecell.toml` (through `make signoff`) on the redrawn core, with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias and the synaptic mirror are simulated from their schematics. Every row of the specification is met. The rows of the project's own that are not met stand on signoff/pending with their figures, and that run stopped on its one other failure, the pending row of range_ratio_centred, which was met and has been removed.
+The figures below are from one run of `signoff run signoff/aucspikecell.toml` (through `make signoff`) on the core with the pulse latch's wake reset, with the drawn core's extraction at the typical, slow and fast corners and in 30 mismatch samples at the typical corner. The header, the bias and the synaptic mirror are simulated from their schematics. Every row of the specification is met. The rows of the project's own that are not met stand on signoff/pending with their figures.
 
 | Row | Figure | Where |
 |---|---|---|
-| fast_rate | 4.46 to 8.22 MHz at 1 uA | typical, slow, fast |
-| range_ratio, range_ratio_centred | 9.64 to 10.47 | typical, slow, fast |
-| range_ratio_mismatch, range_ratio_centred_mismatch | 10.36 to 10.61 | 30 samples |
-| rate_sigma | 6.1 percent | 30 samples |
-| gate_peak | 299 to 1026 mV of headroom | typical, slow, fast |
-| function_typical, function_corners | span 13.68, and 13.23 to 13.68 | typical, and every corner |
+| fast_rate | 4.45 to 8.21 MHz at 1 uA | typical, slow, fast |
+| range_ratio, range_ratio_centred | 9.63 to 10.46 | typical, slow, fast |
+| range_ratio_mismatch, range_ratio_centred_mismatch | 10.27 to 10.59 | 30 samples |
+| rate_sigma | 6.4 percent | 30 samples |
+| gate_peak | 298 to 1022 mV of headroom | typical, slow, fast |
+| function_typical, function_corners | span 13.65, and 13.22 to 13.65 | typical, and every corner |
 | wake_time | 0.105 to 0.237 us | typical, slow, fast |
-| active_current | 6.00 uA | typical |
-| sleep_current | 35.0 nA | fast |
+| active_current | 6.03 uA | typical |
+| sleep_current | 34.9 nA | fast |
 | reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
-| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.82 to 2.57 percent | typical, slow, fast |
+| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.83 to 2.52 percent | typical, slow, fast |
 | isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
-| vmem_after_pulse, one_pulse_a_firing | 11.6 to 12.9 mV, no extra pulse | typical, slow, fast |
+| vmem_after_pulse, one_pulse_a_firing | 11.5 to 12.9 mV, no extra pulse | typical, slow, fast |
 | silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop | typical, slow, fast |
-| leak_current | 4.26 to 6.36 nA | typical, slow, fast |
+| leak_current | 4.25 to 6.36 nA | typical, slow, fast |
 | runt_pulses_sleep, runt_pulses_range, runt_pulses_silence, runt_pulses_race | none | typical, slow, fast |
-| energy_per_spike | 1.82 pJ, unmet (1.4 pJ) | typical |
-| node_excursion | 158 to 227 mV, unmet (100 mV) | typical, slow, fast |
+| powerup_spikes, powerup_spikes_mismatch | no pulse from the end of the supply ramp to 10 ns after `en` | typical, slow, fast, and 30 samples |
+| energy_per_spike | 1.84 pJ, unmet (1.4 pJ) | typical |
+| node_excursion | 174 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 160.1 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core. Every row of the specification holds there, with the period ratio at 8.77 to 11.35 and the span at least 11.64. Its one miss is a row of the project's own, model_first_spike, at 14.6 percent at ss, 1.62 V, 0 C with the passives low, whose cause has not been looked into. doc/corners.md holds the record of the design before the redraw and has not been rerun.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings`, at seven crossings with the extracted core before the wake reset was added, and has not been rerun since. Every row of the specification held there, with the period ratio at 8.77 to 11.35 and the span at least 11.64. Its one miss is a row of the project's own, model_first_spike, at 14.6 percent at ss, 1.62 V, 0 C with the passives low, whose cause has not been looked into. doc/corners.md holds the record of the design before the redraw and has not been rerun.
 
 ## Model
 

@@ -14,7 +14,7 @@ aucspikecell is a spiking-neuron hard macro on SKY130 at 1.8 V for the event-dri
 | isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
 | spike | output | one pulse for each firing, for one flip-flop clock pin and 20 fF of wire |
 
-`en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse.
+`en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep.
 
 ## Operating conditions
 
@@ -33,22 +33,22 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 
 | Row | Quantity | Limit | Typical | Worst | At | Source | Run |
 |---|---|---|---|---|---|---|---|
-| fast_rate | fast range, 1 uA input, spike rate (extracted core) | at least 2, at most 20 MHz | 5.871 | 4.458 | slow | extracted | aucspikecell |
-| range_ratio | slow-to-fast period ratio at 1 uA | at least 8, at most 12 | 10.47 | 10.47 | typical | extracted | aucspikecell |
-| range_ratio_mismatch | slow-to-fast period ratio at 1 uA, every mismatch sample | at least 8, at most 12 | 10.47 | 10.61 | typical sample 17 | extracted | aucspikecell |
-| gate_peak | supply minus the transient peak of the negative-resistance gate, 0.1 and 2 uA, both ranges (extracted core) | at least 0 mV | 627.7 | 298.5 | slow | extracted | aucspikecell |
-| wake_time | enable to first spike, fast range, 1 uA, reference start-up included | at most 2 us | 0.1759 | 0.2371 | slow | extracted | aucspikecell |
+| fast_rate | fast range, 1 uA input, spike rate (extracted core) | at least 2, at most 20 MHz | 5.866 | 4.452 | slow | extracted | aucspikecell |
+| range_ratio | slow-to-fast period ratio at 1 uA | at least 8, at most 12 | 10.46 | 10.46 | typical | extracted | aucspikecell |
+| range_ratio_mismatch | slow-to-fast period ratio at 1 uA, every mismatch sample | at least 8, at most 12 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
+| gate_peak | supply minus the transient peak of the negative-resistance gate, 0.1 and 2 uA, both ranges (extracted core) | at least 0 mV | 627.7 | 298.2 | slow | extracted | aucspikecell |
+| wake_time | enable to first spike, fast range, 1 uA, reference start-up included | at most 2 us | 0.176 | 0.2372 | slow | extracted | aucspikecell |
 | oscillation_fast | fast range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
 | oscillation_slow | slow range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
-| rate_sigma | fast-range rate sigma over mean, 1 uA, mismatch | at most 0.10 | 0.06204 | 0.06204 | typical, sigma/mean of 30 samples | extracted | aucspikecell |
-| active_current | supply current, fast range, 1 uA input | at most 20 uA | 6.002 | 6.002 | typical | extracted | aucspikecell |
-| sleep_current | power-down supply current | at most 200 nA | 34.98 | 34.98 | fast | extracted | aucspikecell |
-| function_typical | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges | at least 12 | 13.68 | 13.68 | typical | extracted | aucspikecell |
-| function_corners | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges, every corner | at least 10 | 13.68 | 13.23 | fast | extracted | aucspikecell |
+| rate_sigma | fast-range rate sigma over mean, 1 uA, mismatch | at most 0.10 | 0.06396 | 0.06396 | typical, sigma/mean of 30 samples | extracted | aucspikecell |
+| active_current | supply current, fast range, 1 uA input | at most 20 uA | 6.028 | 6.028 | typical | extracted | aucspikecell |
+| sleep_current | power-down supply current | at most 200 nA | 34.91 | 34.91 | fast | extracted | aucspikecell |
+| function_typical | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges | at least 12 | 13.65 | 13.65 | typical | extracted | aucspikecell |
+| function_corners | rate at 2 uA over rate at 0.1 uA, the smaller of the two ranges, every corner | at least 10 | 13.65 | 13.22 | fast | extracted | aucspikecell |
 | whole_circuit | the whole circuit with its self-test logic co-simulated counts its own spikes and finds the rate in range | at least 1 | 1 | 1 | typical | extracted | aucspikecell |
 | reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.2582 | 0.2914 | slow | schematic | aucspikecell |
 | reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.4016 | 0.4117 | slow | schematic | aucspikecell |
-| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4488 | 0.7312 | fast | model | aucspikecell |
+| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4477 | 0.7314 | fast | model | aucspikecell |
 | selftest_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
@@ -56,33 +56,35 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | zero_input_spikes | spikes in 2.5 us after a wake with no input current | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_sleep | spike pulses short of half the median width or 90 percent of the swing, sleep entry 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_range | spike pulses short of half the median width or 90 percent of the swing, range change 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.1824 | 0.2378 | slow | extracted | aucspikecell |
-| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.861 | 4.454 | slow | model | aucspikecell |
-| isyn_pin | lowest voltage of the isyn pin at 2 uA, so a cascoded sink in the tile stays saturated | at least 0.5 V | 0.861 | 0.6139 | slow | extracted | aucspikecell |
-| node_excursion | farthest any node of the macro goes above vdd or below vss through wake, firing in both ranges, a range change and sleep entry | at most 100 mV | 158 | 226.9 | fast | extracted | aucspikecell |
-| vmem_after_pulse | membrane voltage at the end of every pulse, 0.1, 1 and 2 uA in both ranges | at most 50 mV | 11.59 | 12.94 | slow | extracted | aucspikecell |
+| rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.1829 | 0.238 | slow | extracted | aucspikecell |
+| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.856 | 4.449 | slow | model | aucspikecell |
+| isyn_pin | lowest voltage of the isyn pin at 2 uA, so a cascoded sink in the tile stays saturated | at least 0.5 V | 0.861 | 0.6142 | slow | extracted | aucspikecell |
+| node_excursion | farthest any node of the macro goes above vdd or below vss through wake, firing in both ranges, a range change and sleep entry | at most 100 mV | 196.7 | 226.9 | fast | extracted | aucspikecell |
+| vmem_after_pulse | membrane voltage at the end of every pulse, 0.1, 1 and 2 uA in both ranges | at most 50 mV | 11.45 | 12.91 | slow | extracted | aucspikecell |
 | one_pulse_a_firing | pulses with no membrane charge before them, runs of at least five firings at 1 and 2 uA in both ranges | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.47 | 10.47 | typical | extracted | aucspikecell |
-| range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.47 | 10.61 | typical sample 17 | extracted | aucspikecell |
-| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9281 | 2.566 | fast | model | aucspikecell |
-| energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.824 | 1.824 | typical | extracted | aucspikecell |
+| range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.46 | 10.46 | typical | extracted | aucspikecell |
+| range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
+| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 2.523 | fast | model | aucspikecell |
+| energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.836 | 1.836 | typical | extracted | aucspikecell |
 | silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
-| silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.016 | 0.01997 | fast | extracted | aucspikecell |
+| silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
 | runt_pulses_silence | spike pulses short of half the median width or 90 percent of the swing, the first after the input stops among them | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| leak_current | current that the awake core draws from vmem held at 0.4 V with no input, the leak device and every other path | at least 3, at most 8 nA | 5.153 | 4.255 | slow | extracted | aucspikecell |
+| leak_current | current that the awake core draws from vmem held at 0.4 V with no input, the leak device and every other path | at least 3, at most 8 nA | 5.153 | 4.251 | slow | extracted | aucspikecell |
 | runt_pulses_race | spike pulses short of half the reference width or 90 percent of the swing, en falling or range rising from 3 ns before to 1 ns after fire rises | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| fast_rate | fast range, 1 uA from a kit PMOS source into vmem, spike rate of the core alone | at least 2, at most 20 MHz | 5.832 | 4.515 | slow | extracted | core |
+| powerup_spikes | spike pulses beginning between the end of the supply ramp and 10 ns after en, first wake 2 us after vdd ramps up in 50 ns with en low, fast range, 1 uA | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
+| powerup_spikes_mismatch | spike pulses beginning between the end of the supply ramp and 10 ns after en, as powerup_spikes, every mismatch sample | at most 0 | 0 | 0 | typical sample 1 | extracted | aucspikecell |
+| fast_rate | fast range, 1 uA from a kit PMOS source into vmem, spike rate of the core alone | at least 2, at most 20 MHz | 5.824 | 4.511 | slow | extracted | core |
 | vmem_wiring | capacitance that the extraction adds on vmem, the budget that keeps the period ratio's margin at the fast corner | at most 5 fF | 17.38 | 17.38 | typical | extracted | core |
-| switched_wiring | capacitance that the extraction adds on the nets that switch in every pulse, summed net by net, the budget that holds the energy a spike | at most 50 fF | 160.1 | 160.1 | typical | extracted | core |
-| trip_margin | cell body output with the membrane at its ceiling, above the rising threshold of the Schmitt trigger, 0.1 and 2 uA | at least 100 mV | 989.9 | 716.1 | slow | schematic | loop |
+| switched_wiring | capacitance that the extraction adds on the nets that switch in every pulse, summed net by net, the budget that holds the energy a spike | at most 50 fF | 162.2 | 162.2 | typical | extracted | core |
+| trip_margin | cell body output with the membrane at its ceiling, above the rising threshold of the Schmitt trigger, 0.1 and 2 uA | at least 100 mV | 990.3 | 716.6 | slow | schematic | loop |
 
-The fast-range rate at 1 uA spans 4.458 to 8.215 MHz over the corners, a spread of 1.84 against the stretch target of 2.
+The fast-range rate at 1 uA spans 4.452 to 8.209 MHz over the corners, a spread of 1.84 against the stretch target of 2.
 
 ## Energy and area
 
 | Range | Rate at 1 uA | Supply current | Energy per spike |
 |---|---|---|---|
-| fast | 5.88 MHz | 5.96 uA | 1.82 pJ |
+| fast | 5.88 MHz | 6 uA | 1.84 pJ |
 | slow | 0.561 MHz | 2.9 uA | 9.29 pJ |
 
 The energy per spike is the supply power at 1.8 V over the spike rate, from `signoff sim signoff/aucspikecell.toml typical --corner typical --at range=0|1 --at iin=1u` on the extracted core, the runs behind `make typical`. It includes the reference and the mirror, which draw their current whether the cell fires or not.
@@ -95,18 +97,18 @@ rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's 
 
 | Corner | Range | Input | Transistors | Model |
 |---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0697 MHz | 2.0789 MHz |
-| typical | fast | 1.4 uA | 7.7048 MHz | 7.7375 MHz |
+| typical | fast | 0.3 uA | 2.0697 MHz | 2.0782 MHz |
+| typical | fast | 1.4 uA | 7.6963 MHz | 7.7288 MHz |
 | typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz |
-| typical | slow | 1.4 uA | 0.7647 MHz | 0.7674 MHz |
-| slow | fast | 0.3 uA | 1.5855 MHz | 1.5934 MHz |
-| slow | fast | 1.4 uA | 5.8312 MHz | 5.8538 MHz |
+| typical | slow | 1.4 uA | 0.7645 MHz | 0.7673 MHz |
+| slow | fast | 0.3 uA | 1.5848 MHz | 1.5927 MHz |
+| slow | fast | 1.4 uA | 5.8222 MHz | 5.8444 MHz |
 | slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz |
-| slow | slow | 1.4 uA | 0.5819 MHz | 0.5837 MHz |
-| fast | fast | 0.3 uA | 2.9557 MHz | 2.9720 MHz |
-| fast | fast | 1.4 uA | 10.6775 MHz | 10.7293 MHz |
+| slow | slow | 1.4 uA | 0.5818 MHz | 0.5836 MHz |
+| fast | fast | 0.3 uA | 2.9549 MHz | 2.9714 MHz |
+| fast | fast | 1.4 uA | 10.6680 MHz | 10.7185 MHz |
 | fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz |
-| fast | slow | 1.4 uA | 1.1555 MHz | 1.1616 MHz |
+| fast | slow | 1.4 uA | 1.1556 MHz | 1.1615 MHz |
 
 ## Curves
 
@@ -130,7 +132,7 @@ These items stand on the pending list, signoff/pending, with their best figures.
 |---|---|
 | core:spec:vmem_wiring | out of reach with this membrane unit and bank switch, whose edge (about 5.9 fF) and fingers (about 2.9 fF) alone exceed the budget of 5 fF. Best figure 16.63 fF after three drawing attempts recorded in doc/notes/vmem-wiring.md; the redrawn core with M_C at W 4 and the seventh stacked unit gives 17.09 fF, the core with sixteen bank units and the leak device 17.45 fF, and the core with the pulse path under the array 17.38 fF |
 | core:goals:core.area_um2 | the drawn core is 2,297.6 um2 against the goal of 1,200 um2 (signoff run signoff/core.toml); the pulse path stands under the MIM array in two row pairs that reach above the bank rows, and the cell body row beside the array, lengthened by MHC and MCD, sets the width |
-| core:spec:switched_wiring | unmet: 160.1 fF against 50 fF over the fifteen listed nets after one redraw of the pulse path (signoff run signoff/core.toml); fire 35.0, vout 19.4, clear 12.2, trip 11.5, set 11.1, expired 11.0, late_bar 10.6 fF, the largest share of each to vss; fire, vout and clear still run the length of the lower row pair and along the cell body channel, and expired and late_bar cross between the row pairs |
-| aucspikecell:spec:node_excursion | unmet: 158 / 200 / 227 mV at typical / slow / fast on the extracted core (signoff run signoff/aucspikecell.toml), down from 946 / 692 / 979 mV. The header's switch-gate stack node sleep_rail (158 to 207 mV), the Schmitt trigger's lower (227 mV at the fast corner) and the starved delay stages' nodes remain; five steps are recorded in doc/notes/node-excursion.md |
-| aucspikecell:spec:energy_per_spike | unmet: 1.82 pJ at the typical corner on the extracted core against 1.4 pJ (1.04 pJ on the schematic core); the pulse path still carries 160 fF of wiring on its switched nets (core:spec:switched_wiring), and the wiring on vmem lowers the rate to 5.88 MHz |
-| aucspikecell:goals:energy_goal_pj | the energy goal of 1.0 pJ follows energy_per_spike, 1.82 pJ on the extracted core |
+| core:spec:switched_wiring | unmet: 162.2 fF against 50 fF over the fifteen listed nets after one redraw of the pulse path (signoff run signoff/core.toml); fire 35.2, vout 19.4, clear 12.2, trip 11.5, set 11.1, expired 11.0, late_bar 10.6 fF, the largest share of each to vss; fire, vout and clear still run the length of the lower row pair and along the cell body channel, and expired and late_bar cross between the row pairs |
+| aucspikecell:spec:node_excursion | unmet: 197 / 174 / 227 mV at typical / slow / fast on the extracted core (signoff run signoff/aucspikecell.toml), down from 946 / 692 / 979 mV. The header's switch-gate stack node sleep_rail (174 to 201 mV), the Schmitt trigger's lower (227 mV at the fast corner) and the starved delay stages' nodes remain; five steps are recorded in doc/notes/node-excursion.md |
+| aucspikecell:spec:energy_per_spike | unmet: 1.84 pJ at the typical corner on the extracted core against 1.4 pJ (1.04 pJ on the schematic core); the pulse path still carries 162 fF of wiring on its switched nets (core:spec:switched_wiring), and the wiring on vmem lowers the rate to 5.88 MHz |
+| aucspikecell:goals:energy_goal_pj | the energy goal of 1.0 pJ follows energy_per_spike, 1.84 pJ on the extracted core |

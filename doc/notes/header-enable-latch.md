@@ -46,7 +46,7 @@ Every one of the 123 steps ends with the switch's gate and `awake` at a rail. Wh
 
 ## Stress
 
-With the switch's gate the NOR of `state` and `fire` alone, the header's own nodes, `hold`, `awake` and vddv stayed within 100 mV of the rails through wake, firing, the range change and sleep entry at the three corners (worst 41.8, 85.2 and 44.7 mV at the typical, slow and fast corners, `signoff sim signoff/aucspikecell.toml stress --corner CORNER --schematic`). The old header's NAND stack node had reached 466 to 491 mV. The series device on `hold_bar` added below added a stack node, `sleep_rail`, which floats while the macro is awake and reaches 158, 200 and 207 mV beyond the rails at the typical, slow and fast corners in the sign-off run on the extracted core (`signoff run signoff/aucspikecell.toml`). It is the header's worst node and stands in the unmet row node_excursion.
+With the switch's gate the NOR of `state` and `fire` alone, the header's own nodes, `hold`, `awake` and vddv stayed within 100 mV of the rails through wake, firing, the range change and sleep entry at the three corners (worst 41.8, 85.2 and 44.7 mV at the typical, slow and fast corners, `signoff sim signoff/aucspikecell.toml stress --corner CORNER --schematic`). The old header's NAND stack node had reached 466 to 491 mV. The series device on `hold_bar` added below added a stack node, `sleep_rail`, which floats while the macro is awake and reaches 197, 174 and 201 mV beyond the rails at the typical, slow and fast corners in the sign-off run on the extracted core (`signoff run signoff/aucspikecell.toml`), a figure that follows the bench's time points (doc/notes/node-excursion.md). It is the header's worst node and stands in the unmet row node_excursion.
 
 ## Switch held on until hold
 
