@@ -17,3 +17,5 @@ The Schmitt trigger now has a wake reset. MN46 pins `pulse` to vss while the nod
 Two forms were tried on the extracted netlist with the devices added by hand. MN45 of L 4 um with no capacitor held the reset long enough, but as MP45 turned off, vddv's edge lifted the floating `unpowered` 180 mV above vdd, which would have raised node_excursion at the typical corner by more than a tenth, so it was not drawn. MN45 of L 0.5 um with no capacitor kept `unpowered` within the rails but let go before `held` was up, and `pulse` rose to 0.46 V before the latch pulled it back. With MCU the overshoot was 15 mV and `pulse` stayed below 40 mV after `en` in every sample.
 
 On the redrawn core (DRC and LVS clean, area unchanged) the same runs gave no pulse after `en` in any of the 70 typical, 10 slow and 10 fast samples. The rows powerup_spikes and powerup_spikes_mismatch hold the bench at the three corners and in the 30 typical samples.
+
+While vdd itself ramps, `spike` rose by up to 0.54 V in 40 of the 70 typical samples and by up to 0.61 V in the slow and fast samples, about 30 ns into the ramp, on the core with the wake reset. The bench's window begins at the end of the ramp, so these are not counted, and their cause has not been looked into.
