@@ -21,6 +21,7 @@ set benches {
     reference crossings/macro.toml {start_us {{} 1} loop_gain {{} 0.8}}
     rewake crossings/macro.toml {first_spike_us {{} 2}}
     silence crossings/macro.toml {spikes_after_stop {{} 1} last_spike_after_stop_us {{} 5} runt_pulses {{} 0} leak_na {3 8}}
+    powerup crossings/macro.toml {early_spikes {{} 0}}
     model crossings/macro.toml {error_pct {{} 5} first_spike_error_pct {{} 5} fast_rate_mhz {2 20}}
     loop crossings/loop.toml {trip_margin_mv {100 {}}}
 }

@@ -1257,12 +1257,6 @@ spiceprefix=X
 C {lab_pin.sym} 1380 200 0 0 {name=l265 sig_type=std_logic lab=late_bar}
 C {lab_pin.sym} 1460 200 0 1 {name=l266 sig_type=std_logic lab=vdd}
 T {wake reset, pulse held low while vddv is down and about a nanosecond after} 3800 1480 0 0 0.25 0.25 {}
-T {minimum} 3960 1570 0 0 0.2 0.2 {layer=8}
-T {gate capacitor, takes up the kick} 4360 1670 0 0 0.2 0.2 {layer=8}
-T {that vddv gives unpowered via MP45} 4360 1685 0 0 0.2 0.2 {layer=8}
-T {long, with MCU holds the reset} 3960 1670 0 0 0.2 0.2 {layer=8}
-T {about a nanosecond past vddv} 3960 1685 0 0 0.2 0.2 {layer=8}
-T {minimum, the latch wakes reset} 4160 1670 0 0 0.2 0.2 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 3900 1580 0 0 {name=MP45
 L=0.15
 W=0.42
@@ -1279,13 +1273,10 @@ spiceprefix=X
 }
 N 3920 1530 3920 1550 {lab=vdd}
 C {lab_pin.sym} 3920 1530 0 1 {name=lwake1 sig_type=std_logic lab=vdd}
-N 3860 1580 3880 1580 {lab=vddv}
-C {lab_pin.sym} 3860 1580 0 0 {name=lwake2 sig_type=std_logic lab=vddv}
 N 3920 1580 3940 1580 {lab=vdd}
-C {lab_pin.sym} 3940 1580 0 1 {name=lwake3 sig_type=std_logic lab=vdd}
-N 3920 1610 3920 1650 {lab=unpowered}
-C {lab_wire.sym} 3920 1630 0 0 {name=lwake_u sig_type=std_logic lab=unpowered}
-C {sky130_fd_pr/nfet_01v8.sym} 3900 1680 0 0 {name=MN45
+C {lab_pin.sym} 3940 1580 0 1 {name=lwake2 sig_type=std_logic lab=vdd}
+T {minimum} 4010 1570 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 1700 0 0 {name=MN45
 L=2
 W=0.42
 nf=1
@@ -1299,13 +1290,22 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3860 1680 3880 1680 {lab=vddv}
-C {lab_pin.sym} 3860 1680 0 0 {name=lwake4 sig_type=std_logic lab=vddv}
-N 3920 1680 3940 1680 {lab=vss}
-C {lab_pin.sym} 3940 1680 0 1 {name=lwake5 sig_type=std_logic lab=vss}
-N 3920 1710 3920 1730 {lab=vss}
-C {lab_pin.sym} 3920 1730 0 1 {name=lwake6 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4100 1680 0 0 {name=MN46
+N 3920 1700 3940 1700 {lab=vss}
+C {lab_pin.sym} 3940 1700 0 1 {name=lwake3 sig_type=std_logic lab=vss}
+N 3920 1730 3920 1750 {lab=vss}
+C {lab_pin.sym} 3920 1750 0 1 {name=lwake4 sig_type=std_logic lab=vss}
+T {long, with MCU holds the reset} 4010 1710 0 0 0.2 0.2 {layer=8}
+T {about a nanosecond past vddv} 4010 1725 0 0 0.2 0.2 {layer=8}
+N 3860 1580 3880 1580 {lab=vddv}
+N 3860 1700 3880 1700 {lab=vddv}
+N 3860 1580 3860 1700 {lab=vddv}
+N 3820 1640 3860 1640 {lab=vddv}
+C {lab_pin.sym} 3820 1640 0 0 {name=lwake5 sig_type=std_logic lab=vddv}
+N 3920 1610 3920 1640 {lab=unpowered}
+N 3920 1640 3920 1670 {lab=unpowered}
+N 3920 1640 4240 1640 {lab=unpowered}
+C {lab_wire.sym} 4080 1640 0 0 {name=lwake_u sig_type=std_logic lab=unpowered}
+C {sky130_fd_pr/nfet_01v8.sym} 4300 1700 0 0 {name=MN46
 L=0.15
 W=0.42
 nf=1
@@ -1319,15 +1319,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 4120 1630 4120 1650 {lab=pulse}
-C {lab_pin.sym} 4120 1630 0 1 {name=lwake7 sig_type=std_logic lab=pulse}
-N 4060 1680 4080 1680 {lab=unpowered}
-C {lab_pin.sym} 4060 1680 0 0 {name=lwake8 sig_type=std_logic lab=unpowered}
-N 4120 1680 4140 1680 {lab=vss}
-C {lab_pin.sym} 4140 1680 0 1 {name=lwake9 sig_type=std_logic lab=vss}
-N 4120 1710 4120 1730 {lab=vss}
-C {lab_pin.sym} 4120 1730 0 1 {name=lwake10 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 4300 1680 0 0 {name=MCU
+N 4240 1640 4240 1700 {lab=unpowered}
+N 4240 1700 4280 1700 {lab=unpowered}
+N 4320 1620 4320 1670 {lab=pulse}
+C {lab_pin.sym} 4320 1620 0 1 {name=lwake6 sig_type=std_logic lab=pulse}
+N 4320 1700 4340 1700 {lab=vss}
+C {lab_pin.sym} 4340 1700 0 1 {name=lwake7 sig_type=std_logic lab=vss}
+N 4320 1730 4320 1750 {lab=vss}
+C {lab_pin.sym} 4320 1750 0 1 {name=lwake8 sig_type=std_logic lab=vss}
+T {minimum, the latch wakes reset} 4410 1710 0 0 0.2 0.2 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4700 1700 0 0 {name=MCU
 L=3
 W=1
 nf=1
@@ -1341,11 +1342,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 4320 1630 4320 1650 {lab=vss}
-C {lab_pin.sym} 4320 1630 0 1 {name=lwake20 sig_type=std_logic lab=vss}
-N 4260 1680 4280 1680 {lab=unpowered}
-C {lab_pin.sym} 4260 1680 0 0 {name=lwake21 sig_type=std_logic lab=unpowered}
-N 4320 1680 4340 1680 {lab=vss}
-C {lab_pin.sym} 4340 1680 0 1 {name=lwake22 sig_type=std_logic lab=vss}
-N 4320 1710 4320 1730 {lab=vss}
-C {lab_pin.sym} 4320 1730 0 1 {name=lwake23 sig_type=std_logic lab=vss}
+N 4240 1640 4640 1640 {lab=unpowered}
+N 4640 1640 4640 1700 {lab=unpowered}
+N 4640 1700 4680 1700 {lab=unpowered}
+N 4720 1650 4720 1670 {lab=vss}
+C {lab_pin.sym} 4720 1650 0 1 {name=lwake9 sig_type=std_logic lab=vss}
+N 4720 1700 4740 1700 {lab=vss}
+C {lab_pin.sym} 4740 1700 0 1 {name=lwake10 sig_type=std_logic lab=vss}
+N 4720 1730 4720 1750 {lab=vss}
+C {lab_pin.sym} 4720 1750 0 1 {name=lwake11 sig_type=std_logic lab=vss}
+T {gate capacitor, takes up the kick} 4810 1710 0 0 0.2 0.2 {layer=8}
+T {that vddv gives unpowered through MP45} 4810 1725 0 0 0.2 0.2 {layer=8}
