@@ -713,6 +713,7 @@ columns B $pulse_bx $base_pulse_bn 180 $base_pulse_bp 0 [list \
 ]
 
 # wake reset at the left end of row a, and its gate capacitor at the left end of row b
+# the columns end 0.45 um short of row a, since their guard rings are shorter than the fire buffer's
 set wake_x -14.46
 columns W $wake_x $base_pulse_an 0 $base_pulse_ap 180 [list \
     [list XMN45 nfet_01v8 {w 0.42 l 2}] [list XMP45 pfet_01v8 $p] \
