@@ -22,6 +22,10 @@ xsynmirror vdd vddv isyn vbpc vmem synmirror
 xcore vdd vddv 0 vmem vleak range hold fire spike core
 xload spike vdd 0 spikeload
 
+* the enable latch starts asleep, since with en low the DC point can also hold it awake
+* with the pulse latch at its metastable level
+.nodeset v(xheader.state)=0
+
 * edge counter that ends each run at the third spike
 .model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd})

@@ -57,7 +57,7 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | active_current | 6.03 uA | typical |
 | sleep_current | 34.9 nA | fast |
 | reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
-| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.83 to 2.52 percent | typical, slow, fast |
+| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.83 to 2.53 percent | typical, slow, fast |
 | isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
 | vmem_after_pulse, one_pulse_a_firing | 11.5 to 12.9 mV, no extra pulse | typical, slow, fast |
 | silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop | typical, slow, fast |
@@ -67,7 +67,7 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | energy_per_spike | 1.84 pJ, unmet (1.4 pJ) | typical |
 | node_excursion | 174 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. The period ratio there is 8.76 to 11.33 and the span at least 11.63, and no crossing gives a pulse at the first wake after power-up. Its two misses are the `model` bench's figures at ss, 1.62 V, 0 C with the passives low, where model_agreement reads no value. The macro deck of that bench starts from a DC point with `en` low, and at this crossing the operating point holds the header's enable latch awake with the pulse latch at its metastable level, so the macro fires about 30 ns into the slow-range run at 0.3 uA, before `en`, and that run ends at its third spike with too few periods to measure. The same deck with a node set holding the latch asleep gave three spikes after `en`. The bench has not been changed.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. Every figure there lies inside its row, with the period ratio at 8.76 to 11.33, the span at least 11.63, the model's worst rate error 0.80 percent and its worst first-spike error 1.50 percent, and no pulse at the first wake after power-up at any crossing.
 
 doc/corners.md holds the record of the design before the redraw and has not been rerun.
 

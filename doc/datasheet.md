@@ -48,7 +48,7 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | whole_circuit | the whole circuit with its self-test logic co-simulated counts its own spikes and finds the rate in range | at least 1 | 1 | 1 | typical | extracted | aucspikecell |
 | reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.2582 | 0.2914 | slow | schematic | aucspikecell |
 | reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.4016 | 0.4117 | slow | schematic | aucspikecell |
-| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4477 | 0.7314 | fast | model | aucspikecell |
+| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4535 | 0.73 | fast | model | aucspikecell |
 | selftest_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
@@ -64,7 +64,7 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | one_pulse_a_firing | pulses with no membrane charge before them, runs of at least five firings at 1 and 2 uA in both ranges | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.46 | 10.46 | typical | extracted | aucspikecell |
 | range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
-| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 2.523 | fast | model | aucspikecell |
+| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 2.528 | fast | model | aucspikecell |
 | energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.836 | 1.836 | typical | extracted | aucspikecell |
 | silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
 | silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
@@ -97,18 +97,18 @@ rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's 
 
 | Corner | Range | Input | Transistors | Model |
 |---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0697 MHz | 2.0782 MHz |
-| typical | fast | 1.4 uA | 7.6963 MHz | 7.7288 MHz |
+| typical | fast | 0.3 uA | 2.0690 MHz | 2.0784 MHz |
+| typical | fast | 1.4 uA | 7.6964 MHz | 7.7291 MHz |
 | typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz |
-| typical | slow | 1.4 uA | 0.7645 MHz | 0.7673 MHz |
+| typical | slow | 1.4 uA | 0.7645 MHz | 0.7674 MHz |
 | slow | fast | 0.3 uA | 1.5848 MHz | 1.5927 MHz |
-| slow | fast | 1.4 uA | 5.8222 MHz | 5.8444 MHz |
+| slow | fast | 1.4 uA | 5.8218 MHz | 5.8443 MHz |
 | slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz |
 | slow | slow | 1.4 uA | 0.5818 MHz | 0.5836 MHz |
-| fast | fast | 0.3 uA | 2.9549 MHz | 2.9714 MHz |
-| fast | fast | 1.4 uA | 10.6680 MHz | 10.7185 MHz |
+| fast | fast | 0.3 uA | 2.9550 MHz | 2.9715 MHz |
+| fast | fast | 1.4 uA | 10.6694 MHz | 10.7188 MHz |
 | fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz |
-| fast | slow | 1.4 uA | 1.1556 MHz | 1.1615 MHz |
+| fast | slow | 1.4 uA | 1.1556 MHz | 1.1614 MHz |
 
 ## Curves
 
