@@ -54,7 +54,13 @@ doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # the model bench at one corner, with its table kept in build/model/CORNER
-model_run = signoff sim signoff/aucspikecell.toml model --corner $(1) --out build/model/$(1)/run && \
+# a table in rtl/ that no longer fits the transistors misses the rtl_table rows, and this run is what remakes it,
+# so those rows alone may miss here and every other row must be met
+model_run = mkdir -p build/model/$(1) && \
+	{ signoff sim signoff/aucspikecell.toml model --corner $(1) --out build/model/$(1)/run >build/model/$(1)/sim.log 2>&1; true; } && \
+	cat build/model/$(1)/sim.log && \
+	grep -q '^row ' build/model/$(1)/sim.log && \
+	! grep '^row ' build/model/$(1)/sim.log | grep -v -e '^row [a-z_]*, met ' -e '^row rtl_table_[a-z_]*, missed ' && \
 	cp build/model/$(1)/run/spec/model/$(1)/aucspikecell_table.svh build/model/$(1)/aucspikecell_table.svh
 
 # only this target writes the committed table, from the typical corner

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. The repaired macro was then run at crossings and in cases that no bench of the project used, which gave S1 to S6, and a reading of the plan for the redrawn core, with short simulations, gave T1 to T5. A run of the redrawn macro woken after power-up gave U1. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
+The plan of aucspikecell was reviewed before design work against the specification, by working concrete cases through it. A second reading of the plan added cases C1 to C3. The first landed design was then read as a whole (netlists, benches, waveforms of one typical run, the sign-off report and the pending list), which gave L1 to L5, and the plan for the drawn core, the loop closure and the parts still to build was read against the specification and the landed netlists, which gave L6 to L10. The built macro was then read and run as a whole, which gave N1 to N10, a reading of the plan for its repair gave P1 to P5, and a reading of the repaired plan, with short simulations of its own, gave Q1 to Q4. The repaired macro was then run at crossings and in cases that no bench of the project used, which gave S1 to S6, and a reading of the plan for the redrawn core, with short simulations, gave T1 to T5. A run of the redrawn macro woken after power-up gave U1, and a run of the model with the table in rtl/ gave U2. Each finding is kept below with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row of the project's own configuration ``signoff/aucspikecell.toml`` is named by its row name, and a locked row by its name in the limits file.
 
 .. list-table::
    :header-rows: 1
@@ -277,3 +277,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - serious
      - MN46 holds ``pulse`` low until vddv is up (doc/notes/pulse-latch-wake-reset.md).
      - rows powerup_spikes, powerup_spikes_mismatch
+   * - U2
+     - The model with the table in rtl/, left from before the redraw, missed the slow range's rate by 11 percent.
+     - serious
+     - ``make model`` remade the table.
+     - rows rtl_table_agreement, rtl_table_first_spike

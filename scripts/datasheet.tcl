@@ -183,18 +183,38 @@ proc datasheet::energy {root} {
     return $result
 }
 
-# rates at the check points, from the model bench's log
+# rates and first spikes at the check points, from the model bench's log
 proc datasheet::agreement {root corner} {
     set log [read_text [file join $root build signoff aucspikecell spec model $corner command.log]]
-    set points [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) macro ([0-9.]+) MHz, model ([0-9.]+) MHz$} $log]
-    if {[llength $points] != 20} {
-        error "datasheet: the model log of $corner holds [expr {[llength $points] / 5}] check points, not 4"
+    set rates [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) macro ([0-9.]+) MHz, model ([0-9.]+) MHz$} $log]
+    set firsts [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) first spike macro ([0-9.]+) us, model ([0-9.]+) us$} $log]
+    if {[llength $rates] != 20 || [llength $firsts] != 20} {
+        error "datasheet: the model log of $corner holds [expr {[llength $rates] / 5}] rates and [expr {[llength $firsts] / 5}] first spikes, not 4 of each"
     }
     set result {}
-    foreach {- range current macro modelled} $points {
-        lappend result [list $range "[string trimright $current u] uA" $macro $modelled]
+    foreach {- range current macro modelled} $rates {- first_range first_current first_macro first_modelled} $firsts {
+        if {$first_range ne $range || $first_current ne $current} {
+            error "datasheet: the model log of $corner gives the first spike of $first_range $first_current beside the rate of $range $current"
+        }
+        lappend result [list $range "[string trimright $current u] uA" $macro $modelled $first_macro $first_modelled]
     }
     return $result
+}
+
+# the table in rtl/ as a dict of its parameters
+proc datasheet::model_table {root} {
+    set path [file join $root rtl aucspikecell_table.svh]
+    set table [dict create]
+    foreach line [split [string trim [read_text $path]] "\n"] {
+        if {[string match "//*" $line]} {
+            continue
+        }
+        if {![regexp {^localparam real (\w+) = ([-+0-9.eE]+);$} $line -> name value]} {
+            error "datasheet: unreadable line '$line' in $path"
+        }
+        dict set table $name $value
+    }
+    return $table
 }
 
 proc datasheet::pending {root} {
@@ -273,14 +293,23 @@ proc datasheet::write {root path} {
 
     lappend lines "## Model" ""
     lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`." ""
-    lappend lines "| Corner | Range | Input | Transistors | Model |" "|---|---|---|---|---|"
+    lappend lines "| Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |" "|---|---|---|---|---|---|---|"
     foreach corner {typical slow fast} {
         foreach point [agreement $root $corner] {
-            lassign $point range current macro modelled
-            lappend lines "| $corner | $range | $current | $macro MHz | $modelled MHz |"
+            lassign $point range current macro modelled first_macro first_modelled
+            lappend lines "| $corner | $range | $current | $macro MHz | $modelled MHz | $first_macro us | $first_modelled us |"
         }
     }
     lappend lines ""
+    set table [model_table $root]
+    lappend lines "The table in rtl/ holds these points, with a pulse width of [format %.1f [dict get $table PULSE_NS]] ns." ""
+    lappend lines "| Input | Fast period | Slow period | Fast first spike | Slow first spike |" "|---|---|---|---|---|"
+    for {set k 0} {$k < 5} {incr k} {
+        lappend lines [format "| %.3g uA | %.1f ns | %.0f ns | %.3f us | %.2f us |" [expr {1e6 * [dict get $table CURRENT_$k]}] \
+            [dict get $table FAST_NS_$k] [dict get $table SLOW_NS_$k] [dict get $table FAST_FIRST_US_$k] [dict get $table SLOW_FIRST_US_$k]]
+    }
+    lappend lines ""
+    lappend lines "The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner." ""
 
     lappend lines "## Curves" ""
     lappend lines {![rate against input current](rate.png)} ""

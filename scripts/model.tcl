@@ -5,6 +5,9 @@ namespace eval model {}
 set model::currents {0.1u 0.2u 0.5u 1u 2u}
 set model::checks {0.3u 1.4u}
 
+# the corner whose table rtl/ keeps
+set model::rtl_corner typical
+
 proc model::amperes {text} {
     if {![regexp {^([0-9.]+)u$} $text -> value] || ![string is double -strict $value]} {
         error "model: bad current $text"
@@ -184,34 +187,65 @@ proc model::run {root directory header netlist corner} {
     set windows [simulate $directory macro]
 
     set figures [dict create fast_rate_mhz 0 error_pct 999 first_spike_error_pct 999]
+    if {$corner eq $model::rtl_corner} {
+        dict set figures rtl_error_pct 999
+        dict set figures rtl_first_spike_error_pct 999
+    }
+    if {$complete} {
+        dict set figures fast_rate_mhz [expr {1e-6 / [lindex [icarus $root $directory fast 1u] 0]}]
+    }
+
+    # the macro at the check points
+    set measured [dict create]
+    foreach range {fast slow} {
+        foreach current $model::checks {
+            set period [period $directory ${range}_$current $windows 1]
+            set first [first_spike $directory ${range}_$current $windows]
+            if {!($period > 0 && $first > 0)} {
+                puts stderr "model: the macro gave fewer than three spikes at $range $current"
+                return $figures
+            }
+            dict set measured ${range}_$current [list $period $first]
+        }
+    }
+
+    # the table in rtl/ against the same runs, at the corner it is written for
+    if {$corner eq $model::rtl_corner} {
+        set shipped [file join $directory rtl_table]
+        file mkdir $shipped
+        file copy -force [file join $root rtl aucspikecell_table.svh] $shipped
+        lassign [agreement $root $shipped $measured "rtl table"] rate_error first_error
+        dict set figures rtl_error_pct $rate_error
+        dict set figures rtl_first_spike_error_pct $first_error
+    }
+
     if {!$complete} {
         puts stderr "model: the table has a point with fewer than three spikes, see [file join $directory aucspikecell_table.svh]"
         return $figures
     }
-    dict set figures fast_rate_mhz [expr {1e-6 / [lindex [icarus $root $directory fast 1u] 0]}]
+    lassign [agreement $root $directory $measured model] rate_error first_error
+    dict set figures error_pct $rate_error
+    dict set figures first_spike_error_pct $first_error
+    return $figures
+}
 
+# worst rate and first-spike errors in percent of the model with the table in directory, against the macro's runs
+proc model::agreement {root directory measured label} {
     set pairs {}
     set delays {}
     foreach range {fast slow} {
         foreach current $model::checks {
-            set measured [period $directory ${range}_$current $windows 1]
-            set measured_first [first_spike $directory ${range}_$current $windows]
-            if {!($measured > 0 && $measured_first > 0)} {
-                puts stderr "model: the macro gave fewer than three spikes at $range $current"
-                return $figures
-            }
+            lassign [dict get $measured ${range}_$current] period first
             lassign [icarus $root $directory $range $current] modelled modelled_first
-            puts stderr [format "model: %s %s macro %.4f MHz, model %.4f MHz" \
-                $range $current [expr {1e-6 / $measured}] [expr {1e-6 / $modelled}]]
-            puts stderr [format "model: %s %s first spike macro %.4f us, model %.4f us" \
-                $range $current [expr {$measured_first * 1e6}] [expr {$modelled_first * 1e6}]]
-            lappend pairs $measured $modelled
-            lappend delays $measured_first $modelled_first
+            puts stderr [format "model: %s %s macro %.4f MHz, %s %.4f MHz" \
+                $range $current [expr {1e-6 / $period}] $label [expr {1e-6 / $modelled}]]
+            puts stderr [format "model: %s %s first spike macro %.4f us, %s %.4f us" \
+                $range $current [expr {$first * 1e6}] $label [expr {$modelled_first * 1e6}]]
+            lappend pairs $period $modelled
+            lappend delays $first $modelled_first
         }
     }
-    dict set figures error_pct [worst_error $pairs]
-    dict set figures first_spike_error_pct [worst_delay_error $delays]
-    return $figures
+    return [list [worst_error $pairs] [worst_delay_error $delays]]
 }
 
 # worst rate error in percent over pairs of transistor and model periods

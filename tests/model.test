@@ -174,6 +174,37 @@ test model-first-spike {the model's first spike follows the table in 1/isyn from
     removeDirectory model_first
 } -result {2e-07 3.5e-07 3.5e-06}
 
+# the same table as model-first-spike, against a macro 10 percent slower in the slow range at 1.4 uA
+test agreement-worst {the worst errors of a table against the macro's check points} -body {
+    set directory [makeDirectory agreement]
+    set periods [dict create]
+    set firsts [dict create]
+    foreach range {fast slow} scale {1.0 10.0} {
+        foreach current $model::currents {
+            set amperes [model::amperes $current]
+            dict set periods ${range}_$current [expr {$scale * 20e-15 / $amperes}]
+            dict set firsts ${range}_$current [expr {$scale * (100e-9 + 1e-13 / $amperes)}]
+        }
+    }
+    set channel [open [file join $directory aucspikecell_table.svh] w]
+    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
+    close $channel
+    set measured [dict create]
+    foreach range {fast slow} scale {1.0 10.0} {
+        foreach current $model::checks {
+            set amperes [model::amperes $current]
+            set period [expr {$scale * 20e-15 / $amperes}]
+            if {$range eq "slow" && $current eq "1.4u"} {
+                set period [expr {1.1 * $period}]
+            }
+            dict set measured ${range}_$current [list $period [expr {$scale * (100e-9 + 1e-13 / $amperes)}]]
+        }
+    }
+    lmap error [model::agreement $root $directory $measured model] {format %.2f $error}
+} -cleanup {
+    removeDirectory agreement
+} -result {10.00 0.00}
+
 test model-no-table {a table without first spikes does not compile} -body {
     set directory [makeDirectory model_old]
     file copy [file join $cases rate_table.svh] [file join $directory aucspikecell_table.svh]

@@ -58,6 +58,7 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | sleep_current | 34.9 nA | fast |
 | reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
 | model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.83 to 2.53 percent | typical, slow, fast |
+| rtl_table_agreement, rtl_table_first_spike | 0.45 percent, 0.96 percent | typical |
 | isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
 | vmem_after_pulse, one_pulse_a_firing | 11.5 to 12.9 mV, no extra pulse | typical, slow, fast |
 | silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop | typical, slow, fast |
@@ -73,18 +74,36 @@ doc/corners.md holds the record of the design before the redraw and has not been
 
 ## Model
 
-rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. After `en` rises it waits the reference's start-up, then integrates the membrane's charge as the time over the charging time, which is the table's period less the pulse width, and fires a pulse of the measured width when the charge reaches one. The period is kept at 0.1, 0.2, 0.5, 1 and 2 uA in each range and is interpolated linearly in 1/isyn, as the charge balance on the membrane gives. `range` is taken only between pulses, as in the macro.
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range and interpolates both linearly in 1/isyn, as the charge balance on the membrane gives. After `en` rises it waits a start-up, which is the first spike's line through the table's two highest currents taken at unbounded current, and then integrates the membrane's charge from empty over the rest of the first-spike time. Each later cycle integrates over the table's period less the pulse width and ends in a pulse of the measured width. `range` is taken only between pulses, as in the macro.
 
-The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the wake delay is the time the reference's sense node takes to settle within 10 percent in the fast-range run at 1 uA. The bench then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp), runs the model in Icarus at the same points (benches/model_tb.sv), and prints error_pct, the worst rate error of the four, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. Each transient stops at its last needed spike, so the bench takes about 90 s at a corner. `make model` runs it at `CORNER` (typical by default), prints the table and keeps the typical corner's table in rtl/. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the first spike is the time from `en` to the first spike edge of the same run. The bench then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp) and the model in Icarus at the same points with the table it has just written (benches/model_tb.sv). It prints error_pct and first_spike_error_pct, the worst rate and first-spike errors over the four points, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. At the typical corner it also runs the model with the table in rtl/ at the same points and prints rtl_error_pct and rtl_first_spike_error_pct for the rows rtl_table_agreement and rtl_table_first_spike, so a committed table that no longer fits the transistors fails the sign-off. Each transient stops at its last needed spike, so the bench takes about two minutes at a corner.
 
-| Point | Typical | Slow | Fast |
+`make model` runs the bench at `CORNER` (typical by default), prints the table and, at the typical corner, copies it into rtl/. Its own run may miss the two rtl_table rows, since it is the run that remakes a table that no longer fits, and it fails on any other row that is not met. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+
+rtl/aucspikecell_table.svh was written by `make model` on this design. Its pulse width is 14.1 ns and its slow-to-fast period ratio at 1 uA is 10.44.
+
+| Input | Fast period | Slow period | Fast first spike | Slow first spike |
+|---|---|---|---|---|
+| 0.1 uA | 1333.6 ns | 15436 ns | 1.249 us | 15.18 us |
+| 0.2 uA | 698.0 ns | 7969 ns | 0.677 us | 7.86 us |
+| 0.5 uA | 307.6 ns | 3383 ns | 0.311 us | 3.35 us |
+| 1 uA | 170.8 ns | 1782 ns | 0.176 us | 1.77 us |
+| 2 uA | 98.4 ns | 944 ns | 0.102 us | 0.94 us |
+
+The `model` bench of the sign-off run in the results above gives these figures at the check points.
+
+| Point, transistors and model | Typical | Slow | Fast |
 |---|---|---|---|
-| fast range, 0.3 uA, transistors and model | 2.027 and 2.040 MHz | 1.545 and 1.552 MHz | 2.990 and 3.017 MHz |
-| fast range, 1.4 uA | 7.749 and 7.774 MHz | 5.933 and 5.942 MHz | 10.81 and 10.87 MHz |
-| slow range, 0.3 uA | 0.2026 and 0.2039 MHz | 0.1495 and 0.1503 MHz | 0.3279 and 0.3311 MHz |
-| slow range, 1.4 uA | 0.8462 and 0.8490 MHz | 0.6372 and 0.6379 MHz | 1.297 and 1.304 MHz |
+| fast range, 0.3 uA, rate | 2.069 and 2.078 MHz | 1.585 and 1.593 MHz | 2.955 and 2.971 MHz |
+| fast range, 1.4 uA, rate | 7.696 and 7.729 MHz | 5.822 and 5.844 MHz | 10.67 and 10.72 MHz |
+| slow range, 0.3 uA, rate | 0.1836 and 0.1845 MHz | 0.1384 and 0.1389 MHz | 0.2911 and 0.2932 MHz |
+| slow range, 1.4 uA, rate | 0.7645 and 0.7674 MHz | 0.5818 and 0.5836 MHz | 1.156 and 1.161 MHz |
+| fast range, 0.3 uA, first spike | 0.4781 and 0.4735 us | 0.6483 and 0.6429 us | 0.2927 and 0.2853 us |
+| fast range, 1.4 uA, first spike | 0.1342 and 0.1335 us | 0.1815 and 0.1808 us | 0.0814 and 0.0809 us |
+| slow range, 0.3 uA, first spike | 5.378 and 5.352 us | 7.214 and 7.185 us | 3.319 and 3.293 us |
+| slow range, 1.4 uA, first spike | 1.297 and 1.292 us | 1.718 and 1.712 us | 0.8446 and 0.8398 us |
 
-The model is faster than the transistors at every point, by 0.1 to 1.0 percent. At 1 uA in the fast range, a point of the table, its rate equals the macro's within 0.01 percent at every corner, so the error is the interpolation between the table's currents, where the period is not exactly linear in 1/isyn. The model's first spike comes 0.248 us after `en` at the typical corner, against 0.236 us on transistors (doc/notes/model-wake-delay.md). The table and the wake figures in this section are from the `model` bench of the sign-off run of the design before the redraw and have not been remade; the redrawn core's agreement is in the results above.
+The model is faster than the transistors at every point, by 0.3 to 0.7 percent, and its first spike comes 0.3 to 2.5 percent early. At the typical corner the table in rtl/ is the table that this run wrote, so rtl_table_agreement and rtl_table_first_spike read the same 0.45 and 0.96 percent as model_agreement and model_first_spike.
 
 ## Self-test logic
 

@@ -65,6 +65,8 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.46 | 10.46 | typical | extracted | aucspikecell |
 | range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
 | model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 2.528 | fast | model | aucspikecell |
+| rtl_table_agreement | spike rate of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.4535 | 0.4535 | typical | model | aucspikecell |
+| rtl_table_first_spike | first spike after en of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 0.9619 | typical | model | aucspikecell |
 | energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.836 | 1.836 | typical | extracted | aucspikecell |
 | silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
 | silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
@@ -95,20 +97,32 @@ The drawn core (cell body, membrane, bank and Schmitt trigger) measures 2297.6 u
 
 rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
 
-| Corner | Range | Input | Transistors | Model |
+| Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |
+|---|---|---|---|---|---|---|
+| typical | fast | 0.3 uA | 2.0690 MHz | 2.0784 MHz | 0.4781 us | 0.4735 us |
+| typical | fast | 1.4 uA | 7.6964 MHz | 7.7291 MHz | 0.1342 us | 0.1335 us |
+| typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz | 5.3783 us | 5.3522 us |
+| typical | slow | 1.4 uA | 0.7645 MHz | 0.7674 MHz | 1.2970 us | 1.2919 us |
+| slow | fast | 0.3 uA | 1.5848 MHz | 1.5927 MHz | 0.6483 us | 0.6429 us |
+| slow | fast | 1.4 uA | 5.8218 MHz | 5.8443 MHz | 0.1815 us | 0.1808 us |
+| slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz | 7.2139 us | 7.1852 us |
+| slow | slow | 1.4 uA | 0.5818 MHz | 0.5836 MHz | 1.7179 us | 1.7123 us |
+| fast | fast | 0.3 uA | 2.9550 MHz | 2.9715 MHz | 0.2927 us | 0.2853 us |
+| fast | fast | 1.4 uA | 10.6694 MHz | 10.7188 MHz | 0.0814 us | 0.0809 us |
+| fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz | 3.3188 us | 3.2927 us |
+| fast | slow | 1.4 uA | 1.1556 MHz | 1.1614 MHz | 0.8446 us | 0.8398 us |
+
+The table in rtl/ holds these points, with a pulse width of 14.1 ns.
+
+| Input | Fast period | Slow period | Fast first spike | Slow first spike |
 |---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0690 MHz | 2.0784 MHz |
-| typical | fast | 1.4 uA | 7.6964 MHz | 7.7291 MHz |
-| typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz |
-| typical | slow | 1.4 uA | 0.7645 MHz | 0.7674 MHz |
-| slow | fast | 0.3 uA | 1.5848 MHz | 1.5927 MHz |
-| slow | fast | 1.4 uA | 5.8218 MHz | 5.8443 MHz |
-| slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz |
-| slow | slow | 1.4 uA | 0.5818 MHz | 0.5836 MHz |
-| fast | fast | 0.3 uA | 2.9550 MHz | 2.9715 MHz |
-| fast | fast | 1.4 uA | 10.6694 MHz | 10.7188 MHz |
-| fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz |
-| fast | slow | 1.4 uA | 1.1556 MHz | 1.1614 MHz |
+| 0.1 uA | 1333.6 ns | 15436 ns | 1.249 us | 15.18 us |
+| 0.2 uA | 698.0 ns | 7969 ns | 0.677 us | 7.86 us |
+| 0.5 uA | 307.6 ns | 3383 ns | 0.311 us | 3.35 us |
+| 1 uA | 170.8 ns | 1782 ns | 0.176 us | 1.77 us |
+| 2 uA | 98.4 ns | 944 ns | 0.102 us | 0.94 us |
+
+The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner.
 
 ## Curves
 
