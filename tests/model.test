@@ -34,6 +34,28 @@ proc spikes {period count start stop} {
     return [dict create time $times v(vdd) [lrepeat [llength $times] 1.8] v(spike) $values]
 }
 
+# periods of 20 fC over isyn and first spikes of 100 ns plus 100 ns uA over isyn, ten times longer in the slow range
+proc linear_times {range current} {
+    set scale [expr {$range eq "slow" ? 10.0 : 1.0}]
+    set amperes [model::amperes $current]
+    return [list [expr {$scale * 20e-15 / $amperes}] [expr {$scale * (100e-9 + 1e-13 / $amperes)}]]
+}
+
+proc write_linear_table {directory} {
+    set periods [dict create]
+    set firsts [dict create]
+    foreach range {fast slow} {
+        foreach current $model::currents {
+            lassign [linear_times $range $current] period first
+            dict set periods ${range}_$current $period
+            dict set firsts ${range}_$current $first
+        }
+    }
+    set channel [open [file join $directory aucspikecell_table.svh] w]
+    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
+    close $channel
+}
+
 test amperes-micro {a current in microamperes} -body {
     format %.3g [model::amperes 0.3u]
 } -result 3e-07
@@ -149,21 +171,10 @@ test table-order {the table puts each period under its range and current} -body 
         [regexp -line {^localparam real FAST_FIRST_US_3 = 0.0400000;$} $text] [regexp -line {^localparam real SLOW_FIRST_US_0 = 0.0600000;$} $text]
 } -result {1 1 1 1 1 1}
 
-# first spikes of 100 ns plus 100 ns uA over isyn, so the start-up is 100 ns and 0.4 uA gives 350 ns
+# the linear table's start-up is 100 ns, and 0.4 uA gives 350 ns
 test model-first-spike {the model's first spike follows the table in 1/isyn from a start-up} -body {
     set directory [makeDirectory model_first]
-    set periods [dict create]
-    set firsts [dict create]
-    foreach range {fast slow} scale {1.0 10.0} {
-        foreach current $model::currents {
-            set amperes [model::amperes $current]
-            dict set periods ${range}_$current [expr {$scale * 20e-15 / $amperes}]
-            dict set firsts ${range}_$current [expr {$scale * (100e-9 + 1e-13 / $amperes)}]
-        }
-    }
-    set channel [open [file join $directory aucspikecell_table.svh] w]
-    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
-    close $channel
+    write_linear_table $directory
     set result {}
     foreach {range current} {fast 1u fast 0.4u slow 0.4u} {
         lassign [model::icarus $root $directory $range $current] period first
@@ -174,30 +185,18 @@ test model-first-spike {the model's first spike follows the table in 1/isyn from
     removeDirectory model_first
 } -result {2e-07 3.5e-07 3.5e-06}
 
-# the same table as model-first-spike, against a macro 10 percent slower in the slow range at 1.4 uA
+# the linear table against a macro 10 percent slower in the slow range at 1.4 uA
 test agreement-worst {the worst errors of a table against the macro's check points} -body {
     set directory [makeDirectory agreement]
-    set periods [dict create]
-    set firsts [dict create]
-    foreach range {fast slow} scale {1.0 10.0} {
-        foreach current $model::currents {
-            set amperes [model::amperes $current]
-            dict set periods ${range}_$current [expr {$scale * 20e-15 / $amperes}]
-            dict set firsts ${range}_$current [expr {$scale * (100e-9 + 1e-13 / $amperes)}]
-        }
-    }
-    set channel [open [file join $directory aucspikecell_table.svh] w]
-    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
-    close $channel
+    write_linear_table $directory
     set measured [dict create]
-    foreach range {fast slow} scale {1.0 10.0} {
+    foreach range {fast slow} {
         foreach current $model::checks {
-            set amperes [model::amperes $current]
-            set period [expr {$scale * 20e-15 / $amperes}]
+            lassign [linear_times $range $current] period first
             if {$range eq "slow" && $current eq "1.4u"} {
                 set period [expr {1.1 * $period}]
             }
-            dict set measured ${range}_$current [list $period [expr {$scale * (100e-9 + 1e-13 / $amperes)}]]
+            dict set measured ${range}_$current [list $period $first]
         }
     }
     lmap error [model::agreement $root $directory $measured model] {format %.2f $error}
