@@ -12,6 +12,11 @@ set datasheet::sources {
     model model selftest_sim RTL selftest_flow {routed layout}
 }
 
+# the locked rows keep the specification's text, so the state that a wake row starts from is added here
+set datasheet::settings {
+    wake_time "waking from the DC point of sleep with the input on"
+}
+
 proc datasheet::read_text {path} {
     if {![file readable $path]} {
         error "datasheet: no $path"
@@ -158,6 +163,9 @@ proc datasheet::results {root} {
             lassign [worst $row $entries] worst_where worst_value
             set stretch [expr {[dict exists $row stretch] && [dict get $row stretch] eq "true"}]
             set about [expr {[dict exists $row about] ? [dict get $row about] : ""}]
+            if {[dict exists $datasheet::settings $row_name]} {
+                append about ", [dict get $datasheet::settings $row_name]"
+            }
             lappend table [list $row_name $about [limit_text $row] $typical_value [number $worst_value] $worst_where \
                 [dict get $datasheet::sources $bench] $name $stretch]
         }
@@ -246,9 +254,10 @@ proc datasheet::write {root path} {
     lappend lines "| vss | ground | substrate and ground |"
     lappend lines "| en | input | 1 wakes the macro, 0 puts it to sleep with spike held low |"
     lappend lines "| range | input | 0 selects the fast range, 1 the slow range |"
-    lappend lines "| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |"
+    lappend lines "| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin. The benches keep the sink on through sleep, which holds the pin near 0 V. A wake with no input depends on it, as told below the table |"
     lappend lines "| spike | output | one pulse for each firing, for one flip-flop clock pin and 20 fF of wire |" ""
     lappend lines "`en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep." ""
+    lappend lines "A wake with no input current is not always silent, and these cases fail. It fires once after power-up at the fast corner with the pin open or its sink off, and at the typical and fast corners when the input stops shortly before `en`, because the synaptic mirror's gate is still charging when the header releases its hold on the membrane, and the mirror's current reaches the membrane. The row zero_input_spikes holds for its own case only, and no bench of the sign-off runs these wakes." ""
     lappend lines "## Operating conditions" ""
     lappend lines "| Quantity | Range |" "|---|---|"
     lappend lines "| supply vdd | 1.62 to 1.98 V |"
@@ -293,6 +302,7 @@ proc datasheet::write {root path} {
 
     lappend lines "## Model" ""
     lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`." ""
+    lappend lines "The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins." ""
     lappend lines "| Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |" "|---|---|---|---|---|---|---|"
     foreach corner {typical slow fast} {
         foreach point [agreement $root $corner] {

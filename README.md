@@ -28,10 +28,12 @@ The oscillator is the negative-resistance cell body of A Study on a Cell Body Mo
 | vss | ground | substrate and ground |
 | en | input | 1 wakes the macro, 0 puts it to sleep with `spike` held low |
 | range | input | 0 selects the fast range, 1 adds the slow bank |
-| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
+| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin. The benches keep the sink on through sleep, which holds the pin near 0 V. A wake with no input depends on it, as told below the table |
 | spike | output | one pulse for each firing into one flip-flop clock pin and 20 fF, about 8.5 ns wide at the typical corner on the schematic (doc/notes/pulse-timed-by-delay-line.md) |
 
 `en` and `range` are taken only while no pulse is in flight, so sleep entry and range changes never cut a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep.
+
+A wake with no input current is not always silent, and these cases fail. It fires once after power-up at the fast corner with the pin open or its sink off, and at the typical and fast corners when the input stops shortly before `en`, because the synaptic mirror's gate is still charging when `hold` is released and M_D's current reaches vmem. The row zero_input_spikes, in which the sink holds the pin low through 1 us of sleep after firing and stops at least 0.2 us before `en`, holds for its own case only, and no bench of the sign-off runs these wakes.
 
 ## Layout
 
@@ -53,7 +55,7 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | rate_sigma | 6.4 percent | 30 samples |
 | gate_peak | 298 to 1022 mV of headroom | typical, slow, fast |
 | function_typical, function_corners | span 13.65, and 13.22 to 13.65 | typical, and every corner |
-| wake_time | 0.105 to 0.237 us | typical, slow, fast |
+| wake_time | 0.105 to 0.237 us, waking from the DC point of sleep with the input on | typical, slow, fast |
 | active_current | 6.03 uA | typical |
 | sleep_current | 34.9 nA | fast |
 | reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
@@ -61,20 +63,22 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | rtl_table_agreement, rtl_table_first_spike | 0.45 percent, 0.96 percent | typical |
 | isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
 | vmem_after_pulse, one_pulse_a_firing | 11.5 to 12.9 mV, no extra pulse | typical, slow, fast |
-| silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop | typical, slow, fast |
+| silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop at the bench's one phase of the period, while at another phase the one spike can come later in the period | typical, slow, fast |
 | leak_current | 4.25 to 6.36 nA | typical, slow, fast |
 | runt_pulses_sleep, runt_pulses_range, runt_pulses_silence, runt_pulses_race | none | typical, slow, fast |
 | powerup_spikes, powerup_spikes_mismatch | no pulse from the end of the supply ramp to 10 ns after `en` | typical, slow, fast, and 30 samples |
 | energy_per_spike | 1.84 pJ, unmet (1.4 pJ) | typical |
 | node_excursion | 174 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. Every figure there lies inside its row, with the period ratio at 8.76 to 11.33, the span at least 11.63, the model's worst rate error 0.80 percent and its worst first-spike error 1.50 percent, and no pulse at the first wake after power-up at any crossing.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. Every figure there lies inside its row, with the period ratio at 8.76 to 11.33, the span at least 11.63, the model's worst rate error 0.80 percent and its worst first-spike error 1.50 percent, and no pulse up to 10 ns after `en` at the first wake after power-up at any crossing.
 
 doc/corners.md holds the record of the design before the redraw and has not been rerun.
 
 ## Model
 
 rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range and interpolates both linearly in 1/isyn, as the charge balance on the membrane gives. After `en` rises it waits a start-up, which is the first spike's line through the table's two highest currents taken at unbounded current, and then integrates the membrane's charge from empty over the rest of the first-spike time. Each later cycle integrates over the table's period less the pulse width and ends in a pulse of the measured width. `range` is taken only between pulses, as in the macro.
+
+The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins.
 
 The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the first spike is the time from `en` to the first spike edge of the same run. The bench then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp) and the model in Icarus at the same points with the table it has just written (benches/model_tb.sv). It prints error_pct and first_spike_error_pct, the worst rate and first-spike errors over the four points, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. At the typical corner it also runs the model with the table in rtl/ at the same points and prints rtl_error_pct and rtl_first_spike_error_pct for the rows rtl_table_agreement and rtl_table_first_spike, so a committed table that no longer fits the transistors fails the sign-off. Each transient stops at its last needed spike, so the bench takes about two minutes at a corner.
 

@@ -11,10 +11,12 @@ aucspikecell is a spiking-neuron hard macro on SKY130 at 1.8 V for the event-dri
 | vss | ground | substrate and ground |
 | en | input | 1 wakes the macro, 0 puts it to sleep with spike held low |
 | range | input | 0 selects the fast range, 1 the slow range |
-| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin |
+| isyn | input | synaptic current, 0.1 to 2 uA, sunk from the pin. The benches keep the sink on through sleep, which holds the pin near 0 V. A wake with no input depends on it, as told below the table |
 | spike | output | one pulse for each firing, for one flip-flop clock pin and 20 fF of wire |
 
 `en` and `range` are taken only between pulses, so a sleep entry or a range change never cuts a pulse. The pulse latch is held reset while the gated rail is down and for about a nanosecond after it is up, so it wakes reset, the first time after power-up as after any sleep.
+
+A wake with no input current is not always silent, and these cases fail. It fires once after power-up at the fast corner with the pin open or its sink off, and at the typical and fast corners when the input stops shortly before `en`, because the synaptic mirror's gate is still charging when the header releases its hold on the membrane, and the mirror's current reaches the membrane. The row zero_input_spikes holds for its own case only, and no bench of the sign-off runs these wakes.
 
 ## Operating conditions
 
@@ -37,7 +39,7 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | range_ratio | slow-to-fast period ratio at 1 uA | at least 8, at most 12 | 10.46 | 10.46 | typical | extracted | aucspikecell |
 | range_ratio_mismatch | slow-to-fast period ratio at 1 uA, every mismatch sample | at least 8, at most 12 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
 | gate_peak | supply minus the transient peak of the negative-resistance gate, 0.1 and 2 uA, both ranges (extracted core) | at least 0 mV | 627.7 | 298.2 | slow | extracted | aucspikecell |
-| wake_time | enable to first spike, fast range, 1 uA, reference start-up included | at most 2 us | 0.176 | 0.2372 | slow | extracted | aucspikecell |
+| wake_time | enable to first spike, fast range, 1 uA, reference start-up included, waking from the DC point of sleep with the input on | at most 2 us | 0.176 | 0.2372 | slow | extracted | aucspikecell |
 | oscillation_fast | fast range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
 | oscillation_slow | slow range oscillates, every mismatch sample | at least 1 | 1 | 1 | typical sample 1 | extracted | aucspikecell |
 | rate_sigma | fast-range rate sigma over mean, 1 uA, mismatch | at most 0.10 | 0.06396 | 0.06396 | typical, sigma/mean of 30 samples | extracted | aucspikecell |
@@ -53,10 +55,10 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
 | flow_slack | worst setup or hold slack, slow and fast corners, 5 percent derate | at least 0 ns | 0.186 | 0.186 | typical | routed layout | aucspikecell |
-| zero_input_spikes | spikes in 2.5 us after a wake with no input current | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
+| zero_input_spikes | spikes in 2.5 us after a wake with no input current, the sink holding the pin low through 1 us of sleep after firing and stopped at least 0.2 us before en | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_sleep | spike pulses short of half the median width or 90 percent of the swing, sleep entry 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_range | spike pulses short of half the median width or 90 percent of the swing, range change 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
-| rewake_time | enable to first spike after sleeps of 10 ns to 100 us, fast range, 1 uA | at most 2 us | 0.1829 | 0.238 | slow | extracted | aucspikecell |
+| rewake_time | enable to first spike after sleeps of 10 ns to 100 us that follow 2.5 us of firing, input on through the sleep, fast range, 1 uA | at most 2 us | 0.1829 | 0.238 | slow | extracted | aucspikecell |
 | model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.856 | 4.449 | slow | model | aucspikecell |
 | isyn_pin | lowest voltage of the isyn pin at 2 uA, so a cascoded sink in the tile stays saturated | at least 0.5 V | 0.861 | 0.6142 | slow | extracted | aucspikecell |
 | node_excursion | farthest any node of the macro goes above vdd or below vss through wake, firing in both ranges, a range change and sleep entry | at most 100 mV | 196.7 | 226.9 | fast | extracted | aucspikecell |
@@ -64,12 +66,12 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | one_pulse_a_firing | pulses with no membrane charge before them, runs of at least five firings at 1 and 2 uA in both ranges | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.46 | 10.46 | typical | extracted | aucspikecell |
 | range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
-| model_first_spike | first spike after en of the model against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 2.528 | fast | model | aucspikecell |
+| model_first_spike | first spike after en of the model against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.9619 | 2.528 | fast | model | aucspikecell |
 | rtl_table_agreement | spike rate of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.4535 | 0.4535 | typical | model | aucspikecell |
-| rtl_table_first_spike | first spike after en of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.9619 | 0.9619 | typical | model | aucspikecell |
+| rtl_table_first_spike | first spike after en of the model with the table in rtl/ against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.9619 | 0.9619 | typical | model | aucspikecell |
 | energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.836 | 1.836 | typical | extracted | aucspikecell |
 | silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
-| silence_last_spike | latest spike after the input stops, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
+| silence_last_spike | latest spike after the input stops at the bench's one phase of the period, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
 | runt_pulses_silence | spike pulses short of half the median width or 90 percent of the swing, the first after the input stops among them | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | leak_current | current that the awake core draws from vmem held at 0.4 V with no input, the leak device and every other path | at least 3, at most 8 nA | 5.153 | 4.251 | slow | extracted | aucspikecell |
 | runt_pulses_race | spike pulses short of half the reference width or 90 percent of the swing, en falling or range rising from 3 ns before to 1 ns after fire rises | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
@@ -96,6 +98,8 @@ The drawn core (cell body, membrane, bank and Schmitt trigger) measures 2297.6 u
 ## Model
 
 rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
+
+The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins.
 
 | Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |
 |---|---|---|---|---|---|---|
