@@ -7,6 +7,18 @@ xsink isyn reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.5
 cwire isyn vss 50f
 .ends synapse
 
+* synapse driver that delivers its reference at the pin's voltage, a low-voltage cascode mirror of kit nfets
+* the cascode gates sit 0.25 V above the mirror's gate, so both mirror devices see one drain voltage near 0.2 V
+* and the sink holds its reference within 0.1 percent from 0.4 to 1.2 V at the pin, 0.1 to 2 uA, at the three corners
+.subckt cascodesynapse isyn vss reference
+xdiode lower_reference reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode_reference reference cascode lower_reference vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsink lower reference vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcascode isyn cascode lower vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+bcascode cascode vss v = v(reference) + 0.25
+cwire isyn vss 50f
+.ends cascodesynapse
+
 * spike load, one kit flip-flop clock pin and its wire
 .subckt spikeload spike vdd vss
 xflop spike vss vss vss vdd vdd q sky130_fd_sc_hd__dfxtp_1

@@ -8,7 +8,8 @@ model table of aucspikecell, block runs of the header, the reference, the synapt
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
 iref bench reference {iin}
-xsynapse isyn 0 reference synapse
+xsynapse sink 0 reference cascodesynapse
+vpin isyn sink 0
 
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 xen en_source en 0 pindrive
@@ -42,7 +43,7 @@ areport [third_d] [third] to_analog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(spike)
+save v(vdd) v(spike) i(vpin)
 
 * each run stops at its third spike, under a limit that holds the slow range at the slow corner
 foreach current 0.1u 0.2u 0.5u 1u 2u
@@ -54,7 +55,7 @@ foreach current 0.1u 0.2u 0.5u 1u 2u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata fast_$current v(vdd) v(spike)
+  wrdata fast_$current v(vdd) v(spike) i(vpin)
 end
 
 foreach current 0.1u 0.2u 0.5u 1u 2u
@@ -66,7 +67,7 @@ foreach current 0.1u 0.2u 0.5u 1u 2u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata slow_$current v(vdd) v(spike)
+  wrdata slow_$current v(vdd) v(spike) i(vpin)
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-model check of aucspikecell, whole macro from sleep at currents off the table
+model check of aucspikecell, whole macro from sleep at the check points and at 0.1 uA
 
 .include spice/aucspikecell.spice
 .include benches/fixture.spice
@@ -9,7 +9,8 @@ model check of aucspikecell, whole macro from sleep at currents off the table
 vdd vdd 0 {vdd}
 vbench bench 0 1.8
 iref bench reference {iin}
-xsynapse isyn 0 reference synapse
+xsynapse sink 0 reference cascodesynapse
+vpin isyn sink 0
 
 ven en_source 0 pwl(0 0 {t_en} 0 {t_en+edge} {vdd})
 xen en_source en 0 pindrive
@@ -39,10 +40,10 @@ areport [third_d] [third] to_analog
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(spike)
+save v(vdd) v(spike) i(vpin)
 
 * each run stops at its third spike, under a limit that holds the slow range at the slow corner
-foreach current 0.3u 1.4u
+foreach current 0.1u 0.3u 1.4u
   alterparam slow = 0
   alterparam iin = $current
   reset
@@ -51,10 +52,10 @@ foreach current 0.3u 1.4u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata fast_$current v(vdd) v(spike)
+  wrdata fast_$current v(vdd) v(spike) i(vpin)
 end
 
-foreach current 0.3u 1.4u
+foreach current 0.1u 0.3u 1.4u
   alterparam slow = 1
   alterparam iin = $current
   reset
@@ -63,7 +64,7 @@ foreach current 0.3u 1.4u
   stop when v(third) > 1
   tran 1n $&t_stop 0 1n
   delete all
-  wrdata slow_$current v(vdd) v(spike)
+  wrdata slow_$current v(vdd) v(spike) i(vpin)
 end
 .endc
 .end

@@ -282,3 +282,8 @@ The plan of aucspikecell was reviewed before design work against the specificati
      - serious
      - ``make model`` remade the table.
      - rows rtl_table_agreement, rtl_table_first_spike
+   * - U3
+     - The table named the plain sink's reference, which the pin current exceeds most at 0.1 uA, where the model ran over 5 percent fast.
+     - serious
+     - A cascoded sink, and a table of measured pin currents.
+     - row rtl_table_low_input

@@ -194,17 +194,17 @@ proc datasheet::energy {root} {
 # rates and first spikes at the check points, from the model bench's log
 proc datasheet::agreement {root corner} {
     set log [read_text [file join $root build signoff aucspikecell spec model $corner command.log]]
-    set rates [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) macro ([0-9.]+) MHz, model ([0-9.]+) MHz$} $log]
-    set firsts [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) first spike macro ([0-9.]+) us, model ([0-9.]+) us$} $log]
-    if {[llength $rates] != 20 || [llength $firsts] != 20} {
-        error "datasheet: the model log of $corner holds [expr {[llength $rates] / 5}] rates and [expr {[llength $firsts] / 5}] first spikes, not 4 of each"
+    set rates [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) pin ([0-9.]+) uA macro ([0-9.]+) MHz, model ([0-9.]+) MHz$} $log]
+    set firsts [regexp -all -inline -line {^model: (fast|slow) ([0-9.]+u) pin ([0-9.]+) uA first spike macro ([0-9.]+) us, model ([0-9.]+) us$} $log]
+    if {[llength $rates] != 24 || [llength $firsts] != 24} {
+        error "datasheet: the model log of $corner holds [expr {[llength $rates] / 6}] rates and [expr {[llength $firsts] / 6}] first spikes, not 4 of each"
     }
     set result {}
-    foreach {- range current macro modelled} $rates {- first_range first_current first_macro first_modelled} $firsts {
+    foreach {- range current pin macro modelled} $rates {- first_range first_current - first_macro first_modelled} $firsts {
         if {$first_range ne $range || $first_current ne $current} {
             error "datasheet: the model log of $corner gives the first spike of $first_range $first_current beside the rate of $range $current"
         }
-        lappend result [list $range "[string trimright $current u] uA" $macro $modelled $first_macro $first_modelled]
+        lappend result [list $range "$pin uA" $macro $modelled $first_macro $first_modelled]
     }
     return $result
 }
@@ -301,9 +301,9 @@ proc datasheet::write {root path} {
     lappend lines [format "The drawn core (cell body, membrane, bank and Schmitt trigger) measures %.1f um2 in `signoff run signoff/core.toml`. The header, the bias and the synaptic mirror are not drawn." $area] ""
 
     lappend lines "## Model" ""
-    lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`." ""
+    lappend lines "rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike in each range at five currents into the isyn pin, near 0.1, 0.2, 0.5, 1 and 2 uA, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, fed by a cascoded sink, and each current of the table is the mean current measured into the pin over the cycles that give the period. It then runs the whole macro on transistors and the model in Icarus at 0.1, 0.3 and 1.4 uA, giving the model the current measured into the pin. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`. The other benches sink the input through a plain mirror and name its reference current as the input, and at the pin's voltage that mirror sinks more than its reference, the most at 0.1 uA." ""
     lappend lines "The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins." ""
-    lappend lines "| Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |" "|---|---|---|---|---|---|---|"
+    lappend lines "| Corner | Range | Pin current | Rate, transistors | Rate, model | First spike, transistors | First spike, model |" "|---|---|---|---|---|---|---|"
     foreach corner {typical slow fast} {
         foreach point [agreement $root $corner] {
             lassign $point range current macro modelled first_macro first_modelled
@@ -313,13 +313,13 @@ proc datasheet::write {root path} {
     lappend lines ""
     set table [model_table $root]
     lappend lines "The table in rtl/ holds these points, with a pulse width of [format %.1f [dict get $table PULSE_NS]] ns." ""
-    lappend lines "| Input | Fast period | Slow period | Fast first spike | Slow first spike |" "|---|---|---|---|---|"
+    lappend lines "| Pin current | Fast period | Slow period | Fast first spike | Slow first spike |" "|---|---|---|---|---|"
     for {set k 0} {$k < 5} {incr k} {
-        lappend lines [format "| %.3g uA | %.1f ns | %.0f ns | %.3f us | %.2f us |" [expr {1e6 * [dict get $table CURRENT_$k]}] \
+        lappend lines [format "| %.5g uA | %.1f ns | %.0f ns | %.3f us | %.2f us |" [expr {1e6 * [dict get $table CURRENT_$k]}] \
             [dict get $table FAST_NS_$k] [dict get $table SLOW_NS_$k] [dict get $table FAST_FIRST_US_$k] [dict get $table SLOW_FIRST_US_$k]]
     }
     lappend lines ""
-    lappend lines "The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner." ""
+    lappend lines "The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner, and the row rtl_table_low_input adds 0.1 uA to the check points." ""
 
     lappend lines "## Curves" ""
     lappend lines {![rate against input current](rate.png)} ""

@@ -5,6 +5,9 @@ namespace eval model {}
 set model::currents {0.1u 0.2u 0.5u 1u 2u}
 set model::checks {0.3u 1.4u}
 
+# the low end of the input, where the table in rtl/ is also held to the macro
+set model::low_check 0.1u
+
 # the corner whose table rtl/ keeps
 set model::rtl_corner typical
 
@@ -76,6 +79,17 @@ proc model::period {directory name windows skip} {
     return [waveform::period $edges $skip]
 }
 
+# mean current into the isyn pin over the cycles that give the period, or 0 where too few edges fall in the window
+proc model::pin_current {directory name windows skip} {
+    lassign [measure::window $windows $name] from to
+    set data [waveform::read [file join $directory $name]]
+    set edges [lrange [measure::edges $data $from $to] $skip end]
+    if {[llength $edges] < 2} {
+        return 0
+    }
+    return [waveform::mean [waveform::column $data time] [waveform::column $data i(vpin)] [lindex $edges 0] [lindex $edges end]]
+}
+
 proc model::pulse_width {directory name windows} {
     lassign [measure::window $windows $name] from to
     set data [waveform::read [file join $directory $name]]
@@ -101,13 +115,14 @@ proc model::first_spike {directory name windows} {
     return [expr {[lindex $edges 0] - $from}]
 }
 
-proc model::table_text {corner pulse periods firsts} {
+# each current is the one measured into the isyn pin
+proc model::table_text {corner pulse currents periods firsts} {
     set lines [list \
         "// written by scripts/model.tcl (make model) from block runs at the $corner corner" \
         [format "localparam real PULSE_NS = %.4f;" [expr {$pulse * 1e9}]]]
     set k 0
     foreach current $model::currents {
-        lappend lines [format "localparam real CURRENT_%d = %.4g;" $k [amperes $current]]
+        lappend lines [format "localparam real CURRENT_%d = %.5g;" $k [dict get $currents $current]]
         incr k
     }
     foreach range {fast slow} {
@@ -131,8 +146,8 @@ proc model::table_text {corner pulse periods firsts} {
     return "[join $lines "\n"]\n"
 }
 
-# the model's period and first spike in Icarus, from the table in directory
-proc model::icarus {root directory range current} {
+# the model's period and first spike in Icarus, from the table in directory, at a current in amperes
+proc model::icarus {root directory range amperes} {
     set binary [file join $directory model_tb.vvp]
     if {![file exists $binary]} {
         set log [file join $directory iverilog.log]
@@ -145,12 +160,32 @@ proc model::icarus {root directory range current} {
         }
     }
     set slow [expr {$range eq "slow"}]
-    set output [exec vvp -n $binary +current=[amperes $current] +slow=$slow]
+    set output [exec vvp -n $binary +current=[format %.6e $amperes] +slow=$slow]
     if {![regexp -line {^period_ns = ([-+0-9.eE]+)$} $output -> period]
             || ![regexp -line {^first_ns = ([-+0-9.eE]+)$} $output -> first]} {
-        error "model: no period or first spike from the model at $range $current"
+        error "model: no period or first spike from the model at $range [format %.4g $amperes] A"
     }
     return [list [expr {$period * 1e-9}] [expr {$first * 1e-9}]]
+}
+
+# period, first spike and pin current of a run, or an empty list where it gave fewer than three spikes
+proc model::cycles {directory name windows} {
+    set period [period $directory $name $windows 1]
+    set first [first_spike $directory $name $windows]
+    if {!($period > 0 && $first > 0)} {
+        return {}
+    }
+    return [list $period $first [pin_current $directory $name $windows 1]]
+}
+
+# the table's current at a point, from both ranges' runs, which the table's one current must fit
+proc model::table_current {measured current} {
+    set fast [lindex [dict get $measured fast_$current] 2]
+    set slow [lindex [dict get $measured slow_$current] 2]
+    if {!($fast > 0 && $slow > 0) || abs($fast / $slow - 1.0) > 0.002} {
+        error "model: the pin current at $current is $fast A in the fast range and $slow A in the slow range"
+    }
+    return [expr {0.5 * ($fast + $slow)}]
 }
 
 proc model::run {root directory header netlist corner} {
@@ -165,22 +200,34 @@ proc model::run {root directory header netlist corner} {
     compose benches/model_blocks.sp $root $header $netlist [file join $directory blocks.sp]
     set windows [simulate $directory blocks]
     set pulse [pulse_width $directory fast_1u $windows]
-    set periods [dict create]
-    set firsts [dict create]
+    set table [dict create]
     set complete [expr {$pulse > 0}]
     foreach range {fast slow} {
         foreach current $model::currents {
-            set period [period $directory ${range}_$current $windows 1]
-            set first [first_spike $directory ${range}_$current $windows]
-            dict set periods ${range}_$current $period
-            dict set firsts ${range}_$current $first
-            set complete [expr {$complete && $period > 0 && $first > 0}]
+            set values [cycles $directory ${range}_$current $windows]
+            if {$values eq ""} {
+                set complete 0
+                continue
+            }
+            dict set table ${range}_$current $values
         }
     }
-    set table [table_text $corner $pulse $periods $firsts]
-    set channel [open [file join $directory aucspikecell_table.svh] w]
-    puts -nonewline $channel $table
-    close $channel
+    if {$complete} {
+        set currents [dict create]
+        set periods [dict create]
+        set firsts [dict create]
+        foreach current $model::currents {
+            dict set currents $current [table_current $table $current]
+        }
+        dict for {point values} $table {
+            lassign $values period first
+            dict set periods $point $period
+            dict set firsts $point $first
+        }
+        set channel [open [file join $directory aucspikecell_table.svh] w]
+        puts -nonewline $channel [table_text $corner $pulse $currents $periods $firsts]
+        close $channel
+    }
 
     # the whole macro off the table
     compose benches/model_macro.sp $root $header $netlist [file join $directory macro.sp]
@@ -190,60 +237,73 @@ proc model::run {root directory header netlist corner} {
     if {$corner eq $model::rtl_corner} {
         dict set figures rtl_error_pct 999
         dict set figures rtl_first_spike_error_pct 999
+        dict set figures rtl_low_input_error_pct 999
     }
     if {$complete} {
-        dict set figures fast_rate_mhz [expr {1e-6 / [lindex [icarus $root $directory fast 1u] 0]}]
+        dict set figures fast_rate_mhz [expr {1e-6 / [lindex [icarus $root $directory fast 1e-6] 0]}]
     }
 
-    # the macro at the check points
+    # the macro at the check points and the low end
     set measured [dict create]
     foreach range {fast slow} {
-        foreach current $model::checks {
-            set period [period $directory ${range}_$current $windows 1]
-            set first [first_spike $directory ${range}_$current $windows]
-            if {!($period > 0 && $first > 0)} {
+        foreach current [list $model::low_check {*}$model::checks] {
+            set values [cycles $directory ${range}_$current $windows]
+            if {$values eq ""} {
                 puts stderr "model: the macro gave fewer than three spikes at $range $current"
                 return $figures
             }
-            dict set measured ${range}_$current [list $period $first]
+            dict set measured ${range}_$current $values
         }
     }
+    set checked [dict filter $measured script {point values} {expr {[lindex [split $point _] 1] in $model::checks}}]
 
     # the table in rtl/ against the same runs, at the corner it is written for
     if {$corner eq $model::rtl_corner} {
         set shipped [file join $directory rtl_table]
         file mkdir $shipped
         file copy -force [file join $root rtl aucspikecell_table.svh] $shipped
-        lassign [agreement $root $shipped $measured "rtl table"] rate_error first_error
+        set results [compare $root $shipped $measured "rtl table"]
+        lassign [worst $results [dict keys $checked]] rate_error first_error
         dict set figures rtl_error_pct $rate_error
         dict set figures rtl_first_spike_error_pct $first_error
+        dict set figures rtl_low_input_error_pct [lindex [worst $results [dict keys $measured]] 0]
     }
 
     if {!$complete} {
-        puts stderr "model: the table has a point with fewer than three spikes, see [file join $directory aucspikecell_table.svh]"
+        puts stderr "model: the table has a point with fewer than three spikes, see [file join $directory blocks.log]"
         return $figures
     }
-    lassign [agreement $root $directory $measured model] rate_error first_error
+    lassign [worst [compare $root $directory $checked model] [dict keys $checked]] rate_error first_error
     dict set figures error_pct $rate_error
     dict set figures first_spike_error_pct $first_error
     return $figures
 }
 
-# worst rate and first-spike errors in percent of the model with the table in directory, against the macro's runs
-proc model::agreement {root directory measured label} {
+# the model with the table in directory at each measured point, given the current measured into the pin there,
+# as a dict of {period modelled first modelled_first} under the point
+proc model::compare {root directory measured label} {
+    set results [dict create]
+    dict for {point values} $measured {
+        lassign $values period first amperes
+        lassign [split $point _] range current
+        lassign [icarus $root $directory $range $amperes] modelled modelled_first
+        puts stderr [format "model: %s %s pin %.5g uA macro %.4f MHz, %s %.4f MHz" \
+            $range $current [expr {$amperes * 1e6}] [expr {1e-6 / $period}] $label [expr {1e-6 / $modelled}]]
+        puts stderr [format "model: %s %s pin %.5g uA first spike macro %.4f us, %s %.4f us" \
+            $range $current [expr {$amperes * 1e6}] [expr {$first * 1e6}] $label [expr {$modelled_first * 1e6}]]
+        dict set results $point [list $period $modelled $first $modelled_first]
+    }
+    return $results
+}
+
+# worst rate and first-spike errors in percent over the named points
+proc model::worst {results points} {
     set pairs {}
     set delays {}
-    foreach range {fast slow} {
-        foreach current $model::checks {
-            lassign [dict get $measured ${range}_$current] period first
-            lassign [icarus $root $directory $range $current] modelled modelled_first
-            puts stderr [format "model: %s %s macro %.4f MHz, %s %.4f MHz" \
-                $range $current [expr {1e-6 / $period}] $label [expr {1e-6 / $modelled}]]
-            puts stderr [format "model: %s %s first spike macro %.4f us, %s %.4f us" \
-                $range $current [expr {$first * 1e6}] $label [expr {$modelled_first * 1e6}]]
-            lappend pairs $period $modelled
-            lappend delays $first $modelled_first
-        }
+    foreach point $points {
+        lassign [dict get $results $point] period modelled first modelled_first
+        lappend pairs $period $modelled
+        lappend delays $first $modelled_first
     }
     return [list [worst_error $pairs] [worst_delay_error $delays]]
 }

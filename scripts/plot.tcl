@@ -167,6 +167,20 @@ proc plot::draw {script output} {
     }
 }
 
+# 1, 2 and 5 of each decade from low to high, since the tables' currents are measured and not round
+proc plot::ticks {low high} {
+    set ticks {}
+    for {set decade [expr {int(floor(log10($low)))}]} {$decade <= int(ceil(log10($high)))} {incr decade} {
+        foreach step {1 2 5} {
+            set tick [expr {$step * pow(10, $decade)}]
+            if {$tick >= $low && $tick <= $high} {
+                lappend ticks [format %g $tick]
+            }
+        }
+    }
+    return $ticks
+}
+
 proc plot::rate {output pairs} {
     set legends [corners [file join $plot::root signoff aucspikecell.limits.toml]]
     set directory [file join $plot::root build plots rate]
@@ -221,6 +235,8 @@ proc plot::rate {output pairs} {
         incr index
     }
     set currents [lsort -real -unique $currents]
+    set low [expr {0.8 * [lindex $currents 0]}]
+    set high [expr {1.25 * [lindex $currents end]}]
     set slowest [tcl::mathfunc::min {*}$all_rates]
     set fastest [tcl::mathfunc::max {*}$all_rates]
     set script [file join $directory rate.gp]
@@ -229,8 +245,8 @@ proc plot::rate {output pairs} {
         "set terminal $plot::terminal" \
         "set output [quoted [file normalize $output]]" \
         "set logscale xy" \
-        [format "set xrange \[%.4g:%.4g\]" [expr {0.8 * [lindex $currents 0]}] [expr {1.25 * [lindex $currents end]}]] \
-        "set xtics ([join $currents {, }])" \
+        [format "set xrange \[%.4g:%.4g\]" $low $high] \
+        "set xtics ([join [ticks $low $high] {, }])" \
         [format "set yrange \[%.4g:%.4g\]" [expr {0.5 * $slowest}] [expr {8 * $fastest}]] \
         "set mytics 10" \
         "set xlabel \"input current (\u00b5A)\"" \

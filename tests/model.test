@@ -31,28 +31,29 @@ proc spikes {period count start stop} {
     }
     lappend times $stop
     lappend values 0.0
-    return [dict create time $times v(vdd) [lrepeat [llength $times] 1.8] v(spike) $values]
+    return [dict create time $times v(vdd) [lrepeat [llength $times] 1.8] v(spike) $values i(vpin) [lrepeat [llength $times] 1e-6]]
 }
 
 # periods of 20 fC over isyn and first spikes of 100 ns plus 100 ns uA over isyn, ten times longer in the slow range
-proc linear_times {range current} {
+proc linear_times {range amperes} {
     set scale [expr {$range eq "slow" ? 10.0 : 1.0}]
-    set amperes [model::amperes $current]
     return [list [expr {$scale * 20e-15 / $amperes}] [expr {$scale * (100e-9 + 1e-13 / $amperes)}]]
 }
 
 proc write_linear_table {directory} {
+    set currents [dict create]
     set periods [dict create]
     set firsts [dict create]
-    foreach range {fast slow} {
-        foreach current $model::currents {
-            lassign [linear_times $range $current] period first
+    foreach current $model::currents {
+        dict set currents $current [model::amperes $current]
+        foreach range {fast slow} {
+            lassign [linear_times $range [model::amperes $current]] period first
             dict set periods ${range}_$current $period
             dict set firsts ${range}_$current $first
         }
     }
     set channel [open [file join $directory aucspikecell_table.svh] w]
-    puts -nonewline $channel [model::table_text typical 10e-9 $periods $firsts]
+    puts -nonewline $channel [model::table_text typical 10e-9 $currents $periods $firsts]
     close $channel
 }
 
@@ -89,6 +90,41 @@ test period-garbled {a garbled data file fails} -body {
 } -cleanup {
     removeDirectory period_garbled
 } -returnCodes error -match glob -result {*waveform*}
+
+# a pin current rising 1 uA in each microsecond, whose mean over the edges at 900 and 1300 ns is 1.1 uA
+test pin-current-known {the pin current is the mean over the cycles that give the period} -body {
+    set directory [makeDirectory pin_known]
+    set data [spikes 200e-9 4 700e-9 2e-6]
+    dict set data i(vpin) [lmap time [dict get $data time] {expr {$time * 1.0}}]
+    write_table [file join $directory fast_1u] $data
+    format %.4g [model::pin_current $directory fast_1u {fast_1u {600e-9 2e-6}} 1]
+} -cleanup {
+    removeDirectory pin_known
+} -result 1.1e-06
+
+test pin-current-short {a window with too few edges gives no pin current} -body {
+    set directory [makeDirectory pin_short]
+    write_table [file join $directory slow_1u] [spikes 2e-6 2 700e-9 3e-6]
+    model::pin_current $directory slow_1u {slow_1u {600e-9 3e-6}} 1
+} -cleanup {
+    removeDirectory pin_short
+} -result 0
+
+test pin-current-missing {a run without the pin current fails} -body {
+    set directory [makeDirectory pin_missing]
+    write_table [file join $directory fast_1u] [dict remove [spikes 200e-9 4 700e-9 2e-6] i(vpin)]
+    model::pin_current $directory fast_1u {fast_1u {600e-9 2e-6}} 1
+} -cleanup {
+    removeDirectory pin_missing
+} -returnCodes error -match glob -result {*no column i(vpin)*}
+
+test table-current-mean {the table's current is the mean of both ranges' pin currents} -body {
+    format %.5g [model::table_current {fast_1u {1e-7 1e-7 1.0004e-6} slow_1u {1e-6 1e-6 1.0002e-6}} 1u]
+} -result 1.0003e-06
+
+test table-current-apart {pin currents of the two ranges that differ by more than 0.2 percent fail} -body {
+    model::table_current {fast_1u {1e-7 1e-7 1.003e-6} slow_1u {1e-6 1e-6 1.0e-6}} 1u
+} -returnCodes error -match glob -result {*pin current at 1u*}
 
 test first-known {the first spike is timed from the window's start to the middle of its edge} -body {
     set directory [makeDirectory first_known]
@@ -165,9 +201,10 @@ test table-order {the table puts each period under its range and current} -body 
         }
     }
     set firsts [dict map {name period} $periods {expr {10.0 * $period}}]
-    set text [model::table_text typical 10e-9 $periods $firsts]
+    set currents [dict create 0.1u 1.0008e-7 0.2u 2e-7 0.5u 5e-7 1u 1e-6 2u 2.0013e-6]
+    set text [model::table_text typical 10e-9 $currents $periods $firsts]
     list [regexp -line {^localparam real FAST_NS_3 = 4.0000;$} $text] [regexp -line {^localparam real SLOW_NS_0 = 6.0000;$} $text] \
-        [regexp -line {^localparam real CURRENT_4 = 2e-06;$} $text] [regexp -line {^localparam real PULSE_NS = 10.0000;$} $text] \
+        [regexp -line {^localparam real CURRENT_4 = 2.0013e-06;$} $text] [regexp -line {^localparam real PULSE_NS = 10.0000;$} $text] \
         [regexp -line {^localparam real FAST_FIRST_US_3 = 0.0400000;$} $text] [regexp -line {^localparam real SLOW_FIRST_US_0 = 0.0600000;$} $text]
 } -result {1 1 1 1 1 1}
 
@@ -176,7 +213,7 @@ test model-first-spike {the model's first spike follows the table in 1/isyn from
     set directory [makeDirectory model_first]
     write_linear_table $directory
     set result {}
-    foreach {range current} {fast 1u fast 0.4u slow 0.4u} {
+    foreach {range current} {fast 1e-6 fast 0.4e-6 slow 0.4e-6} {
         lassign [model::icarus $root $directory $range $current] period first
         lappend result [format %.4g $first]
     }
@@ -192,22 +229,41 @@ test agreement-worst {the worst errors of a table against the macro's check poin
     set measured [dict create]
     foreach range {fast slow} {
         foreach current $model::checks {
-            lassign [linear_times $range $current] period first
+            lassign [linear_times $range [model::amperes $current]] period first
             if {$range eq "slow" && $current eq "1.4u"} {
                 set period [expr {1.1 * $period}]
             }
-            dict set measured ${range}_$current [list $period $first]
+            dict set measured ${range}_$current [list $period $first [model::amperes $current]]
         }
     }
-    lmap error [model::agreement $root $directory $measured model] {format %.2f $error}
+    set results [model::compare $root $directory $measured model]
+    lmap error [model::worst $results [dict keys $measured]] {format %.2f $error}
 } -cleanup {
     removeDirectory agreement
 } -result {10.00 0.00}
 
+# the macro's runs at 8 percent above the nominal currents, as a plain mirror sinks them
+test agreement-pin-current {the model is given the current measured into the pin, not the nominal one} -body {
+    set directory [makeDirectory agreement_pin]
+    write_linear_table $directory
+    set measured [dict create]
+    foreach range {fast slow} {
+        foreach current $model::checks {
+            set amperes [expr {1.08 * [model::amperes $current]}]
+            lassign [linear_times $range $amperes] period first
+            dict set measured ${range}_$current [list $period $first $amperes]
+        }
+    }
+    set results [model::compare $root $directory $measured model]
+    lmap error [model::worst $results [dict keys $measured]] {format %.2f $error}
+} -cleanup {
+    removeDirectory agreement_pin
+} -result {0.00 0.00}
+
 test model-no-table {a table without first spikes does not compile} -body {
     set directory [makeDirectory model_old]
     file copy [file join $cases rate_table.svh] [file join $directory aucspikecell_table.svh]
-    model::icarus $root $directory fast 1u
+    model::icarus $root $directory fast 1e-6
 } -cleanup {
     removeDirectory model_old
 } -returnCodes error -match glob -result {*FIRST_US*}

@@ -16,6 +16,10 @@ test rates-known {a known table gives known rates in both ranges} -body {
     set result
 } -result {{0.1 1} {0.2 2} {0.5 4} {1 8} {2 10} {0.1 0.1} {0.2 0.2} {0.5 0.4} {1 0.8} {2 1}}
 
+test ticks-measured {measured currents get round ticks at 1, 2 and 5 of each decade} -body {
+    plot::ticks [expr {0.8 * 1.0008e-7 * 1e6}] [expr {1.25 * 2.0005e-6 * 1e6}]
+} -result {0.1 0.2 0.5 1 2}
+
 test rates-missing-file {a missing table fails} -body {
     plot::rates [file join $cases no_such_table.svh]
 } -returnCodes error -match glob -result {plot: no table *no_such_table.svh}

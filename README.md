@@ -59,8 +59,8 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | active_current | 6.03 uA | typical |
 | sleep_current | 34.9 nA | fast |
 | reference_startup, reference_loop_gain | 0.240 to 0.291 us, 0.391 to 0.412 | typical, slow, fast |
-| model_agreement, model_first_spike | 0.45 to 0.73 percent, 0.83 to 2.53 percent | typical, slow, fast |
-| rtl_table_agreement, rtl_table_first_spike | 0.45 percent, 0.96 percent | typical |
+| model_agreement, model_first_spike | 0.31 to 0.44 percent, 0.68 to 2.45 percent | typical, slow, fast |
+| rtl_table_agreement, rtl_table_first_spike, rtl_table_low_input | 0.31 percent, 0.73 percent, 0.31 percent | typical |
 | isyn_pin | 0.614 V or more at 2 uA | typical, slow, fast |
 | vmem_after_pulse, one_pulse_a_firing | 11.5 to 12.9 mV, no extra pulse | typical, slow, fast |
 | silence_spikes, silence_last_spike | one spike, at most 0.02 us after the stop at the bench's one phase of the period, while at another phase the one spike can come later in the period | typical, slow, fast |
@@ -70,44 +70,48 @@ The figures below are from one run of `signoff run signoff/aucspikecell.toml` (t
 | energy_per_spike | 1.84 pJ, unmet (1.4 pJ) | typical |
 | node_excursion | 174 to 227 mV, unmet (100 mV) | typical, slow, fast |
 
-The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. Every figure there lies inside its row, with the period ratio at 8.76 to 11.33, the span at least 11.63, the model's worst rate error 0.80 percent and its worst first-spike error 1.50 percent, and no pulse up to 10 ns after `en` at the first wake after power-up at any crossing.
+The four planted faults of the configuration are caught in the same run. In `signoff run signoff/core.toml` the drawn core measures 2,297.6 um2, carries 17.38 fF of wiring on vmem (doc/notes/vmem-wiring.md) and 162.2 fF on the nets that switch in every pulse, against a budget of 50 fF. doc/design_review.rst keeps the findings and their fixes. doc/crossings.md is the last run of `make crossings` on this design, at seven crossings with the extracted core, the `powerup` bench among its benches. Every figure there lies inside its row, with the period ratio at 8.76 to 11.33, the span at least 11.63, the model's worst rate error 0.55 percent and its worst first-spike error 1.37 percent, and no pulse up to 10 ns after `en` at the first wake after power-up at any crossing.
 
 doc/corners.md holds the record of the design before the redraw and has not been rerun.
 
 ## Model
 
-rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range and interpolates both linearly in 1/isyn, as the charge balance on the membrane gives. After `en` rises it waits a start-up, which is the first spike's line through the table's two highest currents taken at unbounded current, and then integrates the membrane's charge from empty over the rest of the first-spike time. Each later cycle integrates over the table's period less the pulse width and ends in a pulse of the measured width. `range` is taken only between pulses, as in the macro.
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model of the macro with its pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike in each range at five currents into the isyn pin, near 0.1, 0.2, 0.5, 1 and 2 uA, and interpolates both linearly in 1/isyn, as the charge balance on the membrane gives. After `en` rises it waits a start-up, which is the first spike's line through the table's two highest currents taken at unbounded current, and then integrates the membrane's charge from empty over the rest of the first-spike time. Each later cycle integrates over the table's period less the pulse width and ends in a pulse of the measured width. `range` is taken only between pulses, as in the macro.
 
 The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins.
 
-The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the first spike is the time from `en` to the first spike edge of the same run. The bench then runs the whole macro on transistors at 0.3 and 1.4 uA in both ranges (benches/model_macro.sp) and the model in Icarus at the same points with the table it has just written (benches/model_tb.sv). It prints error_pct and first_spike_error_pct, the worst rate and first-spike errors over the four points, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. At the typical corner it also runs the model with the table in rtl/ at the same points and prints rtl_error_pct and rtl_first_spike_error_pct for the rows rtl_table_agreement and rtl_table_first_spike, so a committed table that no longer fits the transistors fails the sign-off. Each transient stops at its last needed spike, so the bench takes about two minutes at a corner.
+The table is the include rtl/aucspikecell_table.svh, which scripts/model.tcl writes. The command bench `model` runs the header, the bias, the synaptic mirror and the core at the corner in use, wired in its own deck as in the macro, with the core from its extraction and each block loaded by the next (benches/model_blocks.sp). Because the deck wires the blocks itself, a slip in the macro's own netlist stays out of the table. The period is taken from the second and third spikes after `en`, which skips the first cycle while the reference settles, and the first spike is the time from `en` to the first spike edge of the same run.
 
-`make model` runs the bench at `CORNER` (typical by default), prints the table and, at the typical corner, copies it into rtl/. Its own run may miss the two rtl_table rows, since it is the run that remakes a table that no longer fits, and it fails on any other row that is not met. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+Both decks of the bench sink the input through cascodesynapse in benches/fixture.spice, a low-voltage cascode mirror of kit NMOS devices whose two mirror devices sit at one drain voltage, so that it sinks its reference current at the pin's voltage. A zero-volt source in series with the pin measures the current that flows into it, and the bench takes its mean over the same cycles as the period. Each current of the table is that mean, taken over both ranges, and the bench fails when the two ranges differ by more than 0.2 percent, since the table has one current for both. The other benches sink the input through synapse, a plain kit NMOS mirror, and name its reference current as the input. At the pin's voltage that mirror sinks more than its reference, the most at 0.1 uA.
 
-rtl/aucspikecell_table.svh was written by `make model` on this design. Its pulse width is 14.1 ns and its slow-to-fast period ratio at 1 uA is 10.44.
+The bench then runs the whole macro on transistors at 0.1, 0.3 and 1.4 uA in both ranges (benches/model_macro.sp) and the model in Icarus at the same points with the table it has just written (benches/model_tb.sv), giving the model the current measured into the pin at each point. It prints error_pct and first_spike_error_pct, the worst rate and first-spike errors over the check points 0.3 and 1.4 uA in both ranges, and fast_rate_mhz, the model's own rate in the fast range at 1 uA. At the typical corner it also runs the model with the table in rtl/ at the same points and prints rtl_error_pct and rtl_first_spike_error_pct over the check points for the rows rtl_table_agreement and rtl_table_first_spike, and rtl_low_input_error_pct, the worst rate error over the check points and 0.1 uA, for the row rtl_table_low_input, so a committed table that no longer fits the transistors fails the sign-off. Each transient stops at its last needed spike, so the bench takes about two minutes at a corner.
 
-| Input | Fast period | Slow period | Fast first spike | Slow first spike |
+`make model` runs the bench at `CORNER` (typical by default), prints the table and, at the typical corner, copies it into rtl/. Its own run may miss the three rtl_table rows, since it is the run that remakes a table that no longer fits, and it fails on any other row that is not met. `make typical` prints the model's rate and wake-up time, tagged model, beside the transistor figures.
+
+rtl/aucspikecell_table.svh was written by `make model` on this design. Its pulse width is 14.1 ns and its slow-to-fast period ratio at 1 uA is 10.46. Each current is the one measured into the pin.
+
+| Pin current | Fast period | Slow period | Fast first spike | Slow first spike |
 |---|---|---|---|---|
-| 0.1 uA | 1333.6 ns | 15436 ns | 1.249 us | 15.18 us |
-| 0.2 uA | 698.0 ns | 7969 ns | 0.677 us | 7.86 us |
-| 0.5 uA | 307.6 ns | 3383 ns | 0.311 us | 3.35 us |
-| 1 uA | 170.8 ns | 1782 ns | 0.176 us | 1.77 us |
-| 2 uA | 98.4 ns | 944 ns | 0.102 us | 0.94 us |
+| 0.10008 uA | 1438.7 ns | 16669 ns | 1.326 us | 16.34 us |
+| 0.20012 uA | 738.6 ns | 8445 ns | 0.707 us | 8.30 us |
+| 0.50022 uA | 318.4 ns | 3509 ns | 0.318 us | 3.46 us |
+| 1.0003 uA | 174.4 ns | 1824 ns | 0.178 us | 1.80 us |
+| 2.0005 uA | 99.4 ns | 957 ns | 0.102 us | 0.95 us |
 
-The `model` bench of the sign-off run in the results above gives these figures at the check points.
+The `model` bench of the sign-off run in the results above gives these figures at the check points. The current measured into the pin there was 0.30004 to 0.30028 uA and 1.3998 to 1.4012 uA over the three corners.
 
 | Point, transistors and model | Typical | Slow | Fast |
 |---|---|---|---|
-| fast range, 0.3 uA, rate | 2.069 and 2.078 MHz | 1.585 and 1.593 MHz | 2.955 and 2.971 MHz |
-| fast range, 1.4 uA, rate | 7.696 and 7.729 MHz | 5.822 and 5.844 MHz | 10.67 and 10.72 MHz |
-| slow range, 0.3 uA, rate | 0.1836 and 0.1845 MHz | 0.1384 and 0.1389 MHz | 0.2911 and 0.2932 MHz |
-| slow range, 1.4 uA, rate | 0.7645 and 0.7674 MHz | 0.5818 and 0.5836 MHz | 1.156 and 1.161 MHz |
-| fast range, 0.3 uA, first spike | 0.4781 and 0.4735 us | 0.6483 and 0.6429 us | 0.2927 and 0.2853 us |
-| fast range, 1.4 uA, first spike | 0.1342 and 0.1335 us | 0.1815 and 0.1808 us | 0.0814 and 0.0809 us |
-| slow range, 0.3 uA, first spike | 5.378 and 5.352 us | 7.214 and 7.185 us | 3.319 and 3.293 us |
-| slow range, 1.4 uA, first spike | 1.297 and 1.292 us | 1.718 and 1.712 us | 0.8446 and 0.8398 us |
+| fast range, 0.3 uA, rate | 1.9759 and 1.9796 MHz | 1.5627 and 1.5676 MHz | 2.7399 and 2.7470 MHz |
+| fast range, 1.4 uA, rate | 7.5768 and 7.6006 MHz | 5.8402 and 5.8598 MHz | 10.3116 and 10.3466 MHz |
+| slow range, 0.3 uA, rate | 0.1750 and 0.1753 MHz | 0.1363 and 0.1365 MHz | 0.2694 and 0.2705 MHz |
+| slow range, 1.4 uA, rate | 0.7509 and 0.7528 MHz | 0.5839 and 0.5853 MHz | 1.1119 and 1.1164 MHz |
+| fast range, 0.3 uA, first spike | 0.4947 and 0.4911 us | 0.6565 and 0.6521 us | 0.2997 and 0.2923 us |
+| fast range, 1.4 uA, first spike | 0.1352 and 0.1346 us | 0.1809 and 0.1803 us | 0.0800 and 0.0795 us |
+| slow range, 0.3 uA, first spike | 5.6274 and 5.6149 us | 7.3177 and 7.3031 us | 3.5649 and 3.5467 us |
+| slow range, 1.4 uA, first spike | 1.3171 and 1.3133 us | 1.7106 and 1.7061 us | 0.8727 and 0.8687 us |
 
-The model is faster than the transistors at every point, by 0.3 to 0.7 percent, and its first spike comes 0.3 to 2.5 percent early. At the typical corner the table in rtl/ is the table that this run wrote, so rtl_table_agreement and rtl_table_first_spike read the same 0.45 and 0.96 percent as model_agreement and model_first_spike.
+The model is faster than the transistors at every point, by at most 0.44 percent, and its first spike comes early at every point, by at most 2.45 percent. At the typical corner the table in rtl/ is the table that this run wrote, so rtl_table_agreement and rtl_table_first_spike read the same 0.31 and 0.73 percent as model_agreement and model_first_spike. rtl_table_low_input reads the same 0.31 percent, as the model meets the transistors at 0.1 uA, a point of its table.
 
 ## Self-test logic
 

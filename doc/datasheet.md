@@ -50,7 +50,7 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | whole_circuit | the whole circuit with its self-test logic co-simulated counts its own spikes and finds the rate in range | at least 1 | 1 | 1 | typical | extracted | aucspikecell |
 | reference_startup | bias reference reaches 90 percent of its current, worst of enable edge and supply ramp | at most 1 us | 0.2582 | 0.2914 | slow | schematic | aucspikecell |
 | reference_loop_gain | positive-feedback loop gain of the self-biased reference at its operating point | at most 0.8 | 0.4016 | 0.4117 | slow | schematic | aucspikecell |
-| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.4535 | 0.73 | fast | model | aucspikecell |
+| model_agreement | spike rate of the model against the transistors, worst check point | at most 5 % | 0.3149 | 0.4436 | fast | model | aucspikecell |
 | selftest_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | selftest_reset | outputs unknown after reset in Icarus | at most 0 | 0 | 0 | typical | RTL | aucspikecell |
 | flow_routed | routing and DRC violations of the self-test logic | at most 0 | 0 | 0 | typical | routed layout | aucspikecell |
@@ -59,16 +59,17 @@ Every figure below comes from the last `make signoff`, which runs `signoff run` 
 | runt_pulses_sleep | spike pulses short of half the median width or 90 percent of the swing, sleep entry 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | runt_pulses_range | spike pulses short of half the median width or 90 percent of the swing, range change 1 ns after a spike edge | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | rewake_time | enable to first spike after sleeps of 10 ns to 100 us that follow 2.5 us of firing, input on through the sleep, fast range, 1 uA | at most 2 us | 0.1829 | 0.238 | slow | extracted | aucspikecell |
-| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.856 | 4.449 | slow | model | aucspikecell |
+| model_fast_rate | the model's own fast-range rate at 1 uA, from the table of this corner's block runs | at least 2, at most 20 MHz | 5.733 | 4.451 | slow | model | aucspikecell |
 | isyn_pin | lowest voltage of the isyn pin at 2 uA, so a cascoded sink in the tile stays saturated | at least 0.5 V | 0.861 | 0.6142 | slow | extracted | aucspikecell |
 | node_excursion | farthest any node of the macro goes above vdd or below vss through wake, firing in both ranges, a range change and sleep entry | at most 100 mV | 196.7 | 226.9 | fast | extracted | aucspikecell |
 | vmem_after_pulse | membrane voltage at the end of every pulse, 0.1, 1 and 2 uA in both ranges | at most 50 mV | 11.45 | 12.91 | slow | extracted | aucspikecell |
 | one_pulse_a_firing | pulses with no membrane charge before them, runs of at least five firings at 1 and 2 uA in both ranges | at most 0 | 0 | 0 | typical | extracted | aucspikecell |
 | range_ratio_centred | slow-to-fast period ratio at 1 uA held inside the specification's 8 to 12 with margin for the wiring on vmem | at least 9, at most 11 | 10.46 | 10.46 | typical | extracted | aucspikecell |
 | range_ratio_centred_mismatch | slow-to-fast period ratio at 1 uA, 9 to 11 in every mismatch sample | at least 9, at most 11 | 10.45 | 10.58 | typical sample 13 | extracted | aucspikecell |
-| model_first_spike | first spike after en of the model against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.9619 | 2.528 | fast | model | aucspikecell |
-| rtl_table_agreement | spike rate of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.4535 | 0.4535 | typical | model | aucspikecell |
-| rtl_table_first_spike | first spike after en of the model with the table in rtl/ against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.9619 | 0.9619 | typical | model | aucspikecell |
+| model_first_spike | first spike after en of the model against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.7283 | 2.449 | fast | model | aucspikecell |
+| rtl_table_agreement | spike rate of the model with the table in rtl/ against the transistors, worst check point, both ranges | at most 5 % | 0.3149 | 0.3149 | typical | model | aucspikecell |
+| rtl_table_first_spike | first spike after en of the model with the table in rtl/ against the transistors, waking from the DC point of sleep with the input on, worst check point, both ranges | at most 5 % | 0.7283 | 0.7283 | typical | model | aucspikecell |
+| rtl_table_low_input | spike rate of the model with the table in rtl/ against the transistors at 0.1 uA and the check points, both ranges, the model given the current measured into the isyn pin over the same cycles | at most 5 % | 0.3149 | 0.3149 | typical | model | aucspikecell |
 | energy_per_spike | supply power over the spike rate, fast range, 1 uA, bias included | at most 1.4 pJ | 1.836 | 1.836 | typical | extracted | aucspikecell |
 | silence_spikes | spikes in the 60 us after 2 us of input at 1 uA stops, fast range | at most 1 | 1 | 1 | typical | extracted | aucspikecell |
 | silence_last_spike | latest spike after the input stops at the bench's one phase of the period, zero when none comes | at most 5 us | 0.018 | 0.02282 | slow | extracted | aucspikecell |
@@ -97,36 +98,36 @@ The drawn core (cell body, membrane, bank and Schmitt trigger) measures 2297.6 u
 
 ## Model
 
-rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike at 0.1, 0.2, 0.5, 1 and 2 uA in each range, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, then runs the model in Icarus and the whole macro on transistors at currents off the table. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`.
+rtl/aucspikecell_model.sv is a real-number SystemVerilog model with the macro's pins, `isyn` being a real current in amperes. It keeps the spike period and the time from `en` to the first spike in each range at five currents into the isyn pin, near 0.1, 0.2, 0.5, 1 and 2 uA, interpolates both linearly in 1/isyn, and gives pulses of the measured width. After `en` it waits the start-up that the first-spike table gives at unlimited current, then integrates from an empty membrane. The `model` bench writes the table at each corner from runs of the header, the bias, the synaptic mirror and the extracted core wired in its own deck, fed by a cascoded sink, and each current of the table is the mean current measured into the pin over the cycles that give the period. It then runs the whole macro on transistors and the model in Icarus at 0.1, 0.3 and 1.4 uA, giving the model the current measured into the pin. rtl/aucspikecell_table.svh holds the typical corner's table from `make model`. The other benches sink the input through a plain mirror and name its reference current as the input, and at the pin's voltage that mirror sinks more than its reference, the most at 0.1 uA.
 
 The model's first spike is that of a wake from the DC point of sleep with the input on, the state in which the `model` bench starts the transistors. After power-up, or with the input held on through the sleep, the macro can fire earlier than the model, for the reason given under Pins.
 
-| Corner | Range | Input | Rate, transistors | Rate, model | First spike, transistors | First spike, model |
+| Corner | Range | Pin current | Rate, transistors | Rate, model | First spike, transistors | First spike, model |
 |---|---|---|---|---|---|---|
-| typical | fast | 0.3 uA | 2.0690 MHz | 2.0784 MHz | 0.4781 us | 0.4735 us |
-| typical | fast | 1.4 uA | 7.6964 MHz | 7.7291 MHz | 0.1342 us | 0.1335 us |
-| typical | slow | 0.3 uA | 0.1836 MHz | 0.1845 MHz | 5.3783 us | 5.3522 us |
-| typical | slow | 1.4 uA | 0.7645 MHz | 0.7674 MHz | 1.2970 us | 1.2919 us |
-| slow | fast | 0.3 uA | 1.5848 MHz | 1.5927 MHz | 0.6483 us | 0.6429 us |
-| slow | fast | 1.4 uA | 5.8218 MHz | 5.8443 MHz | 0.1815 us | 0.1808 us |
-| slow | slow | 0.3 uA | 0.1384 MHz | 0.1389 MHz | 7.2139 us | 7.1852 us |
-| slow | slow | 1.4 uA | 0.5818 MHz | 0.5836 MHz | 1.7179 us | 1.7123 us |
-| fast | fast | 0.3 uA | 2.9550 MHz | 2.9715 MHz | 0.2927 us | 0.2853 us |
-| fast | fast | 1.4 uA | 10.6694 MHz | 10.7188 MHz | 0.0814 us | 0.0809 us |
-| fast | slow | 0.3 uA | 0.2911 MHz | 0.2932 MHz | 3.3188 us | 3.2927 us |
-| fast | slow | 1.4 uA | 1.1556 MHz | 1.1614 MHz | 0.8446 us | 0.8398 us |
+| typical | fast | 0.30014 uA | 1.9759 MHz | 1.9796 MHz | 0.4947 us | 0.4911 us |
+| typical | fast | 1.4003 uA | 7.5768 MHz | 7.6006 MHz | 0.1352 us | 0.1346 us |
+| typical | slow | 0.30015 uA | 0.1750 MHz | 0.1753 MHz | 5.6274 us | 5.6149 us |
+| typical | slow | 1.4004 uA | 0.7509 MHz | 0.7528 MHz | 1.3171 us | 1.3133 us |
+| slow | fast | 0.30004 uA | 1.5627 MHz | 1.5676 MHz | 0.6565 us | 0.6521 us |
+| slow | fast | 1.3998 uA | 5.8402 MHz | 5.8598 MHz | 0.1809 us | 0.1803 us |
+| slow | slow | 0.30004 uA | 0.1363 MHz | 0.1365 MHz | 7.3177 us | 7.3031 us |
+| slow | slow | 1.3999 uA | 0.5839 MHz | 0.5853 MHz | 1.7106 us | 1.7061 us |
+| fast | fast | 0.30025 uA | 2.7399 MHz | 2.7470 MHz | 0.2997 us | 0.2923 us |
+| fast | fast | 1.4008 uA | 10.3116 MHz | 10.3466 MHz | 0.0800 us | 0.0795 us |
+| fast | slow | 0.30028 uA | 0.2694 MHz | 0.2705 MHz | 3.5649 us | 3.5467 us |
+| fast | slow | 1.4012 uA | 1.1119 MHz | 1.1164 MHz | 0.8727 us | 0.8687 us |
 
 The table in rtl/ holds these points, with a pulse width of 14.1 ns.
 
-| Input | Fast period | Slow period | Fast first spike | Slow first spike |
+| Pin current | Fast period | Slow period | Fast first spike | Slow first spike |
 |---|---|---|---|---|
-| 0.1 uA | 1333.6 ns | 15436 ns | 1.249 us | 15.18 us |
-| 0.2 uA | 698.0 ns | 7969 ns | 0.677 us | 7.86 us |
-| 0.5 uA | 307.6 ns | 3383 ns | 0.311 us | 3.35 us |
-| 1 uA | 170.8 ns | 1782 ns | 0.176 us | 1.77 us |
-| 2 uA | 98.4 ns | 944 ns | 0.102 us | 0.94 us |
+| 0.10008 uA | 1438.7 ns | 16669 ns | 1.326 us | 16.34 us |
+| 0.20012 uA | 738.6 ns | 8445 ns | 0.707 us | 8.30 us |
+| 0.50022 uA | 318.4 ns | 3509 ns | 0.318 us | 3.46 us |
+| 1.0003 uA | 174.4 ns | 1824 ns | 0.178 us | 1.80 us |
+| 2.0005 uA | 99.4 ns | 957 ns | 0.102 us | 0.95 us |
 
-The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner.
+The rows rtl_table_agreement and rtl_table_first_spike of the results run the model with this table against the same transistor runs at the typical corner, and the row rtl_table_low_input adds 0.1 uA to the check points.
 
 ## Curves
 
